@@ -1,0 +1,58 @@
+"""Build of every primitive
+
+`python -m ditlay build` writes build/gds/CELL.gds and build/netlist/CELL.spice
+for every size of every primitive, and prints one line a cell as it goes.
+"""
+
+import sys
+import time
+from pathlib import Path
+
+import hdl21 as h
+
+from .primitives import arm, switch_cell
+
+# The three sizes of each primitive
+SWITCH_CELLS = (
+    switch_cell.SwitchCellParams(finger_width=5, fingers=8),
+    switch_cell.SwitchCellParams(finger_width=5, fingers=40),
+    switch_cell.SwitchCellParams(finger_width=10, fingers=70),
+)
+ARMS = tuple(arm.ArmParams(cells, SWITCH_CELLS[1]) for cells in (2, 3, 4))
+
+PRIMITIVES = (
+    (switch_cell, SWITCH_CELLS),
+    (arm, ARMS),
+)
+
+
+def cells():
+    """(module, params) of every cell that the build writes."""
+    return [(module, params) for module, sizes in PRIMITIVES for params in sizes]
+
+
+def write_netlist(module, path):
+    """Write an Hdl21 module and its submodules as a SPICE netlist."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as handle:
+        h.netlist(module, handle, fmt="spice")
+    return path
+
+
+def build(root="build"):
+    """Write every GDS and netlist under root, one line a cell."""
+    root = Path(root)
+    for module, params in cells():
+        start = time.monotonic()
+        gds = module.layout(params).write(root / "gds" / f"{params.name}.gds")
+        spice = write_netlist(module.netlist(params), root / "netlist" / f"{params.name}.spice")
+        print(f"built {params.name}: {gds} {spice} ({time.monotonic() - start:.1f} s)", flush=True)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] != ["build"] or len(argv) > 2:
+        print("usage: python -m ditlay build [FOLDER]", file=sys.stderr)
+        return 2
+    build(*argv[1:])
+    return 0

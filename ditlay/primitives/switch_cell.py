@@ -1,0 +1,309 @@
+"""Switch cell
+
+One multi-finger sg13_hv_nmos in its own isolated p-well, with a body tap
+inside and three straight rppd resistors that set its DC bias:
+
+| Resistor | From | To | Purpose |
+| --- | --- | --- | --- |
+| Rg | G | gate | gate follows the channel at RF |
+| Rb | body | VSS | body floats at RF, sits at 0 V at DC |
+| Rnw | n-well ring | VDD | well junctions reverse biased at DC |
+
+Ports are D, S, G, VDD and VSS. The layout splits the fingers into groups of
+at most group_fingers, with a body-tap column on each side of every group, so
+that each tap lies within 1.1 um of device active. Magic forms the isolated
+p-well only around diffusion (grown 0.13 um, gaps closed up to 0.84 um), so a
+tap further away would extract as a net apart from the device bulk.
+"""
+
+import math
+from dataclasses import dataclass
+from decimal import Decimal
+
+from .. import devices
+from ..layout import Canvas
+from ..tech import kit
+from . import guard_ring
+
+PORTS = ("D", "S", "G", "VDD", "VSS")
+
+# Body-tap active to device active, in um; Magic joins them up to 1.1 um
+TAP_GAP = 0.5
+
+# Widths of the source and drain buses on Metal2, in um
+BUS_WIDTH = 2.0
+
+# Pitch of the three resistor rows below the well, in um
+ROW_PITCH = 2.5
+
+# Greatest distance from device active to a body tap that the generator allows
+TAP_REACH = 1.1
+
+
+@dataclass(frozen=True)
+class SwitchCellParams:
+    """One switch cell: device size in um and resistor values in Ohm."""
+
+    finger_width: Decimal
+    fingers: int
+    length: Decimal = Decimal("0.45")
+    group_fingers: int = 20
+    rg: float = 12e3
+    rb: float = 12e3
+    rnw: float = 50e3
+    resistor_width: Decimal = Decimal("0.5")
+
+    def __post_init__(self):
+        object.__setattr__(self, "finger_width", Decimal(str(self.finger_width)))
+        object.__setattr__(self, "length", Decimal(str(self.length)))
+        object.__setattr__(self, "resistor_width", Decimal(str(self.resistor_width)))
+        self.check()
+
+    def check(self):
+        """Refuse sizes that the kit or the generator cannot draw."""
+        rules = kit()
+        if self.fingers < 1:
+            raise ValueError(f"a switch cell needs at least one finger, not {self.fingers}")
+        if self.group_fingers < 1:
+            raise ValueError(f"group_fingers must be at least 1, not {self.group_fingers}")
+        if (self.finger_width * 100) % 1 != 0:
+            raise ValueError(f"finger width {self.finger_width} um is not on the 10 nm grid")
+        least = rules.rule("nmosHV_minW")
+        most = rules.rule("nmosHV_maxW")
+        if not least <= self.finger_width <= most:
+            raise ValueError(f"finger width {self.finger_width} um is outside the kit's {least} to {most} um")
+        if self.length < rules.rule("nmosHV_minL"):
+            raise ValueError(f"length {self.length} um is under the kit's {rules.rule('nmosHV_minL')} um")
+        if self.resistor_width < rules.rule("Rppd_a"):
+            raise ValueError(f"rppd width {self.resistor_width} um is under the kit's {rules.rule('Rppd_a')} um")
+
+    @property
+    def width(self):
+        """Total gate width in um."""
+        return self.finger_width * self.fingers
+
+    @property
+    def name(self):
+        return f"switch_cell_w{self.width.normalize():f}".replace(".", "p")
+
+    @property
+    def groups(self):
+        """Fingers of each group, as even as they divide."""
+        count = math.ceil(self.fingers / self.group_fingers)
+        base, extra = divmod(self.fingers, count)
+        return [base + (1 if index < extra else 0) for index in range(count)]
+
+    def resistor_lengths(self):
+        """Body lengths of Rg, Rb and Rnw in um."""
+        return {
+            "rg": devices.rppd_length(self.rg, self.resistor_width),
+            "rb": devices.rppd_length(self.rb, self.resistor_width),
+            "rnw": devices.rppd_length(self.rnw, self.resistor_width),
+        }
+
+
+# Netlist
+
+
+def netlist(params):
+    """The cell as an Hdl21 module named after its size."""
+    cell = devices.module(params.name, PORTS, ("gate", "body", "nwell"))
+    lengths = params.resistor_lengths()
+    width = params.resistor_width
+
+    cell.add(devices.nmos_hv(params.width, params.length, params.fingers)(
+        d=cell.D, g=cell.gate, s=cell.S, b=cell.body), name="m")
+    cell.add(devices.rppd(width, lengths["rg"])(p=cell.G, n=cell.gate, b=cell.VSS), name="rg")
+    cell.add(devices.rppd(width, lengths["rb"])(p=cell.body, n=cell.VSS, b=cell.VSS), name="rb")
+    cell.add(devices.rppd(width, lengths["rnw"])(p=cell.nwell, n=cell.VDD, b=cell.VSS), name="rnw")
+    return cell
+
+
+# Layout
+
+
+@dataclass
+class CellPlan:
+    """Where the drawn cell's nets can be reached, in um of the cell."""
+
+    source_bus: tuple
+    drain_bus: tuple
+    gate_pad: tuple
+    vdd_pad: tuple
+    vss_pad: tuple
+    well_inner: tuple
+    well_outer: tuple
+    bbox: tuple
+
+
+def layout(params):
+    """The cell as a Canvas with its ports labelled in the top cell."""
+    canvas = Canvas(params.name)
+    plan = draw(canvas, params)
+    canvas.port("Metal2", "S", *label_box(plan.source_bus))
+    canvas.port("Metal2", "D", *label_box(plan.drain_bus))
+    canvas.port("Metal2", "G", *plan.gate_pad)
+    canvas.port("Metal2", "VDD", *plan.vdd_pad)
+    canvas.port("Metal2", "VSS", *plan.vss_pad)
+    return canvas
+
+
+def label_box(bus):
+    """A square pin at the middle of a bus."""
+    x0, y0, x1, y1 = bus
+    middle = (x0 + x1) / 2
+    half = (y1 - y0) / 2
+    return (middle - half, y0, middle + half, y1)
+
+
+def draw(canvas, params):
+    """Draw the cell into the canvas's target cell and return where its nets are."""
+    rules = canvas.kit
+    finger = float(params.finger_width)
+    tap_width = float(rules.rule("ptap1_minLW"))
+    tap_height = max(finger, tap_width)
+    tap_cell = canvas.pcell("ptap1", {"w": f"{tap_width}u", "l": f"{tap_height}u"})
+
+    # Finger groups between tap columns
+    taps, gates, stripes = [], [], []
+    x = 0.0
+    taps.append(x)
+    canvas.place(tap_cell, x, 0)
+    for fingers in params.groups:
+        x += tap_width + TAP_GAP
+        group_width = params.finger_width * fingers
+        device = canvas.pcell("nmosHV", {
+            "w": f"{group_width.normalize():f}u", "l": f"{params.length.normalize():f}u", "ng": str(fingers)})
+        canvas.place(device, x, 0)
+        active = canvas.shapes_of(device, "Activ")[0]
+        for box in canvas.shapes_of(device, "GatPoly"):
+            gates.append((x + box.left * 1e-3, x + box.right * 1e-3))
+        for index, box in enumerate(canvas.shapes_of(device, "Metal1")):
+            stripes.append((x + box.center().x * 1e-3, index % 2 == 0))
+        x += active.width() * 1e-3 + TAP_GAP
+        taps.append(x)
+        canvas.place(tap_cell, x, 0)
+    right = x + tap_width
+
+    # Source and drain stripes up to Metal2
+    via = float(rules.rule("V1_a"))
+    endcap = float(rules.rule("V1_c1"))
+    stripe_half = via / 2 + endcap
+    source_top = -1.2
+    drain_bottom = finger + 1.2
+    for centre, is_source in stripes:
+        canvas.via_stack("Metal1", "Metal2", centre - stripe_half, 0, centre + stripe_half, finger)
+        if is_source:
+            canvas.box("Metal2", centre - 0.13, source_top, centre + 0.13, finger)
+        else:
+            canvas.box("Metal2", centre - 0.13, 0, centre + 0.13, drain_bottom)
+    sources = [centre for centre, is_source in stripes if is_source]
+    drains = [centre for centre, is_source in stripes if not is_source]
+    source_bus = (min(sources) - 0.13, source_top - BUS_WIDTH, max(sources) + 0.13, source_top)
+    drain_bus = (min(drains) - 0.13, drain_bottom, max(drains) + 0.13, drain_bottom + BUS_WIDTH)
+    if len(drains) == 1:
+        drain_bus = (drains[0] - BUS_WIDTH / 2, drain_bottom, drains[0] + BUS_WIDTH / 2, drain_bottom + BUS_WIDTH)
+    canvas.box("Metal2", *source_bus)
+    canvas.box("Metal2", *drain_bus)
+
+    # Gate strap: poly bar with contacts over each finger, Metal1 bar over it
+    contact = float(rules.rule("Cnt_a"))
+    bar_bottom = finger + 0.40
+    bar_top = bar_bottom + contact + 2 * 0.10
+    for left, right_edge in gates:
+        canvas.box("GatPoly", left, finger, right_edge, bar_top)
+        middle = (left + right_edge) / 2
+        canvas.box("Cont", middle - contact / 2, bar_bottom + 0.10, middle + contact / 2, bar_bottom + 0.10 + contact)
+    for start in range(len(params.groups)):
+        group_gates = gates[sum(params.groups[:start]):sum(params.groups[:start + 1])]
+        canvas.box("GatPoly", group_gates[0][0], bar_bottom, group_gates[-1][1], bar_top)
+    gate_bar = (-1.6, bar_bottom + 0.05, gates[-1][1], bar_top - 0.05)
+    canvas.box("Metal1", *gate_bar)
+
+    # Body bar joining the tap columns below the device
+    body_bar = (0.0, -0.75, right + 1.6, -0.45)
+    canvas.box("Metal1", *body_bar)
+    for left in taps:
+        canvas.box("Metal1", left + 0.14, -0.75, left + tap_width - 0.14, 0.3)
+
+    # Pads that take the gate and body up to Metal3
+    gate_pad = (-1.6, bar_bottom - 0.2, -0.9, bar_bottom + 0.5)
+    canvas.box("Metal1", *gate_pad)
+    canvas.via_stack("Metal1", "Metal3", *gate_pad)
+    body_pad = (right + 0.9, -1.05, right + 1.6, -0.35)
+    canvas.box("Metal1", *body_pad)
+    canvas.via_stack("Metal1", "Metal3", *body_pad)
+
+    # Thick oxide over the whole well, then the n-well ring
+    core = (-1.6, -0.75, right + 1.6, max(bar_top, finger))
+    canvas.box("ThickGateOx", core[0] - 0.4, core[1] - 0.4, core[2] + 0.4, core[3] + 0.4)
+    inner = (core[0] - 0.8, core[1] - 0.8, core[2] + 0.8, core[3] + 0.8)
+    ring = guard_ring.nwell_ring(canvas, inner)
+
+    # Resistor rows below the well
+    lengths = {name: float(value) for name, value in params.resistor_lengths().items()}
+    width = float(params.resistor_width)
+    top_row = ring.outer[1] - 2.0
+    rows = {"rb": top_row, "rg": top_row - ROW_PITCH, "rnw": top_row - 2 * ROW_PITCH}
+    first = ring.metal_outer[0] + 0.8
+    starts = {"rnw": first, "rg": first + 2.0, "rb": first + 4.0}
+    ends = {}
+    for name in ("rb", "rg", "rnw"):
+        resistor = canvas.pcell("rppd", {"w": f"{width}u", "l": f"{lengths[name]}u"})
+        canvas.place(resistor, starts[name], rows[name], rotation=270)
+        ends[name] = _resistor_ends(canvas, starts[name], rows[name], lengths[name], width)
+
+    # Gate down the left side to Rg
+    gate_x = ring.outer[0] - 1.5
+    gate_y = (gate_pad[1] + gate_pad[3]) / 2
+    canvas.box("Metal3", gate_x - 0.3, gate_y - 0.3, gate_pad[2], gate_y + 0.3)
+    left_end = ends["rg"][0]
+    canvas.box("Metal3", gate_x - 0.3, left_end[1] - 0.3, gate_x + 0.3, gate_y + 0.3)
+    canvas.box("Metal3", gate_x - 0.3, left_end[1] - 0.3, left_end[0] + 0.35, left_end[1] + 0.3)
+    canvas.via_stack("Metal1", "Metal3", left_end[0] - 0.35, left_end[1] - 0.35, left_end[0] + 0.35, left_end[1] + 0.35)
+
+    # Body down to Rb
+    body_x = (body_pad[0] + body_pad[2]) / 2
+    left_end = ends["rb"][0]
+    canvas.box("Metal3", body_x - 0.35, left_end[1] - 0.3, body_x + 0.35, body_pad[3])
+    canvas.box("Metal3", left_end[0] - 0.35, left_end[1] - 0.3, body_x + 0.35, left_end[1] + 0.3)
+    canvas.via_stack("Metal1", "Metal3", left_end[0] - 0.35, left_end[1] - 0.35, left_end[0] + 0.35, left_end[1] + 0.35)
+
+    # N-well ring down to Rnw on Metal2
+    left_end = ends["rnw"][0]
+    ring_bottom = ring.metal_outer[1]
+    canvas.box("Metal2", left_end[0] - 0.35, left_end[1] - 0.35, left_end[0] + 0.35, ring.metal_inner[1])
+    canvas.via_stack("Metal1", "Metal2", left_end[0] - 0.35, ring_bottom, left_end[0] + 0.35, ring.metal_inner[1])
+    canvas.via_stack("Metal1", "Metal2", left_end[0] - 0.35, left_end[1] - 0.35, left_end[0] + 0.35, left_end[1] + 0.35)
+
+    # Substrate tap on VSS at the end of Rb
+    vss_end = ends["rb"][1]
+    vss_tap = canvas.pcell("ptap1", {"w": f"{tap_width}u", "l": f"{tap_width}u"})
+    canvas.place(vss_tap, vss_end[0] + 0.8, vss_end[1] - tap_width / 2)
+    canvas.box("Metal1", vss_end[0] - 0.2, vss_end[1] - 0.3, vss_end[0] + 0.8 + tap_width - 0.14, vss_end[1] + 0.3)
+
+    # Outer ends down to port pads at the bottom edge on Metal2
+    bottom = rows["rnw"] - 2.0
+    pads = {}
+    for name, end in (("rg", ends["rg"][1]), ("rb", ends["rb"][1]), ("rnw", ends["rnw"][1])):
+        x_end, y_end = end
+        canvas.via_stack("Metal1", "Metal2", x_end - 0.35, y_end - 0.35, x_end + 0.35, y_end + 0.35)
+        canvas.box("Metal2", x_end - 0.35, bottom, x_end + 0.35, y_end + 0.35)
+        pads[name] = (x_end - 0.35, bottom, x_end + 0.35, bottom + 0.7)
+
+    return CellPlan(
+        source_bus=source_bus,
+        drain_bus=drain_bus,
+        gate_pad=pads["rg"],
+        vdd_pad=pads["rnw"],
+        vss_pad=pads["rb"],
+        well_inner=ring.inner,
+        well_outer=ring.outer,
+        bbox=canvas.bbox(),
+    )
+
+
+def _resistor_ends(canvas, x, y, length, width):
+    """Centres of the two contact heads of an rppd placed at (x, y) turned by 270 degrees."""
+    head = 0.28
+    return ((x - head, y - width / 2), (x + length + head, y - width / 2))

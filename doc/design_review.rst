@@ -1,0 +1,235 @@
+Design review
+=============
+
+The plan had one round of design review before any design work, from three
+reviewers who had no part in the plan. Its findings are R1 to R12 of the
+plan's design review, each with a failing case, and the plan was changed to
+answer them. A second set of review cases, S1 and S2, was found later by
+reading the plan and the specification. Nothing was simulated for them. The
+table below is the project's own record of each finding, with the test or run
+that covers it.
+
+Reading the table
+-----------------
+
+Each row gives the finding, the case that shows it, its severity, and the fix
+or the reason why none was needed. The severities of R1 to R12 are those of
+the plan's design review. The cases S1 and S2 carry no severity.
+
+The last column names the test or sign-off run that covers the finding. Where
+that test or run is not built yet, the row says so, and the finding is listed
+on signoff/pending under a key of the form ditlay:review:ID. CI prints that
+list. The step numbers refer to the plan, section Order of work.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 25
+
+   * - Id
+     - Finding
+     - Failing case (short)
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Gate and body resistors are loss paths.
+     - Ant to Rx in Rx mode. Gate and body follow the channel at RF while the
+       gate line and VSS are AC ground, so every Rg and Rb loads the signal.
+       An Rg chosen for ω·Rg·Cg = 10 on 700 um cells is 345 Ohm to 1.6 kOhm
+       and adds 0.73 to 2.46 dB of loss.
+     - High
+     - Rg and Rb are sized from their share of the loss budget, about
+       12 kOhm each for 0.1 dB at rppd wcs and 125 °C. The switching time is
+       what that Rg gives.
+     - The switch cell takes its resistor values as parameters, about
+       12 kOhm for Rg and Rb and 50 kOhm for Rnw. A schematic sweep of Rg at
+       ss_hot that prints il_ant_rx and t_rx_to_tx side by side belongs to
+       the sizing study (step 5). Not built yet, listed on signoff/pending as
+       ditlay:review:R1.
+   * - R2
+     - Loss and return loss do not close with series DC blocks.
+     - Ant to Rx at ss_hot. The arm rises to about 12 Ohm, the wells add
+       0.16 to 0.25 pF an arm, and a 10 pF block sits at each end. Loss is
+       1.67 to 1.88 dB and return loss 9.0 to 10.4 dB. Holding 10 dB would
+       need 20 pF a block.
+     - High
+     - ANT, TX and RX are DC-coupled at 0 V with no series block, and only
+       CAL keeps one. Sizing holds 12 dB return loss and 1.3 dB schematic
+       loss at every corner, and a test fails the design point otherwise.
+     - A schematic sp run at all five corners with rppd resistors and the
+       wells attached, from the switch schematic and sp bench (step 4) and
+       the sizing study (step 5). Not built yet, listed on signoff/pending as
+       ditlay:review:R2.
+   * - R3
+     - Well-junction models can detach without a word.
+     - The benches attach the isolbox model by hierarchical names such as
+       xdut.xrxse.x1.body, but the flat extracted netlist names that net
+       xrxse_x1_body. ngspice makes a new floating node for the unknown name.
+       The wells vanish and a 1.6 dB switch prints 1.35 dB.
+     - High
+     - Attachment lines are written in the naming form of the netlist being
+       simulated. Each bench prints wells_attached after .op, and a goal
+       holds it at the number of cells. A loss row has no 'tool:' fallback.
+     - The well table, and the attachment proof bench with a test that a
+       patch misspelling one attachment fails the count, built with the
+       well-junction model (step 2). Not built yet, listed on signoff/pending
+       as ditlay:review:R3.
+   * - R4
+     - NF against insertion loss fails on a correct switch.
+     - For a passive network at the simulation temperature, NF − IL equals
+       10·log10(1−\|S22\|²). At the specification's 10 dB return loss that
+       is −0.46 dB, so the 0.3 dB window is lost below 11.8 dB.
+     - High
+     - Every path has a design target of 12 dB return loss (see R2). The
+       check also compares NF with the available-gain loss within 0.05 dB
+       and prints the mismatch term.
+     - Tests of the NF against loss check with \|S22\| on either side of the
+       window and with a lossless mismatched network, built with the other
+       benches and own checks (step 6). Not built yet, listed on
+       signoff/pending as ditlay:review:R4.
+   * - R5
+     - A body tap far from the device extracts as a net of its own.
+     - Magic forms p-well only around diffusion, grown 0.13 um with gaps up
+       to 0.84 um closed, and inside nBuLay the space between is not
+       substrate. A tap 1.5 um from device active becomes an island, the
+       bulk loses its path to Rb, and LVS fails on every switch cell.
+     - Medium
+     - Every body-tap diffusion lies within 1.1 um of device active, with
+       tap rows between finger groups.
+     - ``tests/test_switch_cell.py::test_bulk_and_rb_share_a_net_after_extraction``
+       runs ``signoff extract`` on every switch-cell size and checks that the
+       MOS bulk and Rb are on one net.
+       ``tests/test_switch_cell.py::test_body_taps_within_reach`` checks the
+       generator rule of 1.1 um. Built now, with the switch cell.
+   * - R6
+     - Shunt arms sized from Ron·Coff leave isolation without margin.
+     - 150 um shunt cells, 36 Ohm at tt and 58 Ohm at ss_hot, behind about
+       70 fF of off-capacitance. Idle isolation is 23 to 29 dB against 35 dB,
+       and Tx to Rx isolation is 30.1 to 32.6 dB at the hot corners.
+     - Medium
+     - Shunt widths come from the binding Tx to Rx isolation with 3 dB
+       margin, taking Ron at ss_hot and Coff at ff_hot. Their loading is
+       charged to the loss budget. The Idle stretch rows are reported as
+       measured.
+     - Idle and Tx-mode sp runs at ss_hot and ff_hot over a sweep of shunt
+       width, in the sizing study (step 5). Not built yet, listed on
+       signoff/pending as ditlay:review:R6.
+   * - R7
+     - A 10 pF DC block breaks the MIM plate rule.
+     - 10 pF at 1.5 fF/um² needs about 6,600 um², over the 5,625 um² of rule
+       MIM.g and over the 8 pF that the cmim PCell reaches.
+     - Medium
+     - dc_block splits a value into parallel plates of at most 75 by 75 um.
+       Its sizes are 2, 6 and 15 pF.
+     - A dc_block test that a request over one plate is split, and DRC of the
+       15 pF size, built with the DC block (step 2). Not built yet, listed on
+       signoff/pending as ditlay:review:R7.
+   * - R8
+     - A switching time taken against its own final value passes a path
+       that never connects.
+     - With RXSE held low, only the Rx shunt turns off, and the Rx envelope
+       settles at the off-arm leakage level within 2 ns. With a 15 ns
+       envelope constant and a 20 ns window, the bench reports 16.3 ns
+       against a true 34.5 ns.
+     - Medium
+     - The reference is the settled on-state level of a run held in the
+       destination mode at the same corner. The bench fails with no figure
+       when the envelope ends more than 0.1 dB below it or never crosses
+       90 %.
+     - Tests of the switching bench in which a patch holding RXSE low and a
+       patch raising the Rx-series Rg twentyfold both fail, built with the
+       other benches (step 6). Not built yet, listed on signoff/pending as
+       ditlay:review:R8.
+   * - R9
+     - A T/R change couples the PA to the LNA, and nothing measures it.
+     - Tx to Rx with equal gate time constants. At t = τ the falling gates
+       are at 1.21 V and the rising ones at 2.09 V, and Tx to Rx S21 is
+       −12.5 dB. A 15 dBm PA then puts about +2.5 dBm on the LNA for
+       about τ.
+     - Medium
+     - The switching bench drives TX across both T/R changes and prints the
+       peak coupling. The datasheet states the time a PA must stay off. The
+       switch schematic work decides on a break-before-make stage from that
+       figure.
+     - The switching bench's run that drives TX across both changes and
+       prints coupling_tx_rx_peak_db, built with the other benches (step 6).
+       Not built yet, listed on signoff/pending as ditlay:review:R9.
+   * - R10
+     - A P1dB sweep to 30 dBm overstresses the devices and reports
+       "above 30 dBm".
+     - At 30 dBm an off Tx shunt cell takes 3.3 to 4.6 V, the on-arm \|Vgs\|
+       peaks at 4.3 V, and the n-well to substrate junction is forward biased
+       above about 22.9 dBm, outside the isolbox model's range.
+     - Medium
+     - The p1db deck prints peak \|Vgs\|, peak \|Vds\| and the lowest n-well
+       voltage at each step. It stops past 3.6 V or below −0.3 V and reports
+       a lower bound limited by stress. S2 sets which power that bound is.
+     - A p1db run at ff_hot in which the stress limit comes before 30 dBm,
+       built with the other benches (step 6). Not built yet, listed on
+       signoff/pending as ditlay:review:R10.
+   * - R11
+     - A Tx/Rx short planted in the layout alone cannot be caught by a spec
+       row.
+     - The layout-only short fails LVS. Signoff can then reach only nets
+       labelled in the top cell, the well attachments cannot land, and the
+       spec run may be voided, which is no catch.
+     - Medium
+     - Two fault entries. A short in the layout alone is caught by lvs, and
+       a short planted in both generators is caught by
+       spec:iso_tx_rx_rxmode.
+     - ``signoff run --only faults`` on the switch, which must show both
+       faults caught and neither voided, built with the switch layout and its
+       faults (step 7). Not built yet, listed on signoff/pending as
+       ditlay:review:R11.
+   * - R12
+     - The primitive library's configuration needs a locked limits file.
+     - signoff/primitives.toml must include a locked primitives.limits.toml.
+       The review was given only the switch's limits.
+     - Medium
+     - None needed. The lock already holds primitives.limits.toml, with the
+       corners and no rows.
+     - ``signoff run signoff/primitives.toml`` includes the locked
+       primitives.limits.toml, and its lock check compares the project's
+       copies with the locked files. Built now.
+   * - S1
+     - The P1dB transient ends before the bias nodes settle.
+     - 20 carrier cycles at 2.45 GHz last about 8.2 ns. With Rg of 12 kOhm
+       and a gate capacitance near 1.9 pF the gate time constant is about
+       22 ns, and the n-wells sit behind 50 kOhm. Under a large Tx signal the
+       mean gate and body voltages of the off cells shift over these times,
+       so p1db_tx_ant and the stress check judge only the start of a burst.
+     - Not rated
+     - The p1db bench runs each power step for at least five of the longest
+       bias time constants, or until the fundamental and the mean gate, body
+       and well voltages agree between successive windows. A count bounds
+       the number of cycles, and a step that has not settled fails.
+     - The p1db bench, which is not built yet and will be built to this
+       rule with the other benches (step 6). Listed on signoff/pending as
+       ditlay:review:S1.
+   * - S2
+     - The stress-limited P1dB figure is the step that broke the voltage
+       limit.
+     - Coarse steps at 12 and 16 dBm, with a cell's \|Vgs\| over 3.6 V from
+       13 dBm. At 16 dBm the gain has dropped only 0.2 dB, so the bench
+       prints 16 dBm as the bound and the 15 dBm row passes. No other row
+       holds the device voltages.
+     - Not rated
+     - After a violation the bench refines between the last safe step and
+       the failing step. It prints the highest simulated power at which every
+       voltage limit held, never the violating step.
+     - The p1db bench, which is not built yet and will be built to this
+       rule with the other benches (step 6). Listed on signoff/pending as
+       ditlay:review:S2.
+
+Cases of the second review
+--------------------------
+
+Each case of the second review has one resolution.
+
+- S1, the P1dB transient that ends before the bias nodes settle, is not
+  built yet, listed as ditlay:review:S1.
+- S2, the stress-limited P1dB figure taken from the violating step, is not
+  built yet, listed as ditlay:review:S2.

@@ -1,0 +1,38 @@
+"""Shared fixtures of the tests"""
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def built():
+    """Every GDS and netlist, built once into build/ at the project's root."""
+    from ditlay import build
+
+    print("\nbuilding every cell into build/", flush=True)
+    build.build(ROOT / "build")
+    return ROOT / "build"
+
+
+@pytest.fixture(scope="session")
+def signoff_command():
+    """The sign-off command; the tests that need it fail when it is missing."""
+    command = shutil.which("signoff")
+    if command is None:
+        pytest.fail("signoff is not on PATH")
+    return command
+
+
+@pytest.fixture
+def kit_environment(monkeypatch):
+    """The environment variables that name the kit, restored after the test."""
+    for name in ("PDK_ROOT", "PDK"):
+        if name in os.environ:
+            monkeypatch.setenv(name, os.environ[name])
+    return monkeypatch

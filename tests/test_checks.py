@@ -1,0 +1,167 @@
+"""Own checks on their own cases"""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ditlay import checks, tech
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# SI prefixes
+
+def test_bare_size_is_a_fault():
+    faults = checks.unprefixed_sizes(CASES / "netlist_bare_size.spice")
+    print(faults)
+    assert faults == ["bare_size.xr: l=2.3e-05 has no SI prefix"]
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(checks.CheckError, match="not understood"):
+        checks.read_spice(CASES / "netlist_garbled.spice")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(checks.CheckError, match="missing"):
+        checks.read_spice(tmp_path / "absent.spice")
+
+
+def test_netlist_without_ends_fails(tmp_path):
+    path = tmp_path / "open.spice"
+    path.write_text(".subckt open A B\nxr A B B rppd w=0.5u l=2u\n")
+    with pytest.raises(checks.CheckError, match="no .ends"):
+        checks.read_spice(path)
+
+
+# Bulk and Rb
+
+def test_joined_bulk_passes():
+    assert checks.bulk_faults(CASES / "extracted_joined.spice", "joined") == []
+
+
+def test_split_bulk_is_a_fault():
+    faults = checks.bulk_faults(CASES / "extracted_split_bulk.spice", "split")
+    print(faults)
+    assert faults and "split" in faults[0]
+
+
+def test_rb_to_another_net_is_a_fault():
+    faults = checks.bulk_faults(CASES / "extracted_rb_to_vdd.spice", "wrong_end")
+    print(faults)
+    assert faults == ["no rppd joins the bulk net body to VSS"]
+
+
+def test_bulk_check_of_an_absent_cell_fails():
+    with pytest.raises(checks.CheckError, match="no subcircuit"):
+        checks.bulk_faults(CASES / "extracted_joined.spice", "absent")
+
+
+# Tap reach
+
+def test_tap_at_the_reach_passes():
+    assert checks.tap_reach_faults([0.5, 1.1], 1.1) == []
+
+
+def test_tap_just_past_the_reach_is_a_fault():
+    assert len(checks.tap_reach_faults([0.5, 1.11], 1.1)) == 1
+
+
+def test_far_tap_is_found_in_either_order():
+    first = checks.tap_reach_faults([1.2, 0.5], 1.1)
+    second = checks.tap_reach_faults([0.5, 1.2], 1.1)
+    print(first, second)
+    assert len(first) == len(second) == 1
+    assert "1.200" in first[0] and "1.200" in second[0]
+
+
+def test_no_taps_to_judge_fails():
+    with pytest.raises(checks.CheckError):
+        checks.tap_reach_faults([], 1.1)
+
+
+def _tap_case(path, device_offsets):
+    """A cell with one body tap at x = 0 and a device at each offset in um, in the given order."""
+    kit = tech.kit()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+
+    def box(name, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*kit.layer(name))).insert(db.DBox(x0, y0, x1, y1))
+
+    box("nBuLay", -20, -5, 20, 10)
+    box("Activ", 0, 0, 0.78, 5)
+    box("pSD", -0.03, -0.03, 0.81, 5.03)
+    for offset in device_offsets:
+        box("Activ", 0.78 + offset, 0, 0.78 + offset + 2, 5)
+        box("GatPoly", 0.78 + offset + 0.5, -0.2, 0.78 + offset + 0.95, 5.2)
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("offsets", [(0.6, 2.0), (2.0, 0.6)])
+def test_tap_distance_is_to_the_nearest_device(tmp_path, offsets):
+    gds = _tap_case(tmp_path / "case.gds", offsets)
+    distances = checks.tap_distances(gds, "case", tech.kit())
+    print(f"devices at {offsets} um: tap distance {distances}")
+    assert distances == [pytest.approx(0.6)]
+
+
+def test_tap_distance_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(checks.CheckError, match="missing"):
+        checks.tap_distances(tmp_path / "absent.gds", "case", tech.kit())
+
+
+def test_tap_distance_without_taps_fails(tmp_path):
+    gds = _tap_case(tmp_path / "case.gds", (0.6,))
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.clear_layer(layout.find_layer(*tech.kit().layer("pSD")))
+    layout.write(str(gds))
+    with pytest.raises(checks.CheckError, match="no body tap"):
+        checks.tap_distances(gds, "case", tech.kit())
+
+
+# Ports against labels
+
+def _label_case(path, labels):
+    kit = tech.kit()
+    layout = db.Layout()
+    cell = layout.create_cell("case")
+    pin = layout.layer(*kit.layer("Metal2.pin"))
+    for index, label in enumerate(labels):
+        cell.shapes(pin).insert(db.Text(label, db.Trans(index * 1000, 0)))
+    layout.write(str(path))
+    return path
+
+
+def _port_netlist(path):
+    path.write_text(".subckt case D S G\nxr D S G rppd w=0.5u l=2u\n.ends\n")
+    return path
+
+
+def test_matching_labels_pass(tmp_path):
+    faults = checks.port_faults(_port_netlist(tmp_path / "case.spice"),
+                                _label_case(tmp_path / "case.gds", ["D", "S", "G"]), "case")
+    assert faults == []
+
+
+def test_missing_label_is_a_fault(tmp_path):
+    faults = checks.port_faults(_port_netlist(tmp_path / "case.spice"),
+                                _label_case(tmp_path / "case.gds", ["D", "S"]), "case")
+    assert faults == ["port G has no label in the layout"]
+
+
+def test_extra_label_is_a_fault(tmp_path):
+    faults = checks.port_faults(_port_netlist(tmp_path / "case.spice"),
+                                _label_case(tmp_path / "case.gds", ["D", "S", "G", "B"]), "case")
+    assert faults == ["label B is no port of the netlist"]
+
+
+def test_unreadable_layout_fails(tmp_path):
+    garbled = tmp_path / "case.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(checks.CheckError, match="not readable"):
+        checks.layout_labels(garbled, "case")
