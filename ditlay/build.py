@@ -12,23 +12,13 @@ import hdl21 as h
 
 from .primitives import arm, switch_cell
 
-# The three sizes of each primitive
-SWITCH_CELLS = (
-    switch_cell.SwitchCellParams(finger_width=5, fingers=8),
-    switch_cell.SwitchCellParams(finger_width=5, fingers=40),
-    switch_cell.SwitchCellParams(finger_width=10, fingers=70),
-)
-ARMS = tuple(arm.ArmParams(cells, SWITCH_CELLS[1]) for cells in (2, 3, 4))
-
-PRIMITIVES = (
-    (switch_cell, SWITCH_CELLS),
-    (arm, ARMS),
-)
+# Primitive modules; each gives its three sizes as SIZES
+PRIMITIVES = (switch_cell, arm)
 
 
 def cells():
     """(module, params) of every cell that the build writes."""
-    return [(module, params) for module, sizes in PRIMITIVES for params in sizes]
+    return [(module, params) for module in PRIMITIVES for params in module.SIZES]
 
 
 def write_netlist(module, path):

@@ -11,13 +11,14 @@ from decimal import Decimal
 import hdl21 as h
 from hdl21.prefix import MICRO, Prefixed
 from hdl21.primitives import MosFamily, MosType, MosVth
-from ihp_hdl21.pdk_data import IhpMosHvParams, IhpResParams
-from ihp_hdl21.primitives.prim_dicts import ress, xtors
+from ihp_hdl21.pdk_data import IhpCapParams, IhpMosHvParams, IhpResParams
+from ihp_hdl21.primitives.prim_dicts import caps, ress, xtors
 
 from .tech import kit
 
 NMOS_HV = xtors[("HV_NMOS", MosType.NMOS, MosVth.STD, MosFamily.IO)]
 RPPD = ress["rppd"]
+CMIM = caps["cap_cmim"]
 
 
 def micro(value):
@@ -33,6 +34,11 @@ def nmos_hv(width, length, fingers):
 def rppd(width, length):
     """Straight rppd resistor of a width and length in um."""
     return RPPD(IhpResParams(w=micro(width), l=micro(length)))
+
+
+def cmim(width, length):
+    """cap_cmim of a plate width and length in um; its first node is the top plate."""
+    return CMIM(IhpCapParams(w=micro(width), l=micro(length)))
 
 
 def rppd_length(resistance, width):

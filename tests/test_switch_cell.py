@@ -6,12 +6,12 @@ import subprocess
 
 import pytest
 
-from ditlay import build, checks, tech
+from ditlay import checks, tech
 from ditlay.primitives import switch_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 
-SWITCH_CELLS = [params.name for params in build.SWITCH_CELLS]
+SWITCH_CELLS = [params.name for params in switch_cell.SIZES]
 
 
 @pytest.mark.parametrize("name", SWITCH_CELLS)

@@ -44,6 +44,10 @@ class ArmParams:
         return f"arm_n{self.cells}_{self.cell.name.removeprefix('switch_cell_')}"
 
 
+# The three sizes that the build writes, all of the 200 um cell
+SIZES = tuple(ArmParams(cells, switch_cell.SIZES[1]) for cells in (2, 3, 4))
+
+
 def netlist(params):
     """The arm as an Hdl21 module, with the switch cell as a submodule."""
     cell = switch_cell.netlist(params.cell)

@@ -102,6 +102,14 @@ class SwitchCellParams:
         }
 
 
+# The three sizes that the build writes
+SIZES = (
+    SwitchCellParams(finger_width=5, fingers=8),
+    SwitchCellParams(finger_width=5, fingers=40),
+    SwitchCellParams(finger_width=10, fingers=70),
+)
+
+
 # Netlist
 
 
