@@ -1,7 +1,8 @@
 """Build of every primitive
 
 `python -m ditlay build` writes build/gds/CELL.gds and build/netlist/CELL.spice
-for every size of every primitive, and prints one line a cell as it goes.
+for every size of every primitive, and build/wells/CELL.spice for every cell
+that holds isolated wells. It prints one line a cell as it goes.
 """
 
 import sys
@@ -10,6 +11,7 @@ from pathlib import Path
 
 import hdl21 as h
 
+from . import wells
 from .primitives import arm, switch_cell
 
 # Primitive modules; each gives its three sizes as SIZES
@@ -34,9 +36,13 @@ def build(root="build"):
     root = Path(root)
     for module, params in cells():
         start = time.monotonic()
-        gds = module.layout(params).write(root / "gds" / f"{params.name}.gds")
-        spice = write_netlist(module.netlist(params), root / "netlist" / f"{params.name}.spice")
-        print(f"built {params.name}: {gds} {spice} ({time.monotonic() - start:.1f} s)", flush=True)
+        canvas = module.layout(params)
+        written = [canvas.write(root / "gds" / f"{params.name}.gds")]
+        written.append(write_netlist(module.netlist(params), root / "netlist" / f"{params.name}.spice"))
+        if canvas.wells:
+            written.append(wells.write_table(params.name, canvas.wells, root / "wells" / f"{params.name}.spice"))
+        files = " ".join(str(path) for path in written)
+        print(f"built {params.name}: {files} ({time.monotonic() - start:.1f} s)", flush=True)
 
 
 def main(argv=None):

@@ -42,6 +42,7 @@ class Canvas:
         self.top = self.layout.create_cell(name)
         self.target = self.top
         self.name = name
+        self.wells = []
         self._layer_index = {}
 
     @contextlib.contextmanager
@@ -82,6 +83,10 @@ class Canvas:
     def label(self, layer, text, x, y, cell=None):
         """A port label on a pin layer of a metal, for example 'Metal2'."""
         (cell or self.target).shapes(self.index(layer + ".pin")).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
+
+    def net_label(self, layer, text, x, y, cell=None):
+        """A label that names an inner net on a metal, on the kit's text purpose; no port."""
+        (cell or self.target).shapes(self.index(layer + ".text")).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
     def port(self, layer, text, x0, y0, x1, y1):
         """A port of the top cell: metal, pin shape and label on one box."""

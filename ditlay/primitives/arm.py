@@ -48,6 +48,11 @@ class ArmParams:
 SIZES = tuple(ArmParams(cells, switch_cell.SIZES[1]) for cells in (2, 3, 4))
 
 
+def instance_name(index):
+    """Hdl21 name of the cell at an index from A; the written netlist adds an x in front."""
+    return f"cell{index + 1}"
+
+
 def netlist(params):
     """The arm as an Hdl21 module, with the switch cell as a submodule."""
     cell = switch_cell.netlist(params.cell)
@@ -55,7 +60,7 @@ def netlist(params):
     arm = devices.module(params.name, PORTS, links)
     nodes = [arm.A] + [getattr(arm, link) for link in links] + [arm.Z]
     for index in range(params.cells):
-        arm.add(cell(S=nodes[index], D=nodes[index + 1], G=arm.G, VDD=arm.VDD, VSS=arm.VSS), name=f"x{index + 1}")
+        arm.add(cell(S=nodes[index], D=nodes[index + 1], G=arm.G, VDD=arm.VDD, VSS=arm.VSS), name=instance_name(index))
     return arm
 
 
@@ -72,6 +77,14 @@ def layout(params):
     offsets = [index * pitch for index in range(params.cells)]
     for offset in offsets:
         canvas.place(child, 0, offset)
+    canvas.wells = [plan.well((f"x{instance_name(index)}",)) for index in range(params.cells)]
+
+    # Name each n-well ring net as the flat schematic does. Nothing else in
+    # the netlist tells the cells' n-well nets apart, so without a label the
+    # extraction names them after Magic's well nodes.
+    x_metal, y_metal = plan.well_metal
+    for index, offset in enumerate(offsets):
+        canvas.net_label("Metal1", f"x{instance_name(index)}_nwell", x_metal, y_metal + offset)
 
     # Drain of each cell to the source of the cell above
     for lower, upper in zip(offsets, offsets[1:]):

@@ -20,7 +20,7 @@ import math
 from dataclasses import dataclass
 from decimal import Decimal
 
-from .. import devices
+from .. import devices, wells
 from ..layout import Canvas
 from ..tech import kit
 from . import guard_ring
@@ -141,13 +141,21 @@ class CellPlan:
     vss_pad: tuple
     well_inner: tuple
     well_outer: tuple
+    well_metal: tuple
     bbox: tuple
+
+    def well(self, path):
+        """The cell's isolated well, for an instance path such as ('x1',)."""
+        x0, y0, x1, y1 = self.well_outer
+        return wells.Well(path, round(x1 - x0, 3), round(y1 - y0, 3))
 
 
 def layout(params):
     """The cell as a Canvas with its ports labelled in the top cell."""
     canvas = Canvas(params.name)
     plan = draw(canvas, params)
+    canvas.wells = [plan.well(())]
+    canvas.net_label("Metal1", "nwell", *plan.well_metal)
     canvas.port("Metal2", "S", *label_box(plan.source_bus))
     canvas.port("Metal2", "D", *label_box(plan.drain_bus))
     canvas.port("Metal2", "G", *plan.gate_pad)
@@ -307,6 +315,7 @@ def draw(canvas, params):
         vss_pad=pads["rb"],
         well_inner=ring.inner,
         well_outer=ring.outer,
+        well_metal=((ring.metal_inner[0] + ring.metal_inner[2]) / 2, (ring.metal_inner[1] + ring.metal_outer[1]) / 2),
         bbox=canvas.bbox(),
     )
 

@@ -1,0 +1,376 @@
+"""Well junctions in simulation
+
+The isolated wells are drawn without the kit's isolbox marker, so neither the
+Hdl21 netlist nor Magic's extraction holds their junctions. The layout
+generator therefore writes a well table (build/wells/CELL.spice) that attaches
+the kit's isolbox model to each well's body net and to the metal net of its
+n-well ring, the net of Rnw. Magic gives the nBuLay region a node of its own,
+named from its coordinates and tied to ground through 1e15 Ohm, and the table
+never attaches to that node.
+
+ngspice makes a new floating node for a name it does not know and says
+nothing, so the table comes in two naming forms, one for each netlist, and the
+proof bench counts the wells that really reach their nets.
+
+Every bench instantiates the cell as xdut with VSS on node 0.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tech import kit
+
+# Instance name of the cell in every bench
+DUT = "xdut"
+
+# Forms of the table, one for each netlist
+FORMS = ("hier", "flat")
+
+# Probe current into each body and out of each n-well in the proof bench, in A.
+# A detached name sees no Rb or Rnw, so the probe drives it far from its bias.
+PROBE_CURRENT = 1e-9
+
+# How close the bias must be for a well to count as attached, in V
+ATTACHED_WITHIN = 0.1
+
+# Frequency of the capacitance measurement, in Hz
+FREQUENCY = 2.45e9
+
+
+class WellError(RuntimeError):
+    """A well table or proof run that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Well:
+    """One isolated well: the instance path of its switch cell and its drawn outer size in um."""
+
+    path: tuple
+    length: float
+    width: float
+
+    def node(self, net, form):
+        """Name of one of the well's nets in the bench, in the naming form of one netlist."""
+        if form == "hier":
+            return ".".join((DUT,) + self.path + (net,))
+        if form == "flat":
+            return DUT + "." + "_".join(self.path + (net,))
+        raise WellError(f"unknown naming form {form!r}")
+
+    @property
+    def inner_area(self):
+        """Area of the isolated p-well inside the ring, in um²."""
+        ring = 2 * _ring_width()
+        return (self.length - ring) * (self.width - ring)
+
+    @property
+    def inner_perimeter(self):
+        ring = 2 * _ring_width()
+        return 2 * ((self.length - ring) + (self.width - ring))
+
+    @property
+    def outer_area(self):
+        return self.length * self.width
+
+    @property
+    def outer_perimeter(self):
+        return 2 * (self.length + self.width)
+
+
+def _ring_width():
+    from .primitives.guard_ring import NWELL_RING_WIDTH
+
+    return NWELL_RING_WIDTH
+
+
+# Table
+
+
+def table_text(cell_name, wells):
+    """The well table of one cell, with one .lib section for each naming form."""
+    lines = [
+        f"* Well table of {cell_name}, written by ditlay's layout generator",
+        f"* One isolbox a well. Instantiate the cell as {DUT} with VSS on node 0,",
+        "* then load the section hier with the Hdl21 netlist or flat with the extracted one.",
+    ]
+    for form in FORMS:
+        lines.append(f".lib {form}")
+        for index, well in enumerate(wells, 1):
+            lines.append(f"xwell{index} {well.node('body', form)} {well.node('nwell', form)} 0 isolbox "
+                         f"l={well.length:.3f}u w={well.width:.3f}u")
+        lines.append(f".endl {form}")
+    return "\n".join(lines) + "\n"
+
+
+def write_table(cell_name, wells, path):
+    """Write a cell's well table."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(table_text(cell_name, wells))
+    return path
+
+
+_TABLE_LINE = re.compile(r"^xwell\d+\s+(\S+)\s+(\S+)\s+0\s+isolbox\s+l=([0-9.]+)u\s+w=([0-9.]+)u$")
+
+
+def read_table(path, form):
+    """(body node, n-well node, l, w) of every well in one section of a table."""
+    path = Path(path)
+    if not path.is_file():
+        raise WellError(f"well table missing: {path}")
+    rows, inside = [], False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line == f".lib {form}":
+            inside = True
+        elif line == f".endl {form}":
+            inside = False
+        elif inside:
+            match = _TABLE_LINE.match(line)
+            if not match:
+                raise WellError(f"{path}:{number}: table line not understood: {line}")
+            rows.append((match.group(1), match.group(2), float(match.group(3)), float(match.group(4))))
+    if not rows:
+        raise WellError(f"{path}: no well in section {form}")
+    return rows
+
+
+# Hand calculation
+
+
+def _models():
+    """Diode models of the kit's diodes.lib, as {name: {parameter: text}}."""
+    text = (kit().ngspice / "models" / "diodes.lib").read_text()
+    models, current = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(".model"):
+            current = line.split()[1]
+            models[current] = {}
+        elif line.startswith("+") and current is not None and "=" in line:
+            name, value = line[1:].split("=", 1)
+            models[current][name.strip()] = value.strip().strip("'")
+        elif not line.startswith("*"):
+            current = None
+    return models
+
+
+def _value(text, xds=0.0):
+    """A model parameter, which may be a formula of xds."""
+    formula = text.replace("**", "^").replace("^", "**")
+    allowed = {"xds": xds, "sqrt": math.sqrt, "ln": math.log}
+    if not re.fullmatch(r"[0-9eE.+\-*/() a-z]*", formula):
+        raise WellError(f"model parameter not understood: {text}")
+    return float(eval(formula, {"__builtins__": {}}, allowed))
+
+
+def _junction(model, area, perimeter, reverse):
+    """Depletion capacitance of one kit diode at a reverse bias, in F."""
+    cj = _value(model.get("cj", "0"))
+    cjsw = _value(model.get("cjsw", "0"))
+    bottom = cj * area * (1 + reverse / _value(model.get("vj", "1"))) ** -_value(model.get("mj", "0.5"))
+    side = cjsw * perimeter * (1 + reverse / _value(model.get("php", "1"))) ** -_value(model.get("mjsw", "0.33"))
+    return bottom + side
+
+
+def hand_capacitance(well, well_bias, substrate_bias):
+    """Junction capacitances of one well from the kit's diode parameters at the drawn size, in F.
+
+    Returns the p-well to n-well capacitance and the n-well to substrate
+    capacitance, at reverse biases well_bias and substrate_bias in V. The
+    corner term of the n-well to substrate junction is the kit's fixed 14.4 um
+    of sidewall.
+    """
+    models = _models()
+    inner = _junction(models["dincaparea_mod"], well.inner_area, well.inner_perimeter, well_bias)
+    outer = _junction(models["doutcaparea_mod"], well.outer_area, well.outer_perimeter, substrate_bias)
+    outer += _junction(models["doutcapcorner_mod"], 0.0, 14.4, substrate_bias)
+    return inner, outer
+
+
+# Proof bench
+
+
+def _deck_lines(cell_name, netlist, table, form, gate_volts, vdd):
+    """Models, the cell with its bias sources, and the well table where one is attached."""
+    library = kit().ngspice / "models"
+    lines = [
+        f"* Well attachment proof of {cell_name}, {form} netlist, gate at {gate_volts} V",
+        f".lib {library / 'cornerMOShv.lib'} mos_tt",
+        f".lib {library / 'cornerRES.lib'} res_typ",
+        f".lib {library / 'cornerDIO.lib'} dio_tt",
+        f".include {Path(netlist).resolve()}",
+        ".temp 27",
+        f"vvdd vdd 0 dc {vdd}",
+        "vfirst first 0 dc 0",
+        "vsecond second 0 dc 0",
+        f"vgate g 0 dc {gate_volts}",
+        f"{DUT} first second g vdd 0 {cell_name}",
+    ]
+    if table is not None:
+        lines.append(f".lib {Path(table).resolve()} {form}")
+    return lines
+
+
+def _probe_lines(nets):
+    """Probe and drive sources on each well's nets."""
+    lines = []
+    for index, (body, nwell, _, _) in enumerate(nets, 1):
+        lines.append(f"iprobebody{index} 0 {body} dc {PROBE_CURRENT}")
+        lines.append(f"iprobewell{index} {nwell} 0 dc {PROBE_CURRENT}")
+        lines.append(f"idrivebody{index} 0 {body} dc 0 ac 0")
+        lines.append(f"idrivewell{index} 0 {nwell} dc 0 ac 0")
+    return lines
+
+
+def _control_lines(nets):
+    """Operating point of each well's nets, then two AC runs a well."""
+    lines = [".control", "op"]
+    for index, (body, nwell, _, _) in enumerate(nets, 1):
+        lines += [
+            f"let body_volts = v({body})",
+            f"let well_volts = v({nwell})",
+            f"echo bias{index} = $&body_volts $&well_volts",
+        ]
+    for index, (body, nwell, _, _) in enumerate(nets, 1):
+        for drive in ("body", "well"):
+            lines += [
+                f"alter @idrive{drive}{index}[acmag] = 1",
+                f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+                f"let body_real = real(v({body}))",
+                f"let body_imag = imag(v({body}))",
+                f"let well_real = real(v({nwell}))",
+                f"let well_imag = imag(v({nwell}))",
+                f"echo drive{index}_{drive} = $&body_real $&body_imag $&well_real $&well_imag",
+                f"alter @idrive{drive}{index}[acmag] = 0",
+            ]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def run_proof(folder, cell_name, netlist, table, form, gate_volts, nets_from=None, vdd=3.3, timeout=300):
+    """Run the proof bench in its own folder and return what it measured.
+
+    The bench biases the cell with both channel ends at 0 V, VDD at vdd and
+    the gate at gate_volts. After .op it prints the body and n-well voltage of
+    every well, then drives a 1 A current at 2.45 GHz into each well's body
+    and then into its n-well, and prints both nets' voltages. nets_from names
+    the table whose nets the bench probes. It defaults to the attached table,
+    and a run without wells probes the nets of the same table, so that both
+    runs measure the same nodes.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nets = read_table(nets_from or table, form)
+    deck = _deck_lines(cell_name, netlist, table, form, gate_volts, vdd) + _probe_lines(nets) + _control_lines(nets)
+    path = folder / "proof.sp"
+    path.write_text("\n".join(deck) + "\n")
+    spiceinit = kit().ngspice / ".spiceinit"
+    (folder / ".spiceinit").write_text(spiceinit.read_text())
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2"}
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise WellError(f"ngspice ran over {timeout} s on {path}") from error
+    (folder / "proof.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise WellError(f"ngspice failed on {path}: {result.stderr[-800:]}")
+    measured = parse_proof(result.stdout, len(nets))
+    measured["wells_attached"] = count_attached(measured["wells"], vdd)
+    return measured
+
+
+def parse_proof(text, wells):
+    """Biases and AC voltages of every well from a proof run; anything missing is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(bias\d+|drive\d+_body|drive\d+_well)\s*=\s*(.+)$", line)
+        if match:
+            try:
+                found[match.group(1)] = [float(word) for word in match.group(2).split()]
+            except ValueError as error:
+                raise WellError(f"proof line not understood: {line}") from error
+    result = {"wells": []}
+    for index in range(1, wells + 1):
+        keys = (f"bias{index}", f"drive{index}_body", f"drive{index}_well")
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise WellError(f"the proof run printed no {', '.join(missing)}")
+        bias, body, well = (found[key] for key in keys)
+        if len(bias) != 2 or len(body) != 4 or len(well) != 4:
+            raise WellError(f"the proof run printed a short line for well {index}")
+        result["wells"].append({
+            "body_volts": bias[0],
+            "well_volts": bias[1],
+            "z": [[complex(body[0], body[1]), complex(well[0], well[1])],
+                  [complex(body[2], body[3]), complex(well[2], well[3])]],
+        })
+    return result
+
+
+def count_attached(measured_wells, vdd):
+    """Wells whose n-well lies within 0.1 V of VDD and whose body lies within 0.1 V of 0 V."""
+    return sum(1 for well in measured_wells
+               if abs(well["well_volts"] - vdd) < ATTACHED_WITHIN and abs(well["body_volts"]) < ATTACHED_WITHIN)
+
+
+def admittance(z):
+    """Inverse of a 2 by 2 impedance matrix, [[body, body-well], [well-body, well]]."""
+    (a, b), (c, d) = z
+    determinant = a * d - b * c
+    if determinant == 0:
+        raise WellError("singular impedance matrix")
+    return [[d / determinant, -b / determinant], [-c / determinant, a / determinant]]
+
+
+def added_capacitance(with_wells, without_wells):
+    """Capacitance that one well adds to its body and to its n-well, in F.
+
+    The well sits between body, n-well and ground, so the difference of the
+    two admittance matrices is its own: the body gains the p-well junction and
+    the n-well gains both junctions.
+    """
+    omega = 2 * math.pi * FREQUENCY
+    y_with = admittance(with_wells)
+    y_without = admittance(without_wells)
+    body = (y_with[0][0] - y_without[0][0]).imag / omega
+    nwell = (y_with[1][1] - y_without[1][1]).imag / omega
+    return body, nwell
+
+
+def main(argv=None):
+    """python -m ditlay.wells CELL NETLIST FORM [FOLDER]: the proof of one cell, off and on."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (3, 4) or argv[2] not in FORMS:
+        print("usage: python -m ditlay.wells CELL NETLIST hier|flat [FOLDER]", file=sys.stderr)
+        return 2
+    cell, netlist, form = argv[:3]
+    folder = Path(argv[3] if len(argv) == 4 else f"build/wells_proof/{cell}_{form}")
+    table = Path("build/wells") / f"{cell}.spice"
+    expected = len(read_table(table, form))
+    worst = 0
+    for gate in (0.0, 3.3):
+        state = "on" if gate else "off"
+        print(f"{cell} {form} {state}: running with and without the well table", flush=True)
+        attached = run_proof(folder / f"{state}_with", cell, netlist, table, form, gate)
+        detached = run_proof(folder / f"{state}_without", cell, netlist, None, form, gate, nets_from=table)
+        print(f"wells_attached = {attached['wells_attached']} of {expected}")
+        for index, (with_wells, without_wells) in enumerate(zip(attached["wells"], detached["wells"]), 1):
+            body, nwell = added_capacitance(with_wells["z"], without_wells["z"])
+            print(f"well{index}_added_body_fF = {body * 1e15:.2f}")
+            print(f"well{index}_added_nwell_fF = {nwell * 1e15:.2f}")
+        if attached["wells_attached"] != expected:
+            worst = 1
+    return worst
+
+
+if __name__ == "__main__":
+    sys.exit(main())
