@@ -10,13 +10,17 @@ import json
 import os
 import re
 import sys
-from decimal import Decimal
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
 
 # Database unit of every layout, in um
 DBU = 0.001
+
+# SI prefixes of the kit's values
+SI_PREFIXES = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"),
+               "u": Decimal("1e-6"), "m": Decimal("1e-3")}
 
 
 class KitError(RuntimeError):
@@ -56,6 +60,15 @@ class Kit:
         """One rule value in um, as a Decimal so that sums stay on the grid."""
         value = self.rules[name]
         return Decimal(str(value).rstrip("u")) if isinstance(value, str) else Decimal(str(value))
+
+    def quantity(self, name):
+        """One kit value in SI units, as a Decimal; '1.5m' is 0.0015 and '40p' is 4e-11."""
+        text = str(self.rules[name]).strip()
+        scale = SI_PREFIXES.get(text[-1:])
+        try:
+            return Decimal(text[:-1]) * scale if scale else Decimal(text)
+        except InvalidOperation:
+            raise KitError(f"kit value {name} = {text!r} is not a number") from None
 
     @functools.cached_property
     def layers(self):

@@ -73,10 +73,19 @@ Findings
      - Attachment lines are written in the naming form of the netlist being
        simulated. Each bench prints wells_attached after .op, and a goal
        holds it at the number of cells. A loss row has no 'tool:' fallback.
-     - The well table, and the attachment proof bench with a test that a
-       patch misspelling one attachment fails the count, built with the
-       well-junction model (step 2). Not built yet, listed on signoff/pending
-       as ditlay:review:R3.
+     - The layout generator writes each cell's well table in both naming
+       forms. ``tests/test_wells.py::test_wells_attach_and_add_their_junction_capacitance``
+       runs the proof bench on switch_cell_w40 and arm_n2_w200, on the
+       schematic and the extracted netlist, off and on. It holds
+       wells_attached at the number of wells, and the capacitance each well
+       adds within 10 % of the hand calculation from the kit's diode
+       parameters. ``test_misspelled_attachment_fails_the_count`` applies
+       the patch tests/faults/well_misspelled.patch to a copy. The arm labels
+       each cell's n-well ring net with its flat schematic name, because
+       nothing else in the netlist tells those nets apart and the extraction
+       would name them after Magic's well nodes. The goal that holds
+       wells_attached in every sign-off bench comes with the benches (step 6).
+       Not built yet, listed on signoff/pending as ditlay:review:R3.
    * - R4
      - NF against insertion loss fails on a correct switch.
      - For a passive network at the simulation temperature, NF − IL equals
@@ -124,9 +133,10 @@ Findings
      - Medium
      - dc_block splits a value into parallel plates of at most 75 by 75 um.
        Its sizes are 2, 6 and 15 pF.
-     - A dc_block test that a request over one plate is split, and DRC of the
-       15 pF size, built with the DC block (step 2). Not built yet, listed on
-       signoff/pending as ditlay:review:R7.
+     - ``tests/test_dc_block.py::test_request_over_one_plate_is_split`` and
+       ``test_request_just_past_the_plate_limit_is_split``, and the drc item
+       of dc_block_c15p (two plates) in ``signoff run
+       signoff/primitives.toml``. Built with the DC block.
    * - R8
      - A switching time taken against its own final value passes a path
        that never connects.

@@ -56,4 +56,4 @@ def test_rppd_length_gives_its_value_in_ngspice(tmp_path, ohms):
     length = switch_cell.devices.rppd_length(ohms, "0.5")
     simulated = _ngspice_resistance(tmp_path, "0.5", length)
     print(f"{ohms:.0f} Ohm asked, l = {length} um, ngspice gives {simulated:.0f} Ohm at tt")
-    assert abs(simulated / ohms - 1) < 0.03
+    assert abs(simulated / ohms - 1) < 0.005

@@ -5,7 +5,7 @@ each cell's Rg, all inside one substrate guard ring on VSS. Ports are A, Z, G,
 VDD and VSS.
 
 The cells are stacked upwards. Each cell's drain bus joins the source bus of
-the cell above on Metal4, and the cells' G, VDD and VSS pads run out on Metal3
+the cell above on Metal4 as wide as the buses, and the cells' G, VDD and VSS pads run out on Metal3
 to three Metal4 lines on the right of the stack.
 """
 
@@ -20,8 +20,7 @@ PORTS = ("A", "Z", "G", "VDD", "VSS")
 # Space between stacked cells, which holds the three port runs, in um
 CELL_GAP = 6.0
 
-# Width of the Metal4 links and port lines, in um
-LINK_WIDTH = 2.0
+# Width of the Metal4 port lines, in um
 LINE_WIDTH = 1.0
 
 # Space from the cells to the substrate ring, in um
@@ -86,17 +85,13 @@ def layout(params):
     for index, offset in enumerate(offsets):
         canvas.net_label("Metal1", f"x{instance_name(index)}_nwell", x_metal, y_metal + offset)
 
-    # Drain of each cell to the source of the cell above
+    # Drain of each cell to the source of the cell above, on the buses' top metal
     for lower, upper in zip(offsets, offsets[1:]):
         drain = _shift(plan.drain_bus, lower)
         source = _shift(plan.source_bus, upper)
         left = max(drain[0], source[0])
         right = min(drain[2], source[2])
-        middle = (left + right) / 2
-        half = min(LINK_WIDTH, right - left) / 2
-        canvas.via_stack("Metal2", "Metal4", middle - half, drain[1], middle + half, drain[3])
-        canvas.via_stack("Metal2", "Metal4", middle - half, source[1], middle + half, source[3])
-        canvas.box("Metal4", middle - half, drain[1], middle + half, source[3])
+        canvas.box(switch_cell.BUS_TOP, left, drain[1], right, source[3])
 
     # Port runs under each cell out to three lines on the right
     lines = {"G": x1 + 2.0, "VSS": x1 + 4.0, "VDD": x1 + 6.0}

@@ -30,8 +30,14 @@ PORTS = ("D", "S", "G", "VDD", "VSS")
 # Body-tap active to device active, in um; Magic joins them up to 1.1 um
 TAP_GAP = 0.5
 
-# Widths of the source and drain buses on Metal2, in um
-BUS_WIDTH = 2.0
+# Width of the source and drain buses, in um, and their top metal. Each bus
+# runs on Metal2 to Metal4 in parallel, because a single Metal2 bus added a
+# third to the on-resistance of the 700 um cell after extraction.
+BUS_WIDTH = 3.0
+BUS_TOP = "Metal4"
+
+# Width of each source and drain stripe on Metal2 and Metal3, in um
+STRIPE_WIDTH = 0.5
 
 # Pitch of the three resistor rows below the well, in um
 ROW_PITCH = 2.5
@@ -201,26 +207,29 @@ def draw(canvas, params):
         canvas.place(tap_cell, x, 0)
     right = x + tap_width
 
-    # Source and drain stripes up to Metal2
+    # Source and drain stripes on Metal2 and Metal3, out to their buses
     via = float(rules.rule("V1_a"))
     endcap = float(rules.rule("V1_c1"))
     stripe_half = via / 2 + endcap
+    half = STRIPE_WIDTH / 2
     source_top = -1.2
     drain_bottom = finger + 1.2
     for centre, is_source in stripes:
         canvas.via_stack("Metal1", "Metal2", centre - stripe_half, 0, centre + stripe_half, finger)
-        if is_source:
-            canvas.box("Metal2", centre - 0.13, source_top, centre + 0.13, finger)
-        else:
-            canvas.box("Metal2", centre - 0.13, 0, centre + 0.13, drain_bottom)
+        canvas.via_stack("Metal2", "Metal3", centre - half, 0, centre + half, finger)
+        for metal in ("Metal2", "Metal3"):
+            if is_source:
+                canvas.box(metal, centre - half, source_top, centre + half, finger)
+            else:
+                canvas.box(metal, centre - half, 0, centre + half, drain_bottom)
     sources = [centre for centre, is_source in stripes if is_source]
     drains = [centre for centre, is_source in stripes if not is_source]
-    source_bus = (min(sources) - 0.13, source_top - BUS_WIDTH, max(sources) + 0.13, source_top)
-    drain_bus = (min(drains) - 0.13, drain_bottom, max(drains) + 0.13, drain_bottom + BUS_WIDTH)
+    source_bus = (min(sources) - half, source_top - BUS_WIDTH, max(sources) + half, source_top)
+    drain_bus = (min(drains) - half, drain_bottom, max(drains) + half, drain_bottom + BUS_WIDTH)
     if len(drains) == 1:
         drain_bus = (drains[0] - BUS_WIDTH / 2, drain_bottom, drains[0] + BUS_WIDTH / 2, drain_bottom + BUS_WIDTH)
-    canvas.box("Metal2", *source_bus)
-    canvas.box("Metal2", *drain_bus)
+    canvas.via_stack("Metal2", BUS_TOP, *source_bus)
+    canvas.via_stack("Metal2", BUS_TOP, *drain_bus)
 
     # Gate strap: poly bar with contacts over each finger, Metal1 bar over it
     contact = float(rules.rule("Cnt_a"))
@@ -259,7 +268,7 @@ def draw(canvas, params):
     # Resistor rows below the well
     lengths = {name: float(value) for name, value in params.resistor_lengths().items()}
     width = float(params.resistor_width)
-    top_row = ring.outer[1] - 2.0
+    top_row = min(ring.outer[1], source_bus[1]) - 2.0
     rows = {"rb": top_row, "rg": top_row - ROW_PITCH, "rnw": top_row - 2 * ROW_PITCH}
     first = ring.metal_outer[0] + 0.8
     starts = {"rnw": first, "rg": first + 2.0, "rb": first + 4.0}

@@ -1,0 +1,321 @@
+"""rppd array: refusals, netlist, layout and values in ngspice"""
+
+import os
+import re
+import subprocess
+from dataclasses import replace
+from decimal import Decimal
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ditlay import build, checks, tech
+from ditlay.layout import Canvas
+from ditlay.primitives import resistor_array
+from ditlay.primitives.resistor_array import ResistorArrayParams
+
+ROOT = Path(__file__).resolve().parents[1]
+
+ARRAYS = [params.name for params in resistor_array.SIZES]
+
+# Relative tolerance of a simulated value against the hand formula. With the
+# model card's xw in the formula, the three sizes agree within 0.001 % at tt
+# and 0.1 V, so 0.5 % leaves room for printed digits and nothing else.
+# A factor of 2 or a swapped connection is 50 % or more off.
+TOLERANCE = 0.005
+
+
+# Kit model values
+
+
+def _section(text, name, path):
+    """Lines of one .LIB section of a corner file."""
+    match = re.search(rf"^\.LIB\s+{name}\s*$(.*?)^\.ENDL\s+{name}\s*$", text, re.M | re.S | re.I)
+    if not match:
+        pytest.fail(f"{path}: no section {name}")
+    return match.group(1)
+
+
+def _number(pattern, text, where):
+    """One number that a pattern captures, or a failed test that names the file."""
+    match = re.search(pattern, text, re.M | re.I)
+    if not match:
+        pytest.fail(f"{where}: no match for {pattern}")
+    return float(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def model():
+    """rppd values of the kit's typical models: rsh in Ohm, widenings in um, rzspec in Ohm m."""
+    models = tech.kit().ngspice / "models"
+    corners = models / "cornerRES.lib"
+    library = models / "resistors_mod.lib"
+    typical = _section(corners.read_text(), "res_typ", corners)
+    subcircuit = re.search(r"^\.subckt\s+rppd\s.*?^\.ends\s+rppd", library.read_text(), re.M | re.S | re.I)
+    if not subcircuit:
+        pytest.fail(f"{library}: no subcircuit rppd")
+    body = subcircuit.group(0)
+    card = body[body.lower().index(".model res_rppd"):]
+    values = {
+        "rsh": _number(r"^\s*\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)", typical, corners),
+        "widening": _number(r"^\+\s*weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", body, library) * 1e6,
+        "card_widening": _number(r"^\+\s*xw\s*=\s*([0-9.eE+-]+)", card, library),
+        "rzspec": _number(r"^\+\s*rzspec\s*=\s*([0-9.eE+-]+)", body, library),
+    }
+    print(f"\nrppd at tt: {values}")
+    return values
+
+
+def unit_ohms(model, width, length, card_widening=True):
+    """One straight rppd: sheet resistance over the effective width and a head at each end.
+
+    ngspice's r3_cmc adds the model card's xw to the subcircuit's weff, so the
+    effective width is w + 0.006 um + xw.
+    """
+    width, length = float(width), float(length)
+    effective = width + model["widening"] + (model["card_widening"] if card_widening else 0.0)
+    return model["rsh"] * length / effective + 2 * model["rzspec"] / (width * 1e-6)
+
+
+def array_ohms(model, params, card_widening=True):
+    """The array from its units, in series or in parallel."""
+    unit = unit_ohms(model, params.width, params.length, card_widening)
+    return unit * params.units if params.connection == "series" else unit / params.units
+
+
+# ngspice
+
+
+def _ngspice_ohms(folder, netlist, name):
+    """Resistance from A to B of a subcircuit in a netlist file, from an ngspice .op at tt and 27 C."""
+    kit = tech.kit()
+    ports = checks.read_spice(netlist)[name].ports
+    nodes = {"A": "a", "B": "0", "VSS": "0"}
+    if sorted(ports) != sorted(nodes):
+        pytest.fail(f"{netlist}: ports {ports}, not A, B and VSS")
+    (folder / ".spiceinit").write_text(f"osdi '{kit.ngspice / 'osdi' / 'r3_cmc.osdi'}'\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"* {name} from A to B at tt\n"
+        f".lib {kit.ngspice / 'models' / 'cornerRES.lib'} res_typ\n"
+        f".include {netlist}\n"
+        ".temp 27\n"
+        "vsense a 0 dc 0.1\n"
+        f"xdut {' '.join(nodes[port] for port in ports)} {name}\n"
+        ".control\nop\nprint 0.1/(-i(vsense))\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    for line in result.stdout.splitlines():
+        if line.startswith("0.1/(-i(vsense))"):
+            return float(line.split("=")[1])
+    pytest.fail(f"no resistance printed for {name}:\n{result.stdout}\n{result.stderr}")
+
+
+def _simulate(folder, params):
+    """Write the array's netlist into a folder and simulate it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = build.write_netlist(resistor_array.netlist(params), folder / f"{params.name}.spice")
+    return _ngspice_ohms(folder, netlist, params.name)
+
+
+# Refusals
+
+
+def test_no_units_is_refused():
+    with pytest.raises(ValueError, match="at least 1"):
+        ResistorArrayParams(width="0.5", length=10, units=0)
+
+
+def test_one_unit_is_taken():
+    assert ResistorArrayParams(width="0.5", length=10, units=1).name == "resistor_array_s1_w0p5_l10"
+
+
+def test_units_that_are_no_whole_number_are_refused():
+    with pytest.raises(ValueError, match="whole number"):
+        ResistorArrayParams(width="0.5", length=10, units=2.5)
+
+
+def test_unknown_connection_is_refused():
+    with pytest.raises(ValueError, match="connection 'ladder' is unknown"):
+        ResistorArrayParams(width="0.5", length=10, units=2, connection="ladder")
+
+
+def test_connection_is_case_sensitive():
+    with pytest.raises(ValueError, match="is unknown"):
+        ResistorArrayParams(width="0.5", length=10, units=2, connection="Series")
+
+
+def test_width_off_the_10nm_grid_is_refused():
+    with pytest.raises(ValueError, match="width 0.505 um is not on the 10 nm grid"):
+        ResistorArrayParams(width="0.505", length=10, units=2)
+
+
+def test_width_on_the_grid_is_taken():
+    assert ResistorArrayParams(width="0.51", length=10, units=2).width == Decimal("0.51")
+
+
+def test_width_under_the_kit_minimum_is_refused():
+    least = tech.kit().rule("Rppd_a")
+    with pytest.raises(ValueError, match="under the kit's rppd minimum"):
+        ResistorArrayParams(width=least - Decimal("0.01"), length=10, units=2)
+
+
+def test_width_at_the_kit_minimum_is_taken():
+    ResistorArrayParams(width=tech.kit().rule("Rppd_a"), length=10, units=2)
+
+
+def test_length_off_the_10nm_grid_is_refused():
+    with pytest.raises(ValueError, match="length 10.005 um is not on the 10 nm grid"):
+        ResistorArrayParams(width="0.5", length="10.005", units=2)
+
+
+def test_length_under_the_kit_minimum_is_refused():
+    least = tech.kit().rule("rppd_minL")
+    with pytest.raises(ValueError, match="length 0.49 um is under the kit's rppd minimum"):
+        ResistorArrayParams(width="0.5", length=least - Decimal("0.01"), units=2)
+
+
+def test_length_at_the_kit_minimum_is_taken():
+    ResistorArrayParams(width="0.5", length=tech.kit().rule("rppd_minL"), units=2)
+
+
+def test_width_that_is_no_number_is_refused():
+    with pytest.raises(ValueError, match="not a number"):
+        ResistorArrayParams(width="wide", length=10, units=2)
+
+
+def test_names_carry_size_and_form():
+    names = [params.name for params in resistor_array.SIZES]
+    print(f"sizes: {names}")
+    assert names == ["resistor_array_s2_w2_l1", "resistor_array_p4_w2_l2", "resistor_array_s8_w0p5_l10"]
+    assert len({params.units for params in resistor_array.SIZES}) == 3
+    assert {params.connection for params in resistor_array.SIZES} == {"series", "parallel"}
+
+
+# Netlist
+
+
+@pytest.mark.parametrize("params", resistor_array.SIZES, ids=ARRAYS)
+def test_netlist_joins_the_units(tmp_path, params):
+    netlist = build.write_netlist(resistor_array.netlist(params), tmp_path / f"{params.name}.spice")
+    cell = checks.read_spice(netlist)[params.name]
+    units = [instance for instance in cell.instances if instance.model == "rppd"]
+    print(f"{params.name}: {[instance.nodes for instance in units]}")
+    assert cell.ports == ["A", "B", "VSS"]
+    assert len(units) == len(cell.instances) == params.units
+    for instance in units:
+        assert instance.nodes[2] == "VSS"
+        assert instance.params["w"] == f"{params.width.normalize():f}u"
+        assert instance.params["l"] == f"{params.length.normalize():f}u"
+    if params.connection == "series":
+        chain = ["A"] + [f"n{index}" for index in range(1, params.units)] + ["B"]
+        assert [instance.nodes[:2] for instance in units] == [list(pair) for pair in zip(chain, chain[1:])]
+    else:
+        assert all(instance.nodes[:2] == ["A", "B"] for instance in units)
+
+
+# Values in ngspice
+
+
+def test_model_values_equal_the_tech_json(model):
+    rules = tech.kit().rules
+    print(f"tech json: rppdG2_rspec {rules['rppdG2_rspec']}, rppdG2_lwd {rules['rppdG2_lwd']}, "
+          f"rppd_rzspec {rules['rppd_rzspec']}")
+    assert model["rsh"] == float(rules["rppdG2_rspec"])
+    assert model["widening"] == pytest.approx(float(rules["rppdG2_lwd"].rstrip("u")), abs=1e-9)
+    assert model["rzspec"] == float(rules["rppd_rzspec"])
+
+
+def test_hand_formula_matches_the_kit_pcell_label(model):
+    # The kit's PCell writes its own value into a label; it leaves out the card's xw
+    canvas = Canvas("label")
+    unit = canvas.pcell("rppd", {"w": "0.5u", "l": "10u"})
+    texts = [shape.text.string for shape in unit.each_shape(canvas.index("TEXT")) if shape.is_text()]
+    labelled = [float(text.split("r=")[1]) for text in texts if text.startswith("rppd r=")]
+    formula = unit_ohms(model, "0.5", "10", card_widening=False)
+    print(f"PCell label {labelled}, hand formula without xw {formula:.2f} Ohm")
+    assert len(labelled) == 1
+    assert labelled[0] == pytest.approx(formula, rel=1e-5)
+
+
+@pytest.mark.parametrize("params", resistor_array.SIZES, ids=ARRAYS)
+def test_value_in_ngspice_equals_the_hand_formula(tmp_path, model, params):
+    simulated = _simulate(tmp_path, params)
+    expected = array_ohms(model, params)
+    without = array_ohms(model, params, card_widening=False)
+    print(f"{params.name}: ngspice {simulated:.6g} Ohm, formula {expected:.6g} Ohm "
+          f"({simulated / expected - 1:+.4%}); without the card's xw {without:.6g} Ohm "
+          f"({simulated / without - 1:+.3%})")
+    assert abs(simulated / expected - 1) < TOLERANCE
+
+
+@pytest.mark.parametrize("params", resistor_array.SIZES, ids=ARRAYS)
+def test_tolerance_catches_a_swap_and_a_factor_of_two(tmp_path, model, params):
+    expected = array_ohms(model, params)
+    other = "parallel" if params.connection == "series" else "series"
+    for wrong in (replace(params, connection=other), replace(params, units=2 * params.units)):
+        simulated = _simulate(tmp_path / wrong.name, wrong)
+        print(f"{wrong.name} against {params.name}: {simulated:.4g} Ohm, formula {expected:.4g} Ohm "
+              f"({simulated / expected - 1:+.1%})")
+        assert abs(simulated / expected - 1) > TOLERANCE
+
+
+# Layout
+
+
+@pytest.mark.parametrize("params", resistor_array.SIZES, ids=ARRAYS)
+def test_layout_places_every_unit_and_one_tap(tmp_path, params):
+    gds = resistor_array.layout(params).write(tmp_path / f"{params.name}.gds")
+    netlist = build.write_netlist(resistor_array.netlist(params), tmp_path / f"{params.name}.spice")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(params.name)
+    placed = {}
+    for instance in top.each_inst():
+        name = instance.cell.name.split("$")[0]
+        placed[name] = placed.get(name, 0) + 1
+    print(f"{params.name}: placed {placed}")
+    assert placed.get("rppd") == params.units
+    assert placed.get("ptap1") == 1
+    assert checks.port_faults(netlist, gds, params.name) == []
+
+
+def test_units_sit_at_the_least_pitch_of_the_spacing_rules():
+    canvas = Canvas("pitch")
+    rules = canvas.kit
+    for width in ("0.5", "2"):
+        unit = canvas.pcell("rppd", {"w": f"{width}u", "l": "10u"})
+        salblock = float(width) + 2 * float(rules.rule("Sal_c"))
+        pitch = resistor_array.unit_pitch(canvas, unit)
+        print(f"w = {width} um: SalBlock {salblock} um wide, pitch {pitch} um")
+        assert pitch == pytest.approx(salblock + float(rules.rule("Sal_b")), abs=1e-9)
+
+
+# Extraction
+
+
+@pytest.mark.parametrize("params", resistor_array.SIZES, ids=ARRAYS)
+def test_extracted_units_and_value(built, signoff_command, model, tmp_path, params):
+    name = params.name
+    print(f"signoff extract {name}")
+    result = subprocess.run([signoff_command, "extract", "signoff/primitives.toml", name],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode == 0
+    extracted = ROOT / "build" / "extracted" / f"{name}.spice"
+
+    # LVS merges series units, so count them here
+    units = [instance for instance in checks.read_spice(extracted)[name].instances if instance.model == "rppd"]
+    print(f"{name}: {len(units)} rppd extracted: {[(unit.nodes, unit.params) for unit in units]}")
+    assert len(units) == params.units
+    for unit in units:
+        assert unit.nodes[2] == "VSS"
+        assert Decimal(unit.params["w"].rstrip("u")) == params.width
+        assert Decimal(unit.params["l"].rstrip("u")) == params.length
+
+    # Value of the extracted netlist
+    simulated = _ngspice_ohms(tmp_path, extracted, name)
+    expected = array_ohms(model, params)
+    print(f"{name}: extracted {simulated:.6g} Ohm, formula {expected:.6g} Ohm ({simulated / expected - 1:+.4%})")
+    assert abs(simulated / expected - 1) < TOLERANCE

@@ -23,10 +23,16 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | --- | --- | --- | --- |
 | Switch cell | ditlay/primitives/switch_cell.py | switch_cell_w40, switch_cell_w200, switch_cell_w700 | D, S, G, VDD, VSS |
 | Stacked arm | ditlay/primitives/arm.py | arm_n2_w200, arm_n3_w200, arm_n4_w200 | A, Z, G, VDD, VSS |
+| DC block | ditlay/primitives/dc_block.py | dc_block_c2p, dc_block_c6p, dc_block_c15p | A, B |
+| rppd array | ditlay/primitives/resistor_array.py | resistor_array_s2_w2_l1, resistor_array_p4_w2_l2, resistor_array_s8_w0p5_l10 | A, B, VSS |
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default.
 
-An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G.
+An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. The source and drain buses run on Metal2 to Metal4 in parallel, and each cell's drain bus joins the source bus of the cell above on Metal4.
+
+A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with A on the top plates (TopMetal1) and B on the bottom plates (Metal5). You give the capacitance in pF. A value over one plate's limit (the kit's 8 pF for one cmim, or 5625 um² by rule MIM.g) is split into more plates.
+
+An rppd array joins straight rppd units of one width and length in series or in parallel from A to B. Each unit's substrate terminal and one substrate tap are on VSS. The cell name gives the form and unit count (s2, p4), then the unit width and length in um (w0p5 is 0.5 um). Magic names the inner nodes of a series array from their coordinates, so a bench cannot probe them by their schematic names on the extracted netlist.
 
 The rings are drawn by ditlay/primitives/guard_ring.py. Kit paths, layers and rule values come from ditlay/tech.py, which reads the kit's own files.
 
@@ -36,7 +42,24 @@ The rings are drawn by ditlay/primitives/guard_ring.py. Kit paths, layers and ru
 make build
 ```
 
-This runs `python -m ditlay build`, which writes build/gds/CELL.gds and build/netlist/CELL.spice for every cell, one line a cell.
+This runs `python -m ditlay build`, which writes build/gds/CELL.gds and build/netlist/CELL.spice for every cell, one line a cell. For every cell that holds isolated wells it also writes the well table build/wells/CELL.spice.
+
+## Well junctions in simulation
+
+The isolated wells are drawn without the kit's isolbox marker, so neither the Hdl21 netlist nor the extracted one holds their junctions. The well table puts them back. It attaches the kit's isolbox model to each well's body net and to the metal net of its n-well ring, with the well's drawn outer length and width. It has one section for each naming form:
+
+| Section | Netlist | Example node |
+| --- | --- | --- |
+| hier | Hdl21 netlist (build/netlist) | xdut.xcell1.body |
+| flat | extracted netlist (`signoff extract`) | xdut.xcell1_body |
+
+A bench instantiates the cell as xdut with VSS on node 0 and loads the section that fits its netlist, for example `.lib build/wells/arm_n2_w200.spice flat`. ngspice makes a new floating node for a name it does not know and says nothing, so you run the proof bench on any new cell:
+
+```
+python -m ditlay.wells arm_n2_w200 build/netlist/arm_n2_w200.spice hier
+```
+
+It prints wells_attached, the number of wells whose n-well lies within 0.1 V of VDD and whose body lies within 0.1 V of 0 V after .op, and the capacitance that each well adds to its body and its n-well at 2.45 GHz. It exits non-zero when a well is not attached.
 
 ## Sign-off
 
