@@ -53,3 +53,18 @@ def test_layers_come_from_the_kit_layer_table():
 def test_unknown_layer_is_refused():
     with pytest.raises(tech.KitError, match="Nolayer.drawing"):
         tech.Kit().layer("Nolayer")
+
+
+def test_quantity_reads_si_prefixes():
+    kit = tech.Kit()
+    print(f"cmim_caspec = {kit.quantity('cmim_caspec')}, cmim_maxC = {kit.quantity('cmim_maxC')}")
+    assert kit.quantity("cmim_caspec") == tech.Decimal("0.0015")
+    assert kit.quantity("cmim_maxC") == tech.Decimal("8e-12")
+    assert kit.quantity("Rppd_a") == tech.Decimal("0.5")
+
+
+def test_garbled_quantity_is_refused():
+    kit = tech.Kit()
+    kit.rules["garbled_value"] = "1.5q"
+    with pytest.raises(tech.KitError, match="garbled_value"):
+        kit.quantity("garbled_value")
