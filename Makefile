@@ -5,7 +5,7 @@ VENV := .venv
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv build test lock signoff clean
+.PHONY: all venv build test lock ringcheck signoff clean
 
 all: venv build signoff
 
@@ -24,6 +24,10 @@ build: venv
 
 test: venv
 	$(VENV)/bin/python -m pytest
+
+# Substrate and n-well rings of every arm, switch cell and ring cell
+ringcheck: build
+	$(VENV)/bin/python -m ditlay.ringcheck build/gds/arm_*.gds build/gds/switch_cell_*.gds build/gds/*_ring_*.gds
 
 # Copy the specification's locked limits into the project
 lock:

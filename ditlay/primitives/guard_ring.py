@@ -6,17 +6,33 @@ Two rings drawn with klayout.db around an inner box:
 - the n-well ring, which closes an nBuLay box into an isolated p-well and
   carries a closed n+ contact ring for the well's bias.
 
+The switch cell and the arm draw these rings around their own devices with
+nwell_ring() and substrate_ring(). Each ring is also a cell of its own at three
+sizes of each kind, with one port on its contact ring: VSS on the substrate
+ring, NW on the n-well ring. The n-well ring cell encloses an empty isolated
+p-well with no tap inside: the devices placed in the well bring their own
+body taps within reach of their active, as the switch cell does, and a lone tap
+far from them would extract as an island of its own.
+
 The kit's isolbox PCell is not used for the n-well ring because it draws the
 Recog.diode marker even when its diode_layer parameter is 'nil' (its code tests
 the string's truth), and the marker makes the well a device in LVS.
 """
 
 from dataclasses import dataclass
+from decimal import Decimal
 
-# Default ring widths in um. The n-well ring width is the isolbox PCell's
-# narrow choice, the substrate ring width is the least width of the kit's ptap1.
+from .. import devices
+from ..layout import Canvas
+from ..tech import kit
+
+# Default n-well ring width in um, the isolbox PCell's narrow choice. The
+# substrate ring is as wide as the kit's narrowest ptap1 (ptap1_minLW).
 NWELL_RING_WIDTH = 1.05
-SUBSTRATE_RING_WIDTH = 0.78
+
+# Widest n-well ring cell in um. The kit's DRC deck passes 2.5 um rings around
+# 1.46 and 10 um boxes and fails a 3 um ring around a 10 um box on NBL.b.
+NWELL_RING_WIDEST = 2.5
 
 
 @dataclass(frozen=True)
@@ -70,7 +86,7 @@ def _contact_ring(canvas, inner, outer):
     # Metal over the contacts
     half = size / 2 + endcap
     metal_outer = _grow(outer, -(middle - half))
-    metal_inner = _grow(inner, -(middle - half))
+    metal_inner = _grow(inner, middle - half)
     canvas.ring("Metal1", metal_inner, metal_outer[2] - metal_inner[2])
     return metal_inner, metal_outer
 
@@ -94,9 +110,11 @@ def nwell_ring(canvas, inner, width=NWELL_RING_WIDTH):
     return RingBoxes(inner, outer, metal_inner, metal_outer)
 
 
-def substrate_ring(canvas, inner, width=SUBSTRATE_RING_WIDTH):
+def substrate_ring(canvas, inner, width=None):
     """P+ substrate tap ring; inner is the ring's inner active edge in um."""
     kit = canvas.kit
+    if width is None:
+        width = float(kit.rule("ptap1_minLW"))
     outer = _grow(inner, width)
 
     # P+ active and its implant
@@ -106,3 +124,111 @@ def substrate_ring(canvas, inner, width=SUBSTRATE_RING_WIDTH):
     metal_inner, metal_outer = _contact_ring(canvas, inner, outer)
     return RingBoxes(inner, outer, metal_inner, metal_outer)
 
+
+# Ring cells
+
+KINDS = ("substrate", "nwell")
+
+# Port of each kind of ring cell, on its contact ring's Metal1
+PORT = {"substrate": "VSS", "nwell": "NW"}
+
+
+@dataclass(frozen=True)
+class RingParams:
+    """One ring cell: kind, inner box in um and ring width in um (None for the default)."""
+
+    kind: str
+    inner_width: Decimal
+    inner_height: Decimal
+    width: Decimal = None
+
+    def __post_init__(self):
+        object.__setattr__(self, "inner_width", Decimal(str(self.inner_width)))
+        object.__setattr__(self, "inner_height", Decimal(str(self.inner_height)))
+        if self.width is not None:
+            object.__setattr__(self, "width", Decimal(str(self.width)))
+        self.check()
+
+    def check(self):
+        """Refuse rings that the kit's rules or the generator do not allow."""
+        if self.kind not in KINDS:
+            raise ValueError(f"ring kind {self.kind!r} is not one of {', '.join(KINDS)}")
+        least = self.least_inner()
+        for side in (self.inner_width, self.inner_height):
+            if (side * 200) % 1 != 0:
+                raise ValueError(f"inner side {side} um is not on the 5 nm grid")
+            if side < least:
+                raise ValueError(f"inner side {side} um is under the least {least} um of a {self.kind} ring")
+        if (self.ring_width * 200) % 1 != 0:
+            raise ValueError(f"ring width {self.ring_width} um is not on the 5 nm grid")
+        if self.ring_width < self.default_width():
+            raise ValueError(f"ring width {self.ring_width} um is under the least {self.default_width()} um "
+                             f"of a {self.kind} ring")
+        if self.kind == "nwell" and self.ring_width > Decimal(str(NWELL_RING_WIDEST)):
+            raise ValueError(f"ring width {self.ring_width} um is over the widest {NWELL_RING_WIDEST} um "
+                             f"of an n-well ring")
+
+    def default_width(self):
+        """Least and default ring width in um."""
+        if self.kind == "substrate":
+            return kit().rule("ptap1_minLW")
+        return Decimal(str(NWELL_RING_WIDTH))
+
+    def least_inner(self):
+        """Least side of the inner box in um, from the space and enclosed-area rules of the ring's layers.
+
+        The substrate ring's pSD hole is the inner box less pSD_c1 on each
+        side. The Metal1 ring sits on the middle of its active band, so its
+        hole is larger than the inner box.
+        """
+        rules = kit()
+        if self.kind == "nwell":
+            least = max(rules.rule("NW_b"), rules.rule("M1_b"))
+        else:
+            implant = max(rules.rule("pSD_b"), rules.rule("pSD_l").sqrt()) + 2 * rules.rule("pSD_c1")
+            least = max(implant, rules.rule("M1_b"), rules.rule("Act_b"), rules.rule("Act_e").sqrt())
+        return (least * 200).to_integral_value(rounding="ROUND_CEILING") / 200
+
+    @property
+    def ring_width(self):
+        return self.width if self.width is not None else self.default_width()
+
+    @property
+    def name(self):
+        def text(value):
+            return f"{value.normalize():f}".replace(".", "p")
+
+        name = f"{self.kind}_ring_{text(self.inner_width)}x{text(self.inner_height)}"
+        if self.ring_width != self.default_width():
+            name += f"_r{text(self.ring_width)}"
+        return name
+
+
+# The three sizes of each kind that the build writes
+SIZES = (
+    RingParams("substrate", 20, 10),
+    RingParams("substrate", 100, 50),
+    RingParams("substrate", 110, 110),
+    RingParams("nwell", 10, 6),
+    RingParams("nwell", 40, 10),
+    RingParams("nwell", 80, 20),
+)
+
+
+def netlist(params):
+    """The ring as an Hdl21 module with its one port and no device."""
+    return devices.module(params.name, (PORT[params.kind],))
+
+
+def layout(params):
+    """The ring around the box (0, 0) to (inner_width, inner_height), its port labelled on the contact ring."""
+    canvas = Canvas(params.name)
+    inner = (0.0, 0.0, float(params.inner_width), float(params.inner_height))
+    draw = substrate_ring if params.kind == "substrate" else nwell_ring
+    ring = draw(canvas, inner, float(params.ring_width))
+
+    # Port on the bottom side of the metal ring, at its middle
+    middle = (ring.metal_outer[0] + ring.metal_outer[2]) / 2
+    half = (ring.metal_inner[1] - ring.metal_outer[1]) / 2
+    canvas.port("Metal1", PORT[params.kind], middle - half, ring.metal_outer[1], middle + half, ring.metal_inner[1])
+    return canvas

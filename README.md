@@ -23,6 +23,8 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | --- | --- | --- | --- |
 | Switch cell | ditlay/primitives/switch_cell.py | switch_cell_w40, switch_cell_w200, switch_cell_w700 | D, S, G, VDD, VSS |
 | Stacked arm | ditlay/primitives/arm.py | arm_n2_w200, arm_n3_w200, arm_n4_w200 | A, Z, G, VDD, VSS |
+| Substrate ring | ditlay/primitives/guard_ring.py | substrate_ring_20x10, substrate_ring_100x50, substrate_ring_110x110 | VSS |
+| N-well ring | ditlay/primitives/guard_ring.py | nwell_ring_10x6, nwell_ring_40x10, nwell_ring_80x20 | NW |
 | DC block | ditlay/primitives/dc_block.py | dc_block_c2p, dc_block_c6p, dc_block_c15p | A, B |
 | rppd array | ditlay/primitives/resistor_array.py | resistor_array_s2_w2_l1, resistor_array_p4_w2_l2, resistor_array_s8_w0p5_l10 | A, B, VSS |
 
@@ -34,7 +36,7 @@ A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with 
 
 An rppd array joins straight rppd units of one width and length in series or in parallel from A to B. Each unit's substrate terminal and one substrate tap are on VSS. The cell name gives the form and unit count (s2, p4), then the unit width and length in um (w0p5 is 0.5 um). Magic names the inner nodes of a series array from their coordinates, so a bench cannot probe them by their schematic names on the extracted netlist.
 
-The rings are drawn by ditlay/primitives/guard_ring.py. Kit paths, layers and rule values come from ditlay/tech.py, which reads the kit's own files.
+The rings are drawn by ditlay/primitives/guard_ring.py, inside the switch cell and the arm and as cells of their own. A ring cell's name gives its inner box in um. The substrate ring is a closed p+ tap ring. The n-well ring closes an nBuLay box into an isolated p-well and carries a closed n+ contact ring, and its cell encloses an empty well. Kit paths, layers and rule values come from ditlay/tech.py, which reads the kit's own files.
 
 ## Build
 
@@ -60,6 +62,16 @@ python -m ditlay.wells arm_n2_w200 build/netlist/arm_n2_w200.spice hier
 ```
 
 It prints wells_attached, the number of wells whose n-well lies within 0.1 V of VDD and whose body lies within 0.1 V of 0 V after .op, and the capacitance that each well adds to its body and its n-well at 2.45 GHz. It exits non-zero when a well is not attached.
+
+## Ring check
+
+LVS cannot see whether an n-well ring is tapped, and it cannot see a missing substrate ring, so ditlay proves both on the drawn layout:
+
+```
+make ringcheck
+```
+
+This runs `python -m ditlay.ringcheck` on every arm, switch cell and ring cell. For each arm it proves that every gate lies inside one closed p+ substrate ring on VSS. For each isolated well it proves that a closed NWell ring overlaps the nBuLay all round and carries a closed n+ and Metal1 contact ring, with no two contacts more than 1.02 um apart (three contact pitches). The ring must reach VDD through an rppd, or sit on the NW port in a ring cell. It prints a line for each arm and each ring, and ends with `ring check: PASS` or `ring check: FAIL`, which exits 1.
 
 ## Sign-off
 
