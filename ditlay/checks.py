@@ -139,8 +139,8 @@ def unprefixed_sizes(path):
 # Ports against labels
 
 
-def layout_labels(gds, cell_name):
-    """Texts on the pin layers of the named top cell, without its subcells."""
+def read_gds(gds, cell_name=None):
+    """The layout of a GDS file, and the named cell when one is asked for; anything missing is an error."""
     gds = Path(gds)
     if not gds.is_file():
         raise CheckError(f"layout missing: {gds}")
@@ -149,9 +149,19 @@ def layout_labels(gds, cell_name):
         layout.read(str(gds))
     except RuntimeError as error:
         raise CheckError(f"layout not readable: {gds}: {error}") from error
+    if not list(layout.top_cells()):
+        raise CheckError(f"layout holds no cell: {gds}")
+    if cell_name is None:
+        return layout, None
     cell = layout.cell(cell_name)
     if cell is None:
         raise CheckError(f"{gds}: no cell {cell_name}")
+    return layout, cell
+
+
+def layout_labels(gds, cell_name):
+    """Texts on the pin layers of the named top cell, without its subcells."""
+    layout, cell = read_gds(gds, cell_name)
     labels = set()
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype != 2:
@@ -183,14 +193,7 @@ def tap_distances(gds, cell_name, kit):
     Body taps are p+ diffusions inside nBuLay. Device active is diffusion
     under gate poly, grown to the whole diffusion it belongs to.
     """
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"layout missing: {gds}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"{gds}: no cell {cell_name}")
+    layout, cell = read_gds(gds, cell_name)
 
     def region(name):
         layer, datatype = kit.layer(name)

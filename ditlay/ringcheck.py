@@ -32,6 +32,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import checks
 from .tech import KitError, kit
 
 # Greatest contact gap along an n-well ring, in least contact pitches
@@ -81,16 +82,10 @@ def gap_limit():
 
 def read_layout(path):
     """The layout of a GDS file; a missing or unreadable file raises RingCheckError."""
-    path = Path(path)
-    if not path.is_file():
-        raise RingCheckError(f"layout missing: {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"layout not readable: {path}: {error}") from error
-    if not list(layout.top_cells()):
-        raise RingCheckError(f"layout holds no cell: {path}")
+        layout, _ = checks.read_gds(path)
+    except checks.CheckError as error:
+        raise RingCheckError(str(error)) from error
     return layout
 
 

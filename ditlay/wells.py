@@ -16,13 +16,12 @@ Every bench instantiates the cell as xdut with VSS on node 0.
 """
 
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
 from .tech import kit
 
 # Instance name of the cell in every bench
@@ -266,24 +265,13 @@ def run_proof(folder, cell_name, netlist, table, form, gate_volts, nets_from=Non
     and a run without wells probes the nets of the same table, so that both
     runs measure the same nodes.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     nets = read_table(nets_from or table, form)
     deck = _deck_lines(cell_name, netlist, table, form, gate_volts, vdd) + _probe_lines(nets) + _control_lines(nets)
-    path = folder / "proof.sp"
-    path.write_text("\n".join(deck) + "\n")
-    spiceinit = kit().ngspice / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2"}
     try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired as error:
-        raise WellError(f"ngspice ran over {timeout} s on {path}") from error
-    (folder / "proof.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise WellError(f"ngspice failed on {path}: {result.stderr[-800:]}")
-    measured = parse_proof(result.stdout, len(nets))
+        output = spice.run("\n".join(deck), folder, "proof", timeout)
+    except spice.SpiceError as error:
+        raise WellError(str(error)) from error
+    measured = parse_proof(output, len(nets))
     measured["wells_attached"] = count_attached(measured["wells"], vdd)
     return measured
 

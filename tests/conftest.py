@@ -29,6 +29,22 @@ def signoff_command():
     return command
 
 
+@pytest.fixture(scope="session")
+def extract(built, signoff_command):
+    """A function that runs signoff extract on one built cell and returns its extracted netlist."""
+    import subprocess
+
+    def run(name):
+        print(f"signoff extract {name}", flush=True)
+        result = subprocess.run([signoff_command, "extract", "signoff/primitives.toml", name],
+                                cwd=ROOT, capture_output=True, text=True, timeout=600)
+        if result.returncode != 0:
+            pytest.fail(f"signoff extract {name} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        return ROOT / "build" / "extracted" / f"{name}.spice"
+
+    return run
+
+
 @pytest.fixture
 def kit_environment(monkeypatch):
     """The environment variables that name the kit, restored after the test."""

@@ -1,13 +1,11 @@
 """DC block: plate split, refused requests, netlist, layout and simulated capacitance"""
 
-import os
-import subprocess
 from decimal import Decimal
 
 import klayout.db as db
 import pytest
 
-from ditlay import build, checks, tech
+from ditlay import build, checks, spice, tech
 from ditlay.primitives import dc_block
 
 # The kit's cmim capacitance per area, 1.5 fF/um², in pF/um² for the hand calculations
@@ -204,16 +202,13 @@ def test_plate_of_two_via_columns_is_drawn():
 # Simulated capacitance
 
 
-def _ngspice_capacitance(folder, spice, name):
+def _ngspice_capacitance(folder, spice_file, name):
     """Capacitance in F between A and B from an ngspice .ac run at 1 MHz, tt and 27 C."""
     kit = tech.kit()
-    # cap_cmim is a plain C element in the kit's model, so no OSDI model is loaded
-    (folder / ".spiceinit").write_text("* cap_cmim needs no OSDI model\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(
+    deck = (
         f"* {name} capacitance at tt\n"
         f".lib {kit.ngspice / 'models' / 'cornerCAP.lib'} cap_typ\n"
-        f".include {spice}\n"
+        f".include {spice_file}\n"
         ".temp 27\n"
         "vdrive a 0 dc 0 ac 1\n"
         f"xblock a 0 {name}\n"
@@ -222,12 +217,7 @@ def _ngspice_capacitance(folder, spice, name):
         "let capacitance = -imag(i(vdrive)) / (2 * pi * 1e6)\n"
         "print capacitance\n"
         ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    for line in result.stdout.splitlines():
-        if line.startswith("capacitance ="):
-            return float(line.split("=")[1])
-    raise AssertionError(f"no capacitance printed:\n{result.stdout}\n{result.stderr}")
+    return spice.printed(spice.run(deck, folder, name, timeout=120), "capacitance")
 
 
 @pytest.mark.parametrize("params", dc_block.SIZES, ids=lambda params: params.name)

@@ -1,21 +1,17 @@
 """rppd array: refusals, netlist, layout and values in ngspice"""
 
-import os
 import re
-import subprocess
 from dataclasses import replace
 from decimal import Decimal
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from ditlay import build, checks, tech
+from ditlay import build, checks, spice, tech
 from ditlay.layout import Canvas
 from ditlay.primitives import resistor_array
 from ditlay.primitives.resistor_array import ResistorArrayParams
 
-ROOT = Path(__file__).resolve().parents[1]
 
 ARRAYS = [params.name for params in resistor_array.SIZES]
 
@@ -94,23 +90,15 @@ def _ngspice_ohms(folder, netlist, name):
     nodes = {"A": "a", "B": "0", "VSS": "0"}
     if sorted(ports) != sorted(nodes):
         pytest.fail(f"{netlist}: ports {ports}, not A, B and VSS")
-    (folder / ".spiceinit").write_text(f"osdi '{kit.ngspice / 'osdi' / 'r3_cmc.osdi'}'\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(
+    deck = (
         f"* {name} from A to B at tt\n"
         f".lib {kit.ngspice / 'models' / 'cornerRES.lib'} res_typ\n"
         f".include {netlist}\n"
         ".temp 27\n"
         "vsense a 0 dc 0.1\n"
         f"xdut {' '.join(nodes[port] for port in ports)} {name}\n"
-        ".control\nop\nprint 0.1/(-i(vsense))\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    for line in result.stdout.splitlines():
-        if line.startswith("0.1/(-i(vsense))"):
-            return float(line.split("=")[1])
-    pytest.fail(f"no resistance printed for {name}:\n{result.stdout}\n{result.stderr}")
-
+        ".control\nop\nlet ohms = 0.1/(-i(vsense))\nprint ohms\n.endc\n.end\n")
+    return spice.printed(spice.run(deck, folder, name, timeout=120), "ohms")
 
 def _simulate(folder, params):
     """Write the array's netlist into a folder and simulate it."""
@@ -296,14 +284,9 @@ def test_units_sit_at_the_least_pitch_of_the_spacing_rules():
 
 
 @pytest.mark.parametrize("params", resistor_array.SIZES, ids=ARRAYS)
-def test_extracted_units_and_value(built, signoff_command, model, tmp_path, params):
+def test_extracted_units_and_value(extract, model, tmp_path, params):
     name = params.name
-    print(f"signoff extract {name}")
-    result = subprocess.run([signoff_command, "extract", "signoff/primitives.toml", name],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    print(result.stdout[-2000:], result.stderr[-2000:])
-    assert result.returncode == 0
-    extracted = ROOT / "build" / "extracted" / f"{name}.spice"
+    extracted = extract(name)
 
     # LVS merges series units, so count them here
     units = [instance for instance in checks.read_spice(extracted)[name].instances if instance.model == "rppd"]

@@ -1,15 +1,9 @@
 """Switch cell: body taps, extracted nets and resistor values"""
 
-import os
-from pathlib import Path
-import subprocess
-
 import pytest
 
-from ditlay import checks, tech
+from ditlay import checks, spice, tech
 from ditlay.primitives import switch_cell
-
-ROOT = Path(__file__).resolve().parents[1]
 
 SWITCH_CELLS = [params.name for params in switch_cell.SIZES]
 
@@ -22,33 +16,20 @@ def test_body_taps_within_reach(built, name):
 
 
 @pytest.mark.parametrize("name", SWITCH_CELLS)
-def test_bulk_and_rb_share_a_net_after_extraction(built, signoff_command, name):
-    print(f"signoff extract {name}")
-    result = subprocess.run([signoff_command, "extract", "signoff/primitives.toml", name],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    print(result.stdout[-2000:], result.stderr[-2000:])
-    assert result.returncode == 0
-    assert checks.bulk_faults(ROOT / "build" / "extracted" / f"{name}.spice", name) == []
+def test_bulk_and_rb_share_a_net_after_extraction(extract, name):
+    assert checks.bulk_faults(extract(name), name) == []
 
 
 def _ngspice_resistance(tmp_path, width, length):
     """Resistance of one rppd from an ngspice operating point at tt and 27 C."""
-    kit = tech.kit()
-    (tmp_path / ".spiceinit").write_text(f"osdi '{kit.ngspice / 'osdi' / 'r3_cmc.osdi'}'\n")
-    deck = tmp_path / "rppd.sp"
-    deck.write_text(
+    deck = (
         "* rppd value at tt\n"
-        f".lib {kit.ngspice / 'models' / 'cornerRES.lib'} res_typ\n"
+        f".lib {tech.kit().ngspice / 'models' / 'cornerRES.lib'} res_typ\n"
         ".temp 27\n"
         "vsense a 0 dc 0.1\n"
         f"xr a 0 0 rppd w={width}u l={length}u\n"
-        ".control\nop\nprint 0.1/(-i(vsense))\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    for line in result.stdout.splitlines():
-        if line.startswith("0.1/(-i(vsense))"):
-            return float(line.split("=")[1])
-    raise AssertionError(f"no resistance printed:\n{result.stdout}\n{result.stderr}")
+        ".control\nop\nlet ohms = 0.1/(-i(vsense))\nprint ohms\n.endc\n.end\n")
+    return spice.printed(spice.run(deck, tmp_path, "rppd", timeout=120), "ohms")
 
 
 @pytest.mark.parametrize("ohms", [12e3, 50e3])

@@ -17,18 +17,10 @@ FAULTS = ROOT / "tests" / "faults"
 PROOF_CELLS = ["switch_cell_w40", "arm_n2_w200"]
 
 
-def _extract(signoff_command, name):
-    print(f"signoff extract {name}", flush=True)
-    result = subprocess.run([signoff_command, "extract", "signoff/primitives.toml", name],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build" / "extracted" / f"{name}.spice"
-
-
 @pytest.fixture(scope="module")
-def netlists(built, signoff_command):
+def netlists(built, extract):
     """Schematic and extracted netlist of each proof cell, by naming form."""
-    return {name: {"hier": built / "netlist" / f"{name}.spice", "flat": _extract(signoff_command, name)}
+    return {name: {"hier": built / "netlist" / f"{name}.spice", "flat": extract(name)}
             for name in PROOF_CELLS}
 
 

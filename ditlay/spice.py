@@ -1,0 +1,46 @@
+"""ngspice runs
+
+One ngspice run in a folder of its own, with the kit's .spiceinit beside the
+deck and one thread, and the figures it printed as "name = value".
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .tech import kit
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed, ran over its time or printed no figure asked for."""
+
+
+def run(deck, folder, name="deck", timeout=300):
+    """Write a deck into a folder, run ngspice on it and return what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    (folder / ".spiceinit").write_text((kit().ngspice / ".spiceinit").read_text())
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "PDK": kit().name, "PDK_ROOT": str(kit().root)}
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice ran over {timeout} s on {path}") from error
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed on {path}: {result.stderr[-800:]}")
+    return result.stdout
+
+
+def printed(text, name):
+    """The number that a run printed as 'name = value'; a missing or garbled figure is an error."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if match is None:
+        raise SpiceError(f"the run printed no {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise SpiceError(f"the run printed {name} = {match.group(1)}, which is no number") from None
