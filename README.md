@@ -93,7 +93,7 @@ Step times of the last green run of .ci/run, on a clean clone with an empty HOME
 | Step | Time |
 | --- | --- |
 | venv | 28 s |
-| make test | 30 s (251 tests) |
+| make test | 30 s (255 tests) |
 | build | 3 s |
 | signoff run signoff/primitives.toml | 18 s |
 | signoff run signoff/trcal_switch.toml | under 1 s |
