@@ -4,7 +4,8 @@ Proves on written GDS files what LVS cannot see about the guard rings:
 
 - every arm's devices (diffusion under gate poly) lie in the hole of one closed
   substrate ring, a loop of p+ Activ with pSD outside nBuLay and NWell, whose
-  diffusion is on the net of the top cell's VSS label;
+  diffusion is on the net of the top cell's VSS label and carries contacts to
+  Metal1 all round;
 - every isolated well (an nBuLay box) lies inside an n-well ring: a closed
   NWell loop around the box that overlaps it all round, with every device on
   the box inside the loop's hole;
@@ -279,9 +280,10 @@ def check_substrate_ring(shapes, subject, devices):
         finding.text = f"{gates} gates inside substrate ring {shapes.um(holding[0][0].bbox())}"
         finding.faults.append("no VSS label on metal in the top cell")
         return finding
-    for polygon, _ in holding:
+    for polygon, inner in holding:
         if shapes.net_of("pdiff", polygon) in vss:
             finding.text = f"{gates} gates inside substrate ring {shapes.um(polygon.bbox())} on VSS"
+            _contacts_all_round(shapes, finding, db.Region(polygon) & shapes.region("Metal1"), inner, "p+")
             return finding
     finding.text = f"{gates} gates inside substrate ring {shapes.um(holding[0][0].bbox())}"
     finding.faults.append("the substrate ring is not on the net of VSS")
@@ -340,20 +342,8 @@ def _check_well(shapes, subject, box, bias):
         return finding
 
     # Contacts on both loops, all round
-    band = db.Region(actives) & db.Region(metals)
-    contacts = shapes.region("Cont").inside(band)
-    centres = [polygon.bbox().center() for polygon in contacts.each()]
-    gaps = contact_gaps(centres, hole)
-    limit = gap_limit()
-    greatest = max(gaps) * shapes.dbu if gaps else math.inf
-    finding.figures["contacts"] = len(centres)
-    finding.figures["greatest_gap_um"] = greatest
-    finding.text += f", {len(centres)} contacts, greatest gap {greatest:.3f} um (limit {limit:.3f} um)"
-    if not centres:
-        finding.faults.append("no contact joins the Metal1 loop to the n+ loop")
+    if not _contacts_all_round(shapes, finding, db.Region(actives) & db.Region(metals), hole, "n+"):
         return finding
-    if greatest > limit + 1e-9:
-        finding.faults.append(f"contact gap {greatest:.3f} um over {limit:.3f} um")
 
     # Bias of the Metal1 loop
     nets = {shapes.net_of("Metal1", polygon) for polygon in metals} - {None}
@@ -367,6 +357,24 @@ def _check_well(shapes, subject, box, bias):
         else:
             finding.text += f", on {bias}"
     return finding
+
+
+def _contacts_all_round(shapes, finding, band, hole, diffusion):
+    """Hold the contacts in a ring's band to the gap rule; False when the band has no contact."""
+    contacts = shapes.region("Cont").inside(band)
+    centres = [polygon.bbox().center() for polygon in contacts.each()]
+    gaps = contact_gaps(centres, hole)
+    limit = gap_limit()
+    greatest = max(gaps) * shapes.dbu if gaps else math.inf
+    finding.figures["contacts"] = len(centres)
+    finding.figures["greatest_gap_um"] = greatest
+    finding.text += f", {len(centres)} contacts, greatest gap {greatest:.3f} um (limit {limit:.3f} um)"
+    if not centres:
+        finding.faults.append(f"no contact joins the Metal1 loop to the {diffusion} loop")
+        return False
+    if greatest > limit + 1e-9:
+        finding.faults.append(f"contact gap {greatest:.3f} um over {limit:.3f} um")
+    return True
 
 
 def _rppd_to_vdd_faults(shapes, ring_nets):

@@ -102,7 +102,7 @@ def contact_centres(layout, top):
     return [shape.bbox().center() for shape in top.shapes(layer_index(layout, "Cont")).each()]
 
 
-def respace_bottom_row(gaps, start=5000, stop=12000):
+def respace_bottom_row(gaps, start=5000, stop=12000, row=BOTTOM_ROW):
     """An edit that empties the bottom contact row between two x in dbu and refills it.
 
     New contacts follow the last kept one at the given gaps in dbu, then at the
@@ -110,8 +110,8 @@ def respace_bottom_row(gaps, start=5000, stop=12000):
     """
     def edit(layout, top):
         half = round(float(tech.kit().rule("Cnt_a")) * 500)
-        keep(layout, top, "Cont", lambda box: not (box.center().y == BOTTOM_ROW and start < box.center().x < stop))
-        kept = [centre.x for centre in contact_centres(layout, top) if centre.y == BOTTOM_ROW]
+        keep(layout, top, "Cont", lambda box: not (box.center().y == row and start < box.center().x < stop))
+        kept = [centre.x for centre in contact_centres(layout, top) if centre.y == row]
         index = layer_index(layout, "Cont")
         left = max(x for x in kept if x <= start)
         right = min(x for x in kept if x >= stop)
@@ -123,7 +123,7 @@ def respace_bottom_row(gaps, start=5000, stop=12000):
             position += 340
             placed.append(position)
         for x in placed:
-            top.shapes(index).insert(db.Box(x - half, BOTTOM_ROW - half, x + half, BOTTOM_ROW + half))
+            top.shapes(index).insert(db.Box(x - half, row - half, x + half, row + half))
         print(f"bottom row refilled from x = {left} to {right} dbu with gaps {gaps}, then 340")
     return edit
 
@@ -372,6 +372,29 @@ def test_contact_gaps_of_one_contact_span_the_loop():
     gaps = ringcheck.contact_gaps([db.Point(-500, 3000)], hole)
     print(f"one contact: gaps {gaps}")
     assert gaps == [pytest.approx(2 * (11000 + 7000))]
+
+
+# Middle of the bottom contact row of a substrate ring cell, in dbu
+SUBSTRATE_BOTTOM_ROW = -390
+
+
+@pytest.mark.parametrize("gap, passes", [(1020, True), (1025, False)])
+def test_substrate_ring_contact_gap_just_past_the_limit(ring_cells, tmp_path, gap, passes):
+    finding, = findings_of(edited(ring_cells / "gds" / "substrate_ring_20x10.gds", tmp_path / "substrate_ring_20x10.gds",
+                                  respace_bottom_row([gap], row=SUBSTRATE_BOTTOM_ROW)))
+    print(finding.line())
+    assert abs(finding.figures["greatest_gap_um"] - gap / 1000) < 0.0005
+    assert finding.passed == passes
+
+
+def test_substrate_ring_without_contacts_fails(ring_cells, tmp_path):
+    def clear(layout, top):
+        top.shapes(layer_index(layout, "Cont")).clear()
+
+    finding, = findings_of(edited(ring_cells / "gds" / "substrate_ring_20x10.gds",
+                                  tmp_path / "substrate_ring_20x10.gds", clear))
+    print(finding.line())
+    assert finding.faults == ["the substrate ring is not on the net of VSS"]
 
 
 def test_ring_with_no_contact_fails(ring_cells, tmp_path):
