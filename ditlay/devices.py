@@ -51,7 +51,7 @@ def rppd_length(resistance, width):
     rules = kit().rules
     sheet = float(rules["rppdG2_rspec"])
     head = float(rules["rppd_rzspec"]) / (float(width) * 1e-6)
-    widening = float(str(rules["rppdG2_lwd"]).rstrip("u")) + rppd_card_widening()
+    widening = float(kit().rule("rppdG2_lwd")) + rppd_card_widening()
     body = resistance - 2 * head
     if body <= 0:
         raise ValueError(f"{resistance} Ohm is below the two heads of a {width} um rppd")

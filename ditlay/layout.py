@@ -30,6 +30,16 @@ def um(value):
     return value * DBU
 
 
+def size_name(value):
+    """A size as it reads in a cell name, 0.5 as 0p5."""
+    return f"{value.normalize():f}".replace(".", "p")
+
+
+def pcell_length(value):
+    """A length in um as a kit PCell takes it, 0.5 as '0.5u'."""
+    return f"{value.normalize():f}u"
+
+
 class Canvas:
     """One top cell, drawn in um."""
 

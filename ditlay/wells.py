@@ -22,6 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
+from .primitives.guard_ring import NWELL_RING_WIDTH
 from .tech import kit
 
 # Instance name of the cell in every bench
@@ -58,18 +59,22 @@ class Well:
         if form == "hier":
             return ".".join((DUT,) + self.path + (net,))
         if form == "flat":
-            return DUT + "." + "_".join(self.path + (net,))
+            return DUT + "." + self.flat_net(net)
         raise WellError(f"unknown naming form {form!r}")
+
+    def flat_net(self, net):
+        """Name of one of the well's nets inside the cell's flat extracted netlist."""
+        return "_".join(self.path + (net,))
 
     @property
     def inner_area(self):
         """Area of the isolated p-well inside the ring, in um²."""
-        ring = 2 * _ring_width()
+        ring = 2 * NWELL_RING_WIDTH
         return (self.length - ring) * (self.width - ring)
 
     @property
     def inner_perimeter(self):
-        ring = 2 * _ring_width()
+        ring = 2 * NWELL_RING_WIDTH
         return 2 * ((self.length - ring) + (self.width - ring))
 
     @property
@@ -79,12 +84,6 @@ class Well:
     @property
     def outer_perimeter(self):
         return 2 * (self.length + self.width)
-
-
-def _ring_width():
-    from .primitives.guard_ring import NWELL_RING_WIDTH
-
-    return NWELL_RING_WIDTH
 
 
 # Table
@@ -163,7 +162,7 @@ def _models():
 
 def _value(text, xds=0.0):
     """A model parameter, which may be a formula of xds."""
-    formula = text.replace("**", "^").replace("^", "**")
+    formula = text.replace("^", "**")
     allowed = {"xds": xds, "sqrt": math.sqrt, "ln": math.log}
     if not re.fullmatch(r"[0-9eE.+\-*/() a-z]*", formula):
         raise WellError(f"model parameter not understood: {text}")
@@ -171,12 +170,16 @@ def _value(text, xds=0.0):
 
 
 def _junction(model, area, perimeter, reverse):
-    """Depletion capacitance of one kit diode at a reverse bias, in F."""
-    cj = _value(model.get("cj", "0"))
-    cjsw = _value(model.get("cjsw", "0"))
-    bottom = cj * area * (1 + reverse / _value(model.get("vj", "1"))) ** -_value(model.get("mj", "0.5"))
-    side = cjsw * perimeter * (1 + reverse / _value(model.get("php", "1"))) ** -_value(model.get("mjsw", "0.33"))
-    return bottom + side
+    """Depletion capacitance of one kit diode at a reverse bias, in F.
+
+    A parameter that the card leaves out takes ngspice's level 1 default, with
+    the sidewall potential php defaulting to vj.
+    """
+    vj = _value(model.get("vj", "1"))
+    cj, mj = _value(model.get("cj", "0")), _value(model.get("mj", "0.5"))
+    cjsw, mjsw = _value(model.get("cjsw", "0")), _value(model.get("mjsw", "0.33"))
+    php = _value(model.get("php", str(vj)))
+    return cj * area * (1 + reverse / vj) ** -mj + cjsw * perimeter * (1 + reverse / php) ** -mjsw
 
 
 def hand_capacitance(well, well_bias, substrate_bias):

@@ -48,8 +48,13 @@ SIZES = tuple(ArmParams(cells, switch_cell.SIZES[1]) for cells in (2, 3, 4))
 
 
 def instance_name(index):
-    """Hdl21 name of the cell at an index from A; the written netlist adds an x in front."""
+    """Hdl21 name of the cell at an index from A."""
     return f"cell{index + 1}"
+
+
+def written_name(index):
+    """Name of the cell at an index in the written netlist, where vlsirtools adds an x in front."""
+    return f"x{instance_name(index)}"
 
 
 def netlist(params):
@@ -76,14 +81,14 @@ def layout(params):
     offsets = [index * pitch for index in range(params.cells)]
     for offset in offsets:
         canvas.place(child, 0, offset)
-    canvas.wells = [plan.well((f"x{instance_name(index)}",)) for index in range(params.cells)]
+    canvas.wells = [plan.well((written_name(index),)) for index in range(params.cells)]
 
     # Name each n-well ring net as the flat schematic does. Nothing else in
     # the netlist tells the cells' n-well nets apart, so without a label the
     # extraction names them after Magic's well nodes.
     x_metal, y_metal = plan.well_metal
-    for index, offset in enumerate(offsets):
-        canvas.net_label("Metal1", f"x{instance_name(index)}_nwell", x_metal, y_metal + offset)
+    for well, offset in zip(canvas.wells, offsets):
+        canvas.net_label("Metal1", well.flat_net("nwell"), x_metal, y_metal + offset)
 
     # Drain of each cell to the source of the cell above, on the buses' top metal
     for lower, upper in zip(offsets, offsets[1:]):

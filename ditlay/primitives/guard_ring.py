@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 
 from .. import devices
-from ..layout import Canvas
+from ..layout import Canvas, size_name
 from ..tech import kit
 
 # Default n-well ring width in um, the isolbox PCell's narrow choice. The
@@ -195,12 +195,9 @@ class RingParams:
 
     @property
     def name(self):
-        def text(value):
-            return f"{value.normalize():f}".replace(".", "p")
-
-        name = f"{self.kind}_ring_{text(self.inner_width)}x{text(self.inner_height)}"
+        name = f"{self.kind}_ring_{size_name(self.inner_width)}x{size_name(self.inner_height)}"
         if self.ring_width != self.default_width():
-            name += f"_r{text(self.ring_width)}"
+            name += f"_r{size_name(self.ring_width)}"
         return name
 
 

@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 
 from .. import devices
-from ..layout import Canvas
+from ..layout import Canvas, pcell_length, size_name
 from ..tech import kit
 
 PORTS = ("A", "B", "VSS")
@@ -60,11 +60,6 @@ def _decimal(value, what):
     return number
 
 
-def _grid_name(value):
-    """A size in um as it reads in a cell name, 0.5 as 0p5."""
-    return f"{value.normalize():f}".replace(".", "p")
-
-
 @dataclass(frozen=True)
 class ResistorArrayParams:
     """Unit width and length in um, the number of units and how they join."""
@@ -99,7 +94,7 @@ class ResistorArrayParams:
     @property
     def name(self):
         form = "s" if self.connection == "series" else "p"
-        return f"resistor_array_{form}{self.units}_w{_grid_name(self.width)}_l{_grid_name(self.length)}"
+        return f"resistor_array_{form}{self.units}_w{size_name(self.width)}_l{size_name(self.length)}"
 
 
 # The three sizes that the build writes: an attenuator series arm of about
@@ -139,7 +134,7 @@ def layout(params):
     """The array as a Canvas with its ports labelled in the top cell."""
     canvas = Canvas(params.name)
     rules = canvas.kit
-    unit = canvas.pcell("rppd", {"w": f"{params.width.normalize():f}u", "l": f"{params.length.normalize():f}u"})
+    unit = canvas.pcell("rppd", {"w": pcell_length(params.width), "l": pcell_length(params.length)})
 
     # Units side by side at the least pitch
     pitch = unit_pitch(canvas, unit)

@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 
 from .. import devices, wells
-from ..layout import Canvas
+from ..layout import Canvas, pcell_length, size_name
 from ..tech import kit
 from . import guard_ring
 
@@ -31,8 +31,9 @@ PORTS = ("D", "S", "G", "VDD", "VSS")
 TAP_GAP = 0.5
 
 # Width of the source and drain buses, in um, and their top metal. Each bus
-# runs on Metal2 to Metal4 in parallel, because a single Metal2 bus added a
-# third to the on-resistance of the 700 um cell after extraction.
+# runs on Metal2 to Metal4 in parallel, because a single 2 um Metal2 bus raised
+# the on-resistance of the 700 um cell from 2.0 to 2.65 Ohm in a scratch
+# extraction with parasitics "rc" at tt.
 BUS_WIDTH = 3.0
 BUS_TOP = "Metal4"
 
@@ -90,7 +91,7 @@ class SwitchCellParams:
 
     @property
     def name(self):
-        return f"switch_cell_w{self.width.normalize():f}".replace(".", "p")
+        return f"switch_cell_w{size_name(self.width)}"
 
     @property
     def groups(self):
@@ -160,8 +161,9 @@ def layout(params):
     """The cell as a Canvas with its ports labelled in the top cell."""
     canvas = Canvas(params.name)
     plan = draw(canvas, params)
-    canvas.wells = [plan.well(())]
-    canvas.net_label("Metal1", "nwell", *plan.well_metal)
+    well = plan.well(())
+    canvas.wells = [well]
+    canvas.net_label("Metal1", well.flat_net("nwell"), *plan.well_metal)
     canvas.port("Metal2", "S", *label_box(plan.source_bus))
     canvas.port("Metal2", "D", *label_box(plan.drain_bus))
     canvas.port("Metal2", "G", *plan.gate_pad)
@@ -195,7 +197,7 @@ def draw(canvas, params):
         x += tap_width + TAP_GAP
         group_width = params.finger_width * fingers
         device = canvas.pcell("nmosHV", {
-            "w": f"{group_width.normalize():f}u", "l": f"{params.length.normalize():f}u", "ng": str(fingers)})
+            "w": pcell_length(group_width), "l": pcell_length(params.length), "ng": str(fingers)})
         canvas.place(device, x, 0)
         active = canvas.shapes_of(device, "Activ")[0]
         for box in canvas.shapes_of(device, "GatPoly"):
