@@ -1,18 +1,39 @@
 # ditlay: venv, build, tests and sign-off
 
-PYTHON ?= python3
 VENV := .venv
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv build test lock ringcheck signoff clean
+# Python of the venv. ihp-hdl21 7.0.0 refuses Python 3.13, which is python3 on a
+# plain Debian 13 machine, so take the first of python3.11 and python3.12 that runs.
+PYTHON_VERSIONS := 3.11 3.12
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(shell for version in $(PYTHON_VERSIONS); do \
+	python$$version -c 'import sys' >/dev/null 2>&1 && { echo python$$version; break; }; done)
+endif
+PYTHON_NEED := ditlay's venv needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions
+
+.PHONY: all python venv build test lock ringcheck signoff clean
 
 all: venv build signoff
+
+# Python of the venv, or a stop that names the need
+python:
+	@if [ -z "$(PYTHON)" ]; then \
+	    echo "$(PYTHON_NEED): neither python3.11 nor python3.12 runs here (install one, or set PYTHON)" >&2; \
+	    exit 1; \
+	fi
+	@version=$$($(PYTHON) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null); \
+	case " $(PYTHON_VERSIONS) " in \
+	    *" $$version "*) echo "venv Python: $(PYTHON) ($$version)" ;; \
+	    *) echo "$(PYTHON_NEED): $(PYTHON) is $${version:-not a Python that runs}" >&2; exit 1 ;; \
+	esac
 
 # Project venv with the pinned packages
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
+	@$(MAKE) --no-print-directory python
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e ".[test]"

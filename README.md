@@ -11,6 +11,8 @@ On a fresh machine, two commands do all the set-up:
 | `make` | creates the venv in .venv, builds every GDS and netlist, and runs sign-off on both configurations |
 | `make test` | runs the tests with pytest |
 
+ditlay needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions, and on a plain Debian 13 machine `python3` is 3.13. `make` takes the first of python3.11 and python3.12 that runs, and stops with a message that names this need when neither does. You can name another interpreter with `make PYTHON=...`, and `make python` shows the one that the venv takes.
+
 Set `PDK_ROOT` to the folder that holds the kit. The Makefile sets `PDK=ihp-sg13g2`, because ditlay refuses any other kit.
 
 ditlay needs these tools on PATH: ngspice, Magic, Netgen, KLayout and `signoff`. `signoff` is the project's sign-off command. It runs the kit's KLayout DRC deck, LVS with Magic and Netgen, and Magic extraction. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
