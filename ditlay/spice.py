@@ -18,7 +18,8 @@ class SpiceError(RuntimeError):
 
 def run(deck, folder, name="deck", timeout=300):
     """Write a deck into a folder, run ngspice on it and return what it printed."""
-    folder = Path(folder)
+    # ngspice runs inside the folder, so a relative deck path would miss
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")

@@ -27,3 +27,11 @@ def test_failing_deck_fails(tmp_path):
     deck = "* unknown subcircuit\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.printed(spice.run(deck, tmp_path), "anything")
+
+
+def test_relative_folder_runs(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    deck = "* divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet middle = v(b)\nprint middle\n.endc\n.end\n"
+    value = spice.printed(spice.run(deck, "runs/divider"), "middle")
+    print(f"middle = {value} V from a run in the relative folder runs/divider")
+    assert value == pytest.approx(0.5, rel=1e-6)
