@@ -46,18 +46,42 @@ def rppd_length(resistance, width):
     """Body length in um of a straight rppd of a value in Ohm, from the kit's typical values.
 
     The kit's model takes the sheet resistance over an effective width
-    w + lwd + xw and adds one head resistance rz / w at each end.
+    w + lwd + xw and adds one head resistance rz / w at each end. A value
+    whose body would be shorter than the kit's least rppd length is refused,
+    because the kit's PCell draws no shorter body.
     """
+    sheet, head, widening = _rppd_figures(width)
+    body = resistance - 2 * head
+    length = body * (float(width) + widening) / sheet
+
+    # Round up to 10 nm, the PCell's length grid
+    length = Decimal(math.ceil(length * 100 - 1e-9)) / 100
+    least = rppd_minimum_length()
+    if length < least:
+        raise ValueError(f"{resistance:g} Ohm needs a {max(length, Decimal(0))} um body on a {width} um rppd, "
+                         f"under the kit's rppd minimum length of {least} um "
+                         f"(at least {rppd_resistance(width, least):.1f} Ohm at this width)")
+    return length
+
+
+def rppd_resistance(width, length):
+    """Typical value in Ohm of a straight rppd of a width and body length in um."""
+    sheet, head, widening = _rppd_figures(width)
+    return sheet * float(length) / (float(width) + widening) + 2 * head
+
+
+def rppd_minimum_length():
+    """The kit's least rppd body length in um."""
+    return kit().rule("rppd_minL")
+
+
+def _rppd_figures(width):
+    """Sheet resistance in Ohm, head resistance in Ohm and width gain in um of an rppd of a width in um."""
     rules = kit().rules
     sheet = float(rules["rppdG2_rspec"])
     head = float(rules["rppd_rzspec"]) / (float(width) * 1e-6)
     widening = float(kit().rule("rppdG2_lwd")) + rppd_card_widening()
-    body = resistance - 2 * head
-    if body <= 0:
-        raise ValueError(f"{resistance} Ohm is below the two heads of a {width} um rppd")
-    length = body * (float(width) + widening) / sheet
-    # Round up to 10 nm, the PCell's length grid
-    return Decimal(math.ceil(length * 100 - 1e-9)) / 100
+    return sheet, head, widening
 
 
 def rppd_card_widening():

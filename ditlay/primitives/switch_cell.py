@@ -83,6 +83,11 @@ class SwitchCellParams:
             raise ValueError(f"length {self.length} um is under the kit's {rules.rule('nmosHV_minL')} um")
         if self.resistor_width < rules.rule("Rppd_a"):
             raise ValueError(f"rppd width {self.resistor_width} um is under the kit's {rules.rule('Rppd_a')} um")
+        for name, value in (("Rg", self.rg), ("Rb", self.rb), ("Rnw", self.rnw)):
+            try:
+                devices.rppd_length(value, self.resistor_width)
+            except ValueError as error:
+                raise ValueError(f"{name}: {error}") from None
 
     @property
     def width(self):
