@@ -159,17 +159,44 @@ def read_gds(gds, cell_name=None):
     return layout, cell
 
 
-def layout_labels(gds, cell_name):
-    """Texts on the pin layers of the named top cell, without its subcells."""
-    layout, cell = read_gds(gds, cell_name)
+# GDS datatypes of the kit's pin and text purposes
+PIN_PURPOSE = 2
+TEXT_PURPOSE = 25
+
+
+def _labels(layout, cell, datatype):
+    """(layer, text, x, y) of every label on one purpose of the cell itself, in dbu."""
     labels = set()
     for index in layout.layer_indexes():
-        if layout.get_info(index).datatype != 2:
+        info = layout.get_info(index)
+        if info.datatype != datatype:
             continue
         for shape in cell.shapes(index).each():
             if shape.is_text():
-                labels.add(shape.text_string)
+                position = shape.text_trans.disp
+                labels.add((info.layer, shape.text_string, position.x, position.y))
     return labels
+
+
+def layout_labels(gds, cell_name):
+    """Texts on the pin layers of the named top cell, without its subcells."""
+    layout, cell = read_gds(gds, cell_name)
+    return {text for _, text, _, _ in _labels(layout, cell, PIN_PURPOSE)}
+
+
+def text_label_faults(gds, cell_name):
+    """Faults: port labels of the top cell with no equal label on the text purpose of their metal.
+
+    The kit's KLayout LVS deck takes net names from the text purpose only, so
+    each port carries its label on both purposes at one place.
+    """
+    layout, cell = read_gds(gds, cell_name)
+    pins = _labels(layout, cell, PIN_PURPOSE)
+    if not pins:
+        raise CheckError(f"{gds}: cell {cell_name} has no port label")
+    texts = _labels(layout, cell, TEXT_PURPOSE)
+    return [f"port {text} on layer {layer} has no text label at ({x * layout.dbu:g}, {y * layout.dbu:g}) um"
+            for layer, text, x, y in sorted(pins - texts, key=lambda label: (label[1], label[0]))]
 
 
 def port_faults(spice, gds, cell_name):

@@ -99,10 +99,15 @@ class Canvas:
         (cell or self.target).shapes(self.index(layer + ".text")).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
     def port(self, layer, text, x0, y0, x1, y1):
-        """A port of the top cell: metal, pin shape and label on one box."""
+        """A port of the top cell: metal, pin shape and label on one box.
+
+        The label goes on the text purpose as well as the pin purpose, because
+        the kit's KLayout LVS deck takes net names from the text purpose only.
+        """
         self.box(layer, x0, y0, x1, y1)
         self.box(layer + ".pin", x0, y0, x1, y1)
         self.label(layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
+        self.net_label(layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
 
     # Kit PCells
 

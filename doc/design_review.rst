@@ -75,7 +75,7 @@ Findings
        holds it at the number of cells. A loss row has no 'tool:' fallback.
      - The layout generator writes each cell's well table in both naming
        forms. ``tests/test_wells.py::test_wells_attach_and_add_their_junction_capacitance``
-       runs the proof bench on switch_cell_w40 and arm_n2_w200, on the
+       runs the proof bench on switch_cell_w40_f5 and arm_n2_w200_f5, on the
        schematic and the extracted netlist, off and on. It holds
        wells_attached at the number of wells, and the capacitance each well
        adds within 10 % of the hand calculation from the kit's diode

@@ -165,3 +165,46 @@ def test_unreadable_layout_fails(tmp_path):
     garbled.write_bytes(b"not a layout")
     with pytest.raises(checks.CheckError, match="not readable"):
         checks.layout_labels(garbled, "case")
+
+
+# Port labels on the text purpose
+
+def _labelled(tmp_path, labels):
+    """A one-cell GDS with (layer, datatype, text, x, y) labels, in dbu."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("labelled")
+    for layer, datatype, text, x, y in labels:
+        cell.shapes(layout.layer(layer, datatype)).insert(db.Text(text, db.Trans(x, y)))
+    path = tmp_path / "labelled.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_port_with_both_labels_passes(tmp_path):
+    gds = _labelled(tmp_path, [(10, 2, "A", 100, 200), (10, 25, "A", 100, 200), (8, 25, "inner", 0, 0)])
+    assert checks.text_label_faults(gds, "labelled") == []
+
+
+def test_port_without_text_label_is_a_fault(tmp_path):
+    gds = _labelled(tmp_path, [(10, 2, "A", 100, 200), (10, 2, "B", 0, 0), (10, 25, "B", 0, 0)])
+    faults = checks.text_label_faults(gds, "labelled")
+    print(faults)
+    assert faults == ["port A on layer 10 has no text label at (0.1, 0.2) um"]
+
+
+@pytest.mark.parametrize("layer, x", [(8, 100), (10, 105)], ids=["other metal", "other place"])
+def test_text_label_elsewhere_is_a_fault(tmp_path, layer, x):
+    gds = _labelled(tmp_path, [(10, 2, "A", 100, 200), (layer, 25, "A", x, 200)])
+    assert len(checks.text_label_faults(gds, "labelled")) == 1
+
+
+def test_cell_without_port_labels_is_a_fault(tmp_path):
+    gds = _labelled(tmp_path, [(10, 25, "A", 100, 200)])
+    with pytest.raises(checks.CheckError, match="no port label"):
+        checks.text_label_faults(gds, "labelled")
+
+
+def test_text_labels_of_a_missing_layout_fail(tmp_path):
+    with pytest.raises(checks.CheckError, match="missing"):
+        checks.text_label_faults(tmp_path / "absent.gds", "labelled")

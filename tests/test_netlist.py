@@ -23,8 +23,8 @@ def test_netlist_ports_equal_layout_labels(built, name):
 
 
 def test_switch_cell_netlist_reads_as_built(built):
-    circuits = checks.read_spice(built / "netlist" / "switch_cell_w200.spice")
-    cell = circuits["switch_cell_w200"]
+    circuits = checks.read_spice(built / "netlist" / "switch_cell_w200_f5.spice")
+    cell = circuits["switch_cell_w200_f5"]
     devices = {instance.model: instance for instance in cell.instances}
     print(f"devices: {sorted(devices)}")
     assert cell.ports == ["D", "S", "G", "VDD", "VSS"]
@@ -34,8 +34,15 @@ def test_switch_cell_netlist_reads_as_built(built):
 
 
 def test_arm_calls_its_cell_n_times(built):
-    circuits = checks.read_spice(built / "netlist" / "arm_n3_w200.spice")
-    calls = [instance for instance in circuits["arm_n3_w200"].instances if instance.model == "switch_cell_w200"]
+    circuits = checks.read_spice(built / "netlist" / "arm_n3_w200_f5.spice")
+    calls = [instance for instance in circuits["arm_n3_w200_f5"].instances if instance.model == "switch_cell_w200_f5"]
     print(f"cell calls: {[call.nodes for call in calls]}")
     assert len(calls) == 3
     assert calls[0].nodes[1] == "A" and calls[-1].nodes[0] == "Z"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_port_label_is_also_on_the_text_purpose(built, name):
+    gds = built / "gds" / f"{name}.gds"
+    print(f"reading the port labels of {gds}")
+    assert checks.text_label_faults(gds, name) == []

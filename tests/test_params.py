@@ -49,7 +49,7 @@ def test_arm_of_fewer_than_one_cell_is_refused(cells):
 
 
 def test_arm_of_one_cell_is_taken():
-    assert arm.ArmParams(1).name == "arm_n1_w200"
+    assert arm.ArmParams(1).name == "arm_n1_w200_f5"
 
 
 def test_fingers_split_into_even_groups():
@@ -60,9 +60,16 @@ def test_fingers_split_into_even_groups():
 
 
 def test_cell_names_carry_their_size():
-    assert switch_cell.SwitchCellParams(5, 40).name == "switch_cell_w200"
-    assert switch_cell.SwitchCellParams("2.5", 3).name == "switch_cell_w7p5"
-    assert arm.ArmParams(3).name == "arm_n3_w200"
+    assert switch_cell.SwitchCellParams(5, 40).name == "switch_cell_w200_f5"
+    assert switch_cell.SwitchCellParams("2.5", 3).name == "switch_cell_w7p5_f2p5"
+    assert arm.ArmParams(3).name == "arm_n3_w200_f5"
+
+
+def test_cell_names_carry_every_parameter_away_from_its_default():
+    params = switch_cell.SwitchCellParams("2.33", 53, length="0.5", group_fingers=33, rg=2.2e3, rb=43.5e3,
+                                          rnw=11.4e3, resistor_width="1")
+    print(params.name)
+    assert params.name == "switch_cell_w123p49_f2p33_l0p5_g33_rg2200_rb43500_rnw11400_rw1"
 
 
 # Short rppd bodies, which the kit's PCell cannot draw
@@ -101,3 +108,73 @@ def test_rppd_resistance_inverts_rppd_length():
 def test_resistor_array_unit_under_the_minimum_length_is_refused():
     with pytest.raises(ValueError, match="rppd minimum"):
         resistor_array.ResistorArrayParams(width=2, length="0.49", units=2)
+
+
+# Cell names
+
+def _variants():
+    """Switch-cell parameter sets that each change one parameter from a base, twice."""
+    base = dict(finger_width="5", fingers=40)
+    changes = {
+        "finger_width": ["4", "8"], "fingers": [25, 50], "length": ["0.5", "0.6"], "group_fingers": [10, 33],
+        "rg": [2.2e3, 15e3], "rb": [43.5e3, 12.5e3], "rnw": [11.4e3, 60e3], "resistor_width": ["1", "2"],
+    }
+    sets = [base]
+    for name, values in changes.items():
+        sets += [{**base, name: value} for value in values]
+    return sets
+
+
+def test_every_changed_parameter_changes_the_name():
+    cells = [switch_cell.SwitchCellParams(**values) for values in _variants()]
+    names = [params.name for params in cells]
+    for params in cells:
+        print(params.name, flush=True)
+    assert len(set(cells)) == len(cells)
+    assert len(set(names)) == len(names)
+
+
+def test_every_parameter_has_a_place_in_the_name():
+    from dataclasses import fields
+
+    named = {"finger_width", "fingers"} | set(switch_cell.NAME_TAGS)
+    assert {field.name for field in fields(switch_cell.SwitchCellParams)} == named
+
+
+def test_random_draw_never_shares_a_name():
+    import random
+
+    draw = random.Random(20261219)
+    cells = set()
+    for _ in range(400):
+        cells.add(switch_cell.SwitchCellParams(
+            finger_width=Decimal(draw.randrange(30, 1001)) / 100,
+            fingers=draw.randrange(1, 80),
+            group_fingers=draw.choice([5, 20, 33]),
+            rg=draw.choice([2.2e3, 12e3, 12000.4, 15e3]),
+            rb=draw.choice([12e3, 43.5e3]),
+            rnw=draw.choice([11.4e3, 50e3]),
+            resistor_width=draw.choice(["0.5", "1"])))
+    names = {params.name for params in cells}
+    print(f"{len(cells)} different parameter sets, {len(names)} names", flush=True)
+    assert len(names) == len(cells)
+
+
+def test_equal_parameters_written_two_ways_share_a_name():
+    first = switch_cell.SwitchCellParams(5, 40, rg=12000, length="0.45")
+    second = switch_cell.SwitchCellParams("5.0", 40, rg=12e3)
+    assert first == second
+    assert first.name == second.name == "switch_cell_w200_f5"
+
+
+def test_arms_of_different_cells_never_share_a_name():
+    cells = [switch_cell.SwitchCellParams(**values) for values in _variants()]
+    names = {arm.ArmParams(2, cell).name for cell in cells}
+    assert len(names) == len(cells)
+    assert arm.ArmParams(2, cells[0]).name != arm.ArmParams(3, cells[0]).name
+
+
+@pytest.mark.parametrize("field, value", [("rg", "twelve"), ("rb", float("nan")), ("rnw", -50e3), ("rg", 0)])
+def test_resistor_value_that_is_no_positive_number_is_refused(field, value):
+    with pytest.raises(ValueError, match="Ohm"):
+        switch_cell.SwitchCellParams(5, 40, **{field: value})

@@ -170,8 +170,8 @@ def test_ring_cell_passes(ring_cells, name):
 
 
 def test_gate_count_and_corner_gap_against_hand_values(built, ring_cells):
-    # 40 fingers a switch_cell_w200, three cells in arm_n3_w200
-    findings = findings_of(built / "gds" / "arm_n3_w200.gds")
+    # 40 fingers a switch_cell_w200_f5, three cells in arm_n3_w200_f5
+    findings = findings_of(built / "gds" / "arm_n3_w200_f5.gds")
     assert findings[0].figures["gates"] == 120
     assert [finding.figures["gates"] for finding in findings[1:]] == [40, 40, 40]
 
@@ -202,11 +202,11 @@ def test_gap_limit_is_three_least_contact_pitches():
 
 
 def test_arm_with_cut_substrate_ring_fails(built, tmp_path):
-    gds = edited(built / "gds" / "arm_n3_w200.gds", tmp_path / "arm_n3_w200.gds",
+    gds = edited(built / "gds" / "arm_n3_w200_f5.gds", tmp_path / "arm_n3_w200_f5.gds",
                  cut("Activ", lambda layout, top: _substrate_ring_cut(layout, top)))
     code, output = run_check(gds)
     assert code != 0
-    assert "arm arm_n3_w200: FAIL: no closed substrate ring" in output
+    assert "arm arm_n3_w200_f5: FAIL: no closed substrate ring" in output
     assert output.strip().splitlines()[-1].startswith("ring check: FAIL")
 
 
@@ -225,7 +225,7 @@ def test_arm_with_a_gate_outside_its_ring_fails(built, tmp_path):
         top.shapes(layer_index(layout, "Activ")).insert(db.Box(x, y, x + 1000, y + 1000))
         top.shapes(layer_index(layout, "GatPoly")).insert(db.Box(x + 300, y - 200, x + 750, y + 1200))
 
-    findings = findings_of(edited(built / "gds" / "arm_n2_w200.gds", tmp_path / "arm_n2_w200.gds", add_gate))
+    findings = findings_of(edited(built / "gds" / "arm_n2_w200_f5.gds", tmp_path / "arm_n2_w200_f5.gds", add_gate))
     assert findings[0].faults == ["no closed substrate ring holds all 81 gates"]
 
 
@@ -236,7 +236,7 @@ def test_arm_with_its_ring_off_vss_fails(built, tmp_path):
                              key=lambda polygon: polygon.bbox().width()))
         keep(layout, top, "Via1", lambda box: (ring & db.Region(box)).is_empty())
 
-    findings = findings_of(edited(built / "gds" / "arm_n2_w200.gds", tmp_path / "arm_n2_w200.gds", drop_ring_vias))
+    findings = findings_of(edited(built / "gds" / "arm_n2_w200_f5.gds", tmp_path / "arm_n2_w200_f5.gds", drop_ring_vias))
     assert findings[0].faults == ["the substrate ring is not on the net of VSS"]
 
 
@@ -249,12 +249,12 @@ def test_arm_without_a_vss_label_fails(built, tmp_path):
             if text.string != "VSS":
                 top.shapes(index).insert(text)
 
-    findings = findings_of(edited(built / "gds" / "arm_n2_w200.gds", tmp_path / "arm_n2_w200.gds", drop_vss_label))
+    findings = findings_of(edited(built / "gds" / "arm_n2_w200_f5.gds", tmp_path / "arm_n2_w200_f5.gds", drop_vss_label))
     assert findings[0].faults == ["no VSS label on metal in the top cell"]
 
 
 def test_switch_cell_with_cut_nwell_ring_fails(built, tmp_path):
-    gds = edited(built / "gds" / "switch_cell_w200.gds", tmp_path / "switch_cell_w200.gds",
+    gds = edited(built / "gds" / "switch_cell_w200_f5.gds", tmp_path / "switch_cell_w200_f5.gds",
                  cut("NWell", across_left_side("NWell")))
     findings = findings_of(gds)
     assert not findings[0].passed
@@ -267,11 +267,11 @@ def test_switch_cell_with_cut_nwell_ring_fails(built, tmp_path):
 ])
 def test_switch_cell_with_cut_contact_ring_fails(built, tmp_path, layer, fault):
     # Across the left side of the n-well ring, where only the ring's own shapes lie
-    gds = edited(built / "gds" / "switch_cell_w40.gds", tmp_path / "switch_cell_w40.gds",
+    gds = edited(built / "gds" / "switch_cell_w40_f5.gds", tmp_path / "switch_cell_w40_f5.gds",
                  cut(layer, across_left_side("NWell")))
     code, output = run_check(gds)
     assert code != 0
-    assert f"n-well ring switch_cell_w40: FAIL: {fault}" in output
+    assert f"n-well ring switch_cell_w40_f5: FAIL: {fault}" in output
 
 
 def test_ring_cut_off_from_rnw_fails(built, tmp_path):
@@ -279,7 +279,7 @@ def test_ring_cut_off_from_rnw_fails(built, tmp_path):
         ring = db.Region(top.shapes(layer_index(layout, "NWell")))
         keep(layout, top, "Via1", lambda box: (ring & db.Region(box)).is_empty())
 
-    findings = findings_of(edited(built / "gds" / "switch_cell_w200.gds", tmp_path / "switch_cell_w200.gds",
+    findings = findings_of(edited(built / "gds" / "switch_cell_w200_f5.gds", tmp_path / "switch_cell_w200_f5.gds",
                                   drop_ring_vias))
     assert findings[0].faults == ["no rppd joins the contact ring to VDD"]
 
@@ -290,7 +290,7 @@ def test_ring_tied_straight_to_vdd_fails(built, tmp_path):
         for body in bodies.each():
             top.shapes(layer_index(layout, "Metal1")).insert(body.bbox().enlarged(400, 400))
 
-    findings = findings_of(edited(built / "gds" / "switch_cell_w40.gds", tmp_path / "switch_cell_w40.gds",
+    findings = findings_of(edited(built / "gds" / "switch_cell_w40_f5.gds", tmp_path / "switch_cell_w40_f5.gds",
                                   short_resistors))
     assert findings[0].faults == ["the contact ring is on VDD itself, not through an rppd"]
 
@@ -409,7 +409,7 @@ def test_ring_with_no_contact_fails(ring_cells, tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    missing = tmp_path / "arm_n3_w200.gds"
+    missing = tmp_path / "arm_n3_w200_f5.gds"
     with pytest.raises(ringcheck.RingCheckError, match="layout missing"):
         ringcheck.check_file(missing)
     code, output = run_check(missing)
@@ -420,8 +420,8 @@ def test_missing_gds_fails(tmp_path):
 
 @pytest.mark.parametrize("content", ["text", "empty", "truncated"])
 def test_unreadable_gds_fails(built, tmp_path, content):
-    gds = tmp_path / "arm_n2_w200.gds"
-    data = (built / "gds" / "arm_n2_w200.gds").read_bytes()
+    gds = tmp_path / "arm_n2_w200_f5.gds"
+    data = (built / "gds" / "arm_n2_w200_f5.gds").read_bytes()
     gds.write_bytes({"text": b"not a layout\n", "empty": b"", "truncated": data[:len(data) // 2]}[content])
     with pytest.raises(ringcheck.RingCheckError, match="not readable"):
         ringcheck.check_file(gds)
@@ -431,9 +431,9 @@ def test_unreadable_gds_fails(built, tmp_path, content):
 
 
 def test_one_missing_file_among_good_ones_fails(built, tmp_path):
-    code, output = run_check(built / "gds" / "arm_n2_w200.gds", tmp_path / "nothing.gds")
+    code, output = run_check(built / "gds" / "arm_n2_w200_f5.gds", tmp_path / "nothing.gds")
     assert code != 0
-    assert "arm arm_n2_w200: pass" in output
+    assert "arm arm_n2_w200_f5: pass" in output
     assert output.strip().splitlines()[-1].startswith("ring check: FAIL")
 
 
@@ -441,12 +441,12 @@ def test_cell_of_unknown_name_fails(built, tmp_path):
     def rename(layout, top):
         top.name = "mystery_cell"
 
-    findings = findings_of(edited(built / "gds" / "switch_cell_w40.gds", tmp_path / "mystery_cell.gds", rename))
+    findings = findings_of(edited(built / "gds" / "switch_cell_w40_f5.gds", tmp_path / "mystery_cell.gds", rename))
     assert [finding.passed for finding in findings] == [False]
 
 
 def test_wrong_kit_fails(built):
-    command = [sys.executable, "-m", "ditlay.ringcheck", str(built / "gds" / "arm_n2_w200.gds")]
+    command = [sys.executable, "-m", "ditlay.ringcheck", str(built / "gds" / "arm_n2_w200_f5.gds")]
     print("running", " ".join(command[1:]), "with PDK=nokit")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300,
                             env={**os.environ, "PDK": "nokit"})

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 
 # Cells of the proof: one switch cell, and one arm for the hierarchical names
-PROOF_CELLS = ["switch_cell_w40", "arm_n2_w200"]
+PROOF_CELLS = ["switch_cell_w40_f5", "arm_n2_w200_f5"]
 
 
 @pytest.fixture(scope="module")
@@ -38,16 +38,16 @@ def test_table_holds_one_line_a_well(built, params):
 
 
 def test_table_names_follow_each_netlist(built):
-    hier = wells.read_table(built / "wells" / "arm_n3_w200.spice", "hier")
-    flat = wells.read_table(built / "wells" / "arm_n3_w200.spice", "flat")
+    hier = wells.read_table(built / "wells" / "arm_n3_w200_f5.spice", "hier")
+    flat = wells.read_table(built / "wells" / "arm_n3_w200_f5.spice", "flat")
     print(hier[0][:2], flat[0][:2])
     assert hier[0][:2] == ("xdut.xcell1.body", "xdut.xcell1.nwell")
     assert flat[0][:2] == ("xdut.xcell1_body", "xdut.xcell1_nwell")
 
 
 def test_table_nets_exist_in_the_schematic(built):
-    circuits = checks.read_spice(built / "netlist" / "switch_cell_w200.spice")
-    nodes = {node for instance in circuits["switch_cell_w200"].instances for node in instance.nodes}
+    circuits = checks.read_spice(built / "netlist" / "switch_cell_w200_f5.spice")
+    nodes = {node for instance in circuits["switch_cell_w200_f5"].instances for node in instance.nodes}
     assert {"body", "nwell"} <= nodes
 
 
@@ -84,8 +84,8 @@ def test_misspelled_attachment_fails_the_count(netlists, tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True, timeout=60)
     subprocess.run([sys.executable, "-m", "ditlay", "build", "build"], cwd=copy, check=True,
                    capture_output=True, timeout=600)
-    table = copy / "build" / "wells" / "switch_cell_w40.spice"
-    result = wells.run_proof(tmp_path / "run", "switch_cell_w40", netlists["switch_cell_w40"]["flat"],
+    table = copy / "build" / "wells" / "switch_cell_w40_f5.spice"
+    result = wells.run_proof(tmp_path / "run", "switch_cell_w40_f5", netlists["switch_cell_w40_f5"]["flat"],
                              table, "flat", 0.0)
     print(f"wells_attached = {result['wells_attached']} of 1 with the misspelled table")
     assert result["wells_attached"] != 1

@@ -17,7 +17,7 @@ tap further away would extract as a net apart from the device bulk.
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from decimal import Decimal
 
 from .. import devices, wells
@@ -47,6 +47,21 @@ ROW_PITCH = 2.5
 TAP_REACH = 1.1
 
 
+# Tag of each parameter in a cell name, after total and finger width
+NAME_TAGS = {"length": "l", "group_fingers": "g", "rg": "rg", "rb": "rb", "rnw": "rnw", "resistor_width": "rw"}
+
+
+def _ohms(name, value):
+    """A resistor value as a positive float in Ohm, or a ValueError that names it."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} = {value!r} is not a value in Ohm") from None
+    if not math.isfinite(number) or number <= 0:
+        raise ValueError(f"{name} = {value!r} is not a positive value in Ohm")
+    return number
+
+
 @dataclass(frozen=True)
 class SwitchCellParams:
     """One switch cell: device size in um and resistor values in Ohm."""
@@ -64,6 +79,8 @@ class SwitchCellParams:
         object.__setattr__(self, "finger_width", Decimal(str(self.finger_width)))
         object.__setattr__(self, "length", Decimal(str(self.length)))
         object.__setattr__(self, "resistor_width", Decimal(str(self.resistor_width)))
+        for name in ("rg", "rb", "rnw"):
+            object.__setattr__(self, name, _ohms(name, getattr(self, name)))
         self.check()
 
     def check(self):
@@ -96,7 +113,19 @@ class SwitchCellParams:
 
     @property
     def name(self):
-        return f"switch_cell_w{size_name(self.width)}"
+        """Total and finger width, then every other parameter that differs from its default.
+
+        Each part has its own tag and an exact value, so two different
+        parameter sets never share a name.
+        """
+        parts = [f"w{size_name(self.width)}", f"f{size_name(self.finger_width)}"]
+        defaults = {field.name: field.default for field in fields(self)}
+        for name, tag in NAME_TAGS.items():
+            value = getattr(self, name)
+            if value != defaults[name]:
+                exact = Decimal(repr(value)) if isinstance(value, float) else Decimal(value)
+                parts.append(tag + size_name(exact))
+        return "switch_cell_" + "_".join(parts)
 
     @property
     def groups(self):

@@ -23,8 +23,8 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 
 | Primitive | Module | Cells | Ports |
 | --- | --- | --- | --- |
-| Switch cell | ditlay/primitives/switch_cell.py | switch_cell_w40, switch_cell_w200, switch_cell_w700 | D, S, G, VDD, VSS |
-| Stacked arm | ditlay/primitives/arm.py | arm_n2_w200, arm_n3_w200, arm_n4_w200 | A, Z, G, VDD, VSS |
+| Switch cell | ditlay/primitives/switch_cell.py | switch_cell_w40_f5, switch_cell_w200_f5, switch_cell_w700_f10 | D, S, G, VDD, VSS |
+| Stacked arm | ditlay/primitives/arm.py | arm_n2_w200_f5, arm_n3_w200_f5, arm_n4_w200_f5 | A, Z, G, VDD, VSS |
 | Substrate ring | ditlay/primitives/guard_ring.py | substrate_ring_20x10, substrate_ring_100x50, substrate_ring_110x110 | VSS |
 | N-well ring | ditlay/primitives/guard_ring.py | nwell_ring_10x6, nwell_ring_40x10, nwell_ring_80x20 | NW |
 | DC block | ditlay/primitives/dc_block.py | dc_block_c2p, dc_block_c6p, dc_block_c15p | A, B |
@@ -57,10 +57,10 @@ The isolated wells are drawn without the kit's isolbox marker, so neither the Hd
 | hier | Hdl21 netlist (build/netlist) | xdut.xcell1.body |
 | flat | extracted netlist (`signoff extract`) | xdut.xcell1_body |
 
-A bench instantiates the cell as xdut with VSS on node 0 and loads the section that fits its netlist, for example `.lib build/wells/arm_n2_w200.spice flat`. ngspice makes a new floating node for a name it does not know and says nothing, so you run the proof bench on any new cell:
+A bench instantiates the cell as xdut with VSS on node 0 and loads the section that fits its netlist, for example `.lib build/wells/arm_n2_w200_f5.spice flat`. ngspice makes a new floating node for a name it does not know and says nothing, so you run the proof bench on any new cell:
 
 ```
-python -m ditlay.wells arm_n2_w200 build/netlist/arm_n2_w200.spice hier
+python -m ditlay.wells arm_n2_w200_f5 build/netlist/arm_n2_w200_f5.spice hier
 ```
 
 It prints wells_attached, the number of wells whose n-well lies within 0.1 V of VDD and whose body lies within 0.1 V of 0 V after .op, and the capacitance that each well adds to its body and its n-well at 2.45 GHz. It exits non-zero when a well is not attached.
