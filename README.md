@@ -32,7 +32,18 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default.
 
-An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. The source and drain buses run on Metal2 to Metal4 in parallel, and each cell's drain bus joins the source bus of the cell above on Metal4.
+A switch cell's name gives its total gate width and its finger width in um, as in switch_cell_w200_f5. Every other parameter that differs from its default follows with its tag, so that two cells of different parameters never share a name:
+
+| Tag | Parameter | Default |
+| --- | --- | --- |
+| l | gate length in um | 0.45 |
+| g | fingers of each group between tap columns | 20 |
+| rg, rb, rnw | resistor value in Ohm | 12000, 12000, 50000 |
+| rw | rppd width in um | 0.5 |
+
+For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in groups of 33 and an Rg of 2.2 kOhm. A resistor whose rppd body would be shorter than the kit's least rppd length (rppd_minL, 0.5 um) is refused, because the kit's PCell draws no shorter body. The least value at typical sheet resistance, from ditlay.devices.rppd_resistance, is 394 Ohm at a width of 0.5 um and 100 Ohm at 2 um.
+
+An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. Its name is arm_nN followed by its cell's name without switch_cell, as in arm_n2_w200_f5. The source and drain buses run on Metal2 to Metal4 in parallel, and each cell's drain bus joins the source bus of the cell above on Metal4.
 
 A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with A on the top plates (TopMetal1) and B on the bottom plates (Metal5). You give the capacitance in pF. A value over one plate's limit (the kit's 8 pF for one cmim, or 5625 um² by rule MIM.g) is split into more plates.
 
