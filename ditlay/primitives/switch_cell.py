@@ -188,11 +188,15 @@ def draw(canvas, params):
     tap_height = max(finger, tap_width)
     tap_cell = canvas.pcell("ptap1", {"w": f"{tap_width}u", "l": f"{tap_height}u"})
 
+    # A tap column taller than the finger hangs below the device, so that its
+    # Metal1 keeps clear of the gate bar's Metal1 above the fingers.
+    tap_bottom = finger - tap_height
+
     # Finger groups between tap columns
     taps, gates, stripes = [], [], []
     x = 0.0
     taps.append(x)
-    canvas.place(tap_cell, x, 0)
+    canvas.place(tap_cell, x, tap_bottom)
     for fingers in params.groups:
         x += tap_width + TAP_GAP
         group_width = params.finger_width * fingers
@@ -206,13 +210,11 @@ def draw(canvas, params):
             stripes.append((x + box.center().x * 1e-3, index % 2 == 0))
         x += active.width() * 1e-3 + TAP_GAP
         taps.append(x)
-        canvas.place(tap_cell, x, 0)
+        canvas.place(tap_cell, x, tap_bottom)
     right = x + tap_width
 
     # Source and drain stripes on Metal2 and Metal3, out to their buses
-    via = float(rules.rule("V1_a"))
-    endcap = float(rules.rule("V1_c1"))
-    stripe_half = via / 2 + endcap
+    stripe_half = float(_pad_width(rules, params.finger_width)) / 2
     half = STRIPE_WIDTH / 2
     source_top = -1.2
     drain_bottom = finger + 1.2
@@ -329,6 +331,18 @@ def draw(canvas, params):
         well_metal=((ring.metal_inner[0] + ring.metal_inner[2]) / 2, (ring.metal_inner[1] + ring.metal_outer[1]) / 2),
         bbox=canvas.bbox(),
     )
+
+
+def _pad_width(rules, finger_width):
+    """Width in um of the Metal1 pad that takes a source or drain stripe up to Metal2.
+
+    The pad is one finger tall. It holds a via with its endcaps, and under
+    0.32 um fingers it is widened to the least Metal1 area, on the 10 nm grid
+    so that its half width stays on the drawing grid.
+    """
+    via = rules.rule("V1_a") + 2 * rules.rule("V1_c1")
+    for_area = (rules.rule("M1_d") / finger_width * 100).to_integral_value(rounding="ROUND_CEILING") / 100
+    return max(via, for_area)
 
 
 def _resistor_ends(canvas, x, y, length, width):
