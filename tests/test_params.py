@@ -1,5 +1,7 @@
 """Generators refuse sizes they cannot draw"""
 
+from decimal import Decimal
+
 import pytest
 
 from ditlay.primitives import arm, switch_cell
@@ -22,6 +24,14 @@ def test_finger_width_under_the_kit_minimum_is_refused():
 
 def test_finger_width_at_the_kit_minimum_is_taken():
     switch_cell.SwitchCellParams(finger_width="0.3", fingers=8)
+
+
+def test_finger_width_a_step_under_the_narrowest_built_is_refused():
+    least = min(params.finger_width for params in switch_cell.SIZES)
+    under = least - Decimal("0.01")
+    print(f"narrowest built finger {least} um, trying {under} um", flush=True)
+    with pytest.raises(ValueError, match=f"finger width {under} um"):
+        switch_cell.SwitchCellParams(finger_width=under, fingers=1)
 
 
 def test_finger_width_over_the_kit_maximum_is_refused():

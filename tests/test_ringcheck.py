@@ -159,7 +159,7 @@ def test_command_passes_on_the_built_arms_and_switch_cells(built):
         assert f"arm {name}: pass" in output
     # One arm line a file, and one n-well ring line a switch cell
     assert sum(line.startswith("arm ") for line in lines) == len(ARMS)
-    assert sum(line.startswith("n-well ring ") for line in lines) == sum(params.cells for params in arm.SIZES) + 3
+    assert sum(line.startswith("n-well ring ") for line in lines) == sum(params.cells for params in arm.SIZES) + len(SWITCH_CELLS)
 
 
 @pytest.mark.parametrize("name", RING_CELLS)

@@ -1,11 +1,28 @@
 """Switch cell: body taps, extracted nets and resistor values"""
 
+import tomllib
+from decimal import Decimal
+from pathlib import Path
+
 import pytest
 
 from ditlay import checks, spice, tech
 from ditlay.primitives import switch_cell
 
+ROOT = Path(__file__).resolve().parents[1]
 SWITCH_CELLS = [params.name for params in switch_cell.SIZES]
+
+
+def narrowest_cells():
+    """Least finger width that the build writes, and its cells."""
+    least = min(params.finger_width for params in switch_cell.SIZES)
+    return least, [params for params in switch_cell.SIZES if params.finger_width == least]
+
+
+def signed_off_cells():
+    """Cell list of the primitive library's sign-off configuration."""
+    with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
 
 
 @pytest.mark.parametrize("name", SWITCH_CELLS)
@@ -38,3 +55,43 @@ def test_rppd_length_gives_its_value_in_ngspice(tmp_path, ohms):
     simulated = _ngspice_resistance(tmp_path, "0.5", length)
     print(f"{ohms:.0f} Ohm asked, l = {length} um, ngspice gives {simulated:.0f} Ohm at tt")
     assert abs(simulated / ohms - 1) < 0.005
+
+
+# Narrow fingers
+
+
+@pytest.mark.parametrize("finger, pad", [("0.3", "0.3"), ("0.31", "0.3"), ("0.32", "0.29"), ("5", "0.29")])
+def test_pad_under_a_narrow_finger_is_widened(finger, pad):
+    width = switch_cell._pad_width(tech.kit(), Decimal(finger))
+    print(f"{finger} um finger: {width} um Metal1 pad", flush=True)
+    assert width == Decimal(pad)
+
+
+def test_pad_holds_the_least_metal1_area_at_every_width():
+    rules = tech.kit()
+    least = rules.rule("M1_d")
+    for step in range(30, 101):
+        finger = Decimal(step) / 100
+        width = switch_cell._pad_width(rules, finger)
+        assert width * finger >= least, f"{finger} um finger: pad {width} um holds {width * finger} um2"
+        assert (width * 100) % 1 == 0, f"{finger} um finger: pad {width} um is off the 10 nm grid"
+    print(f"pads of fingers 0.30 to 1.00 um hold at least {least} um2 of Metal1", flush=True)
+
+
+def test_narrowest_finger_is_signed_off_at_one_and_more_groups():
+    least, narrow = narrowest_cells()
+    cells = signed_off_cells()
+    print(f"narrowest finger {least} um: {[params.name for params in narrow]}", flush=True)
+    assert least == tech.kit().rule("nmosHV_minW")
+    assert any(params.fingers == 1 for params in narrow)
+    assert any(params.fingers > 1 for params in narrow)
+    assert any(len(params.groups) > 1 for params in narrow)
+    for params in narrow:
+        assert params.name in cells, f"{params.name} is not in signoff/primitives.toml"
+
+
+def test_every_switch_cell_built_is_signed_off():
+    cells = signed_off_cells()
+    missing = [name for name in SWITCH_CELLS if name not in cells]
+    print(f"switch cells built: {SWITCH_CELLS}, not signed off: {missing}", flush=True)
+    assert missing == []

@@ -109,11 +109,16 @@ class SwitchCellParams:
         }
 
 
-# The three sizes that the build writes
+# The sizes that the build writes: the three of the design, then the kit's
+# narrowest finger at one finger, three fingers and two groups, so that sign-off
+# judges the narrowest drawing on every run
 SIZES = (
     SwitchCellParams(finger_width=5, fingers=8),
     SwitchCellParams(finger_width=5, fingers=40),
     SwitchCellParams(finger_width=10, fingers=70),
+    SwitchCellParams(finger_width="0.3", fingers=1),
+    SwitchCellParams(finger_width="0.3", fingers=3),
+    SwitchCellParams(finger_width="0.3", fingers=21),
 )
 
 

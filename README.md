@@ -21,7 +21,7 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 
 | Primitive | Module | Cells | Ports |
 | --- | --- | --- | --- |
-| Switch cell | ditlay/primitives/switch_cell.py | switch_cell_w40, switch_cell_w200, switch_cell_w700 | D, S, G, VDD, VSS |
+| Switch cell | ditlay/primitives/switch_cell.py | switch_cell_w40, switch_cell_w200, switch_cell_w700, switch_cell_w0p3, switch_cell_w0p9, switch_cell_w6p3 | D, S, G, VDD, VSS |
 | Stacked arm | ditlay/primitives/arm.py | arm_n2_w200, arm_n3_w200, arm_n4_w200 | A, Z, G, VDD, VSS |
 | Substrate ring | ditlay/primitives/guard_ring.py | substrate_ring_20x10, substrate_ring_100x50, substrate_ring_110x110 | VSS |
 | N-well ring | ditlay/primitives/guard_ring.py | nwell_ring_10x6, nwell_ring_40x10, nwell_ring_80x20 | NW |
@@ -29,6 +29,8 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | rppd array | ditlay/primitives/resistor_array.py | resistor_array_s2_w2_l1, resistor_array_p4_w2_l2, resistor_array_s8_w0p5_l10 | A, B, VSS |
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default.
+
+The generator draws every finger width from the kit's least 0.30 um up, on the 10 nm grid. Besides the three sizes of the design, the build writes switch cells at that least width with 1, 3 and 21 fingers (one group, and two groups), so that every sign-off run judges the narrowest drawing.
 
 An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. The source and drain buses run on Metal2 to Metal4 in parallel, and each cell's drain bus joins the source bus of the cell above on Metal4.
 
