@@ -144,3 +144,22 @@ def test_table_without_the_section_fails(tmp_path):
 def test_singular_matrix_fails():
     with pytest.raises(wells.WellError, match="singular"):
         wells.admittance([[1, 1], [1, 1]])
+
+
+# Hand capacitance
+
+def test_hand_inner_junction_takes_the_cards_perimeter():
+    well = wells.Well((), 74.1, 15.21)
+    reverse = 3.3
+    model = wells._models()["dincaparea_mod"]
+    cj, cjsw = float(model["cj"]), float(model["cjsw"])
+    mj, mjsw = float(model["mj"]), float(model["mjsw"])
+    vj, php = float(model["vj"]), float(model["php"])
+
+    # The card's dpwdnw: aws = (w - 2.1) (l - 2.1), pws = 2 (w + l) - 8 * 1.05, and pj = pws - 3
+    area = (74.1 - 2.1) * (15.21 - 2.1)
+    perimeter = 2 * (74.1 + 15.21) - 8 * 1.05 - 3
+    expected = cj * area * (1 + reverse / vj) ** -mj + cjsw * perimeter * (1 + reverse / php) ** -mjsw
+    inner, _ = wells.hand_capacitance(well, reverse, reverse)
+    print(f"hand {inner * 1e15:.3f} fF, card's form {expected * 1e15:.3f} fF", flush=True)
+    assert inner == pytest.approx(expected, rel=1e-9, abs=0)
