@@ -22,7 +22,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
-from .primitives.guard_ring import NWELL_RING_WIDTH
 from .tech import kit
 
 # Instance name of the cell in every bench
@@ -65,25 +64,6 @@ class Well:
     def flat_net(self, net):
         """Name of one of the well's nets inside the cell's flat extracted netlist."""
         return "_".join(self.path + (net,))
-
-    @property
-    def inner_area(self):
-        """Area of the isolated p-well inside the ring, in um²."""
-        ring = 2 * NWELL_RING_WIDTH
-        return (self.length - ring) * (self.width - ring)
-
-    @property
-    def inner_perimeter(self):
-        ring = 2 * NWELL_RING_WIDTH
-        return 2 * ((self.length - ring) + (self.width - ring))
-
-    @property
-    def outer_area(self):
-        return self.length * self.width
-
-    @property
-    def outer_perimeter(self):
-        return 2 * (self.length + self.width)
 
 
 # Table
@@ -143,11 +123,15 @@ def read_table(path, form):
 # Hand calculation
 
 
+def _card():
+    """Text of the kit's diodes.lib, which holds the isolbox."""
+    return (kit().ngspice / "models" / "diodes.lib").read_text()
+
+
 def _models():
     """Diode models of the kit's diodes.lib, as {name: {parameter: text}}."""
-    text = (kit().ngspice / "models" / "diodes.lib").read_text()
     models, current = {}, None
-    for line in text.splitlines():
+    for line in _card().splitlines():
         line = line.strip()
         if line.startswith(".model"):
             current = line.split()[1]
@@ -160,25 +144,76 @@ def _models():
     return models
 
 
-def _value(text, xds=0.0):
-    """A model parameter, which may be a formula of xds."""
-    formula = text.replace("^", "**")
-    allowed = {"xds": xds, "sqrt": math.sqrt, "ln": math.log}
-    if not re.fullmatch(r"[0-9eE.+\-*/() a-z]*", formula):
-        raise WellError(f"model parameter not understood: {text}")
-    return float(eval(formula, {"__builtins__": {}}, allowed))
+def _value(text, names=None):
+    """A card's number or formula, which may use SPICE's u suffix and the names given."""
+    formula = re.sub(r"(?<![a-z_])([0-9]+\.?[0-9]*(?:e[+-]?[0-9]+)?)u(?![a-z_])", r"(\1e-6)", text.strip("'"))
+    formula = formula.replace("^", "**")
+    if not re.fullmatch(r"[0-9eE.+\-*/() a-z_]*", formula):
+        raise WellError(f"card formula not understood: {text}")
+    allowed = {"sqrt": math.sqrt, "ln": math.log, **(names or {})}
+    try:
+        return float(eval(formula, {"__builtins__": {}}, allowed))
+    except (NameError, SyntaxError, ZeroDivisionError) as error:
+        raise WellError(f"card formula not understood: {text}") from error
 
 
-def _junction(model, area, perimeter, reverse):
+def _subckt(name):
+    """Parameter defaults and diode lines of one subcircuit of the card.
+
+    Returns ({parameter: formula}, {device: (model, {key: formula})}).
+    """
+    lines = _card().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise WellError(f"diodes.lib holds {len(starts)} subcircuits named {name}")
+    params, devices = {}, {}
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".ends":
+            return params, devices
+        if words[0].startswith("+") and "=" in line:
+            key, formula = line.strip()[1:].split("=", 1)
+            params[key.strip()] = formula.strip()
+        elif words[0].startswith("d") and len(words) >= 4:
+            devices[words[0]] = (words[3], dict(word.split("=", 1) for word in words[4:] if "=" in word))
+    raise WellError(f"diodes.lib: subcircuit {name} has no .ends")
+
+
+def junction_geometry(well):
+    """Area in um² and perimeter in um of each capacitance diode of a well's isolbox.
+
+    Evaluates the card's own formulas at the well's drawn length and width,
+    as {device: (model, area, perimeter, names)} for dincaparea (p-well to
+    n-well), doutcaparea and doutcapcorner (n-well to substrate). names holds
+    the subcircuit's parameters, such as xds, which the models' formulas use.
+    """
+    geometry = {}
+    for subckt, devices in (("dpwdnw", ("dincaparea",)), ("ddnwpsub", ("doutcaparea", "doutcapcorner"))):
+        params, lines = _subckt(subckt)
+        names = {"l": well.length * 1e-6, "w": well.width * 1e-6}
+        for key, formula in params.items():
+            if key not in names:
+                names[key] = _value(formula, names)
+        for device in devices:
+            if device not in lines:
+                raise WellError(f"diodes.lib: {subckt} has no {device}")
+            model, keys = lines[device]
+            geometry[device] = (model, _value(keys["area"], names), _value(keys["pj"], names), names)
+    return geometry
+
+
+def _junction(model, area, perimeter, reverse, names):
     """Depletion capacitance of one kit diode at a reverse bias, in F.
 
     A parameter that the card leaves out takes ngspice's level 1 default, with
     the sidewall potential php defaulting to vj.
     """
-    vj = _value(model.get("vj", "1"))
-    cj, mj = _value(model.get("cj", "0")), _value(model.get("mj", "0.5"))
-    cjsw, mjsw = _value(model.get("cjsw", "0")), _value(model.get("mjsw", "0.33"))
-    php = _value(model.get("php", str(vj)))
+    vj = _value(model.get("vj", "1"), names)
+    cj, mj = _value(model.get("cj", "0"), names), _value(model.get("mj", "0.5"), names)
+    cjsw, mjsw = _value(model.get("cjsw", "0"), names), _value(model.get("mjsw", "0.33"), names)
+    php = _value(model.get("php", str(vj)), names)
     return cj * area * (1 + reverse / vj) ** -mj + cjsw * perimeter * (1 + reverse / php) ** -mjsw
 
 
@@ -186,14 +221,18 @@ def hand_capacitance(well, well_bias, substrate_bias):
     """Junction capacitances of one well from the kit's diode parameters at the drawn size, in F.
 
     Returns the p-well to n-well capacitance and the n-well to substrate
-    capacitance, at reverse biases well_bias and substrate_bias in V. The
-    corner term of the n-well to substrate junction is the kit's fixed 14.4 um
-    of sidewall.
+    capacitance, at reverse biases well_bias and substrate_bias in V, with the
+    areas and perimeters that the card gives each diode.
     """
     models = _models()
-    inner = _junction(models["dincaparea_mod"], well.inner_area, well.inner_perimeter, well_bias)
-    outer = _junction(models["doutcaparea_mod"], well.outer_area, well.outer_perimeter, substrate_bias)
-    outer += _junction(models["doutcapcorner_mod"], 0.0, 14.4, substrate_bias)
+    geometry = junction_geometry(well)
+
+    def junction(device, reverse):
+        model, area, perimeter, names = geometry[device]
+        return _junction(models[model], area, perimeter, reverse, names)
+
+    inner = junction("dincaparea", well_bias)
+    outer = junction("doutcaparea", substrate_bias) + junction("doutcapcorner", substrate_bias)
     return inner, outer
 
 

@@ -1,5 +1,6 @@
 """Well tables and the attachment proof"""
 
+import re
 import shutil
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ditlay import checks, wells
+from ditlay import checks, spice, tech, wells
 from ditlay.primitives import arm, switch_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,8 +73,8 @@ def test_wells_attach_and_add_their_junction_capacitance(netlists, tmp_path, nam
                                               with_wells["well_volts"])
         print(f"{row[0]}: body gains {body * 1e15:.1f} fF (hand {inner * 1e15:.1f} fF), "
               f"n-well gains {nwell * 1e15:.1f} fF (hand {(inner + outer) * 1e15:.1f} fF)")
-        assert body == pytest.approx(inner, rel=0.10)
-        assert nwell == pytest.approx(inner + outer, rel=0.10)
+        assert body == pytest.approx(inner, rel=0.10, abs=0)
+        assert nwell == pytest.approx(inner + outer, rel=0.10, abs=0)
 
 
 def test_misspelled_attachment_fails_the_count(netlists, tmp_path):
@@ -163,3 +164,47 @@ def test_hand_inner_junction_takes_the_cards_perimeter():
     inner, _ = wells.hand_capacitance(well, reverse, reverse)
     print(f"hand {inner * 1e15:.3f} fF, card's form {expected * 1e15:.3f} fF", flush=True)
     assert inner == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("length, width", [(74.1, 15.21), (20.0, 9.5)])
+def test_card_geometry_equals_what_ngspice_gives_each_diode(tmp_path, length, width):
+    geometry = wells.junction_geometry(wells.Well((), length, width))
+    devices = {"dincaparea": "xdpwdnw", "doutcaparea": "xdnwpsub", "doutcapcorner": "xdnwpsub"}
+    lines = [
+        "* Capacitance diodes of one isolbox",
+        f".lib {tech.kit().ngspice / 'models' / 'cornerDIO.lib'} dio_tt",
+        "vbody body 0 dc 0",
+        "vwell nwell 0 dc 3.3",
+        f"xwell1 body nwell 0 isolbox l={length}u w={width}u",
+        ".control",
+        "op",
+    ]
+    for device, subckt in devices.items():
+        lines += [f"let area = @d.xwell1.{subckt}.{device}[area]",
+                  f"let perimeter = @d.xwell1.{subckt}.{device}[pj]",
+                  f"echo {device} = $&area $&perimeter"]
+    lines += [".endc", ".end"]
+    output = spice.run("\n".join(lines), tmp_path, "geometry", timeout=60)
+    for device in devices:
+        _, area, perimeter, _ = geometry[device]
+        simulated = [float(word) for word in re.search(rf"^{device} = (.+)$", output, re.M).group(1).split()]
+        print(f"{device}: card {area:.4g} um², {perimeter:.4g} um; ngspice {simulated}", flush=True)
+        assert simulated == pytest.approx([area, perimeter], rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("formula", ["2*w+__import__", "2*unknown", "3*(w", "1;2"])
+def test_garbled_card_formula_fails(formula):
+    with pytest.raises(wells.WellError, match="not understood"):
+        wells._value(formula, {"w": 1.0})
+
+
+def test_card_without_the_subcircuit_fails(monkeypatch):
+    monkeypatch.setattr(wells, "_card", lambda: ".subckt isolbox isosub NWell bn\n.ends isolbox\n")
+    with pytest.raises(wells.WellError, match="0 subcircuits named dpwdnw"):
+        wells.junction_geometry(wells.Well((), 10.0, 10.0))
+
+
+def test_card_subcircuit_without_its_end_fails(monkeypatch):
+    monkeypatch.setattr(wells, "_card", lambda: ".subckt dpwdnw isosub NWell\n+l=3u\n")
+    with pytest.raises(wells.WellError, match="no .ends"):
+        wells.junction_geometry(wells.Well((), 10.0, 10.0))
