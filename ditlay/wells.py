@@ -12,6 +12,10 @@ ngspice makes a new floating node for a name it does not know and says
 nothing, so the table comes in two naming forms, one for each netlist, and the
 proof bench counts the wells that really reach their nets.
 
+The table starts every well at its bias with a .nodeset, because without one
+ngspice can stop at a false operating point. The proof bench tells such a
+point apart from a detached well.
+
 Every bench instantiates the cell as xdut with VSS on node 0.
 """
 
@@ -36,6 +40,17 @@ PROBE_CURRENT = 1e-9
 
 # How close the bias must be for a well to count as attached, in V
 ATTACHED_WITHIN = 0.1
+
+# Nominal VDD in V, where the table's .nodeset starts every n-well. ngspice
+# releases a .nodeset after the first solution, so a bench at another VDD
+# still settles at its own.
+VDD = 3.3
+
+# Greatest current at a well's net that the circuit may leave unbalanced, in A.
+# A false operating point leaves the whole current of Rb and Rnw there, 104
+# and 117 uA in the two false-point tests, and a true one under 1 nA in every
+# proof run of the tests.
+BALANCED_WITHIN = 1e-6
 
 # Frequency of the capacitance measurement, in Hz
 FREQUENCY = 2.45e9
@@ -75,12 +90,18 @@ def table_text(cell_name, wells):
         f"* Well table of {cell_name}, written by ditlay's layout generator",
         f"* One isolbox a well. Instantiate the cell as {DUT} with VSS on node 0,",
         "* then load the section hier with the Hdl21 netlist or flat with the extracted one.",
+        "* Each well's .nodeset starts it at its bias, and ngspice lets go of it after the first solution.",
     ]
     for form in FORMS:
         lines.append(f".lib {form}")
         for index, well in enumerate(wells, 1):
-            lines.append(f"xwell{index} {well.node('body', form)} {well.node('nwell', form)} 0 isolbox "
-                         f"l={well.length:.3f}u w={well.width:.3f}u")
+            body, nwell = well.node("body", form), well.node("nwell", form)
+            lines.append(f"xwell{index} {body} {nwell} 0 isolbox l={well.length:.3f}u w={well.width:.3f}u")
+
+            # Start the well at its bias. Without it ngspice starts the isolbox's
+            # reverse-leakage diodes at their critical voltages, 31 to 91 V, and
+            # can stop at a false point in the 9.7 V breakdown of the p-well junction.
+            lines.append(f".nodeset v({body})=0 v({nwell})={VDD}")
         lines.append(f".endl {form}")
     return "\n".join(lines) + "\n"
 
@@ -94,14 +115,18 @@ def write_table(cell_name, wells, path):
 
 
 _TABLE_LINE = re.compile(r"^xwell\d+\s+(\S+)\s+(\S+)\s+0\s+isolbox\s+l=([0-9.]+)u\s+w=([0-9.]+)u$")
+_NODESET_LINE = re.compile(r"^\.nodeset\s+v\((\S+)\)=0\s+v\((\S+)\)=([0-9.]+)$")
 
 
 def read_table(path, form):
-    """(body node, n-well node, l, w) of every well in one section of a table."""
+    """(body node, n-well node, l, w) of every well in one section of a table.
+
+    Each well line must be followed by the .nodeset of the same two nodes.
+    """
     path = Path(path)
     if not path.is_file():
         raise WellError(f"well table missing: {path}")
-    rows, inside = [], False
+    rows, nodesets, inside = [], [], False
     for number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("*"):
@@ -111,12 +136,18 @@ def read_table(path, form):
         elif line == f".endl {form}":
             inside = False
         elif inside:
-            match = _TABLE_LINE.match(line)
-            if not match:
+            well, nodeset = _TABLE_LINE.match(line), _NODESET_LINE.match(line)
+            if well:
+                rows.append((well.group(1), well.group(2), float(well.group(3)), float(well.group(4))))
+            elif nodeset and len(nodesets) < len(rows):
+                nodesets.append((nodeset.group(1), nodeset.group(2)))
+            else:
                 raise WellError(f"{path}:{number}: table line not understood: {line}")
-            rows.append((match.group(1), match.group(2), float(match.group(3)), float(match.group(4))))
     if not rows:
         raise WellError(f"{path}: no well in section {form}")
+    for index, (body, nwell, _, _) in enumerate(rows):
+        if nodesets[index:index + 1] != [(body, nwell)]:
+            raise WellError(f"{path}: well {index + 1} of section {form} has no .nodeset of {body} and {nwell}")
     return rows
 
 
@@ -239,11 +270,11 @@ def hand_capacitance(well, well_bias, substrate_bias):
 # Proof bench
 
 
-def _deck_lines(cell_name, netlist, table, form, gate_volts, vdd):
+def _deck_lines(purpose, cell_name, netlist, table, form, gate_volts, vdd):
     """Models, the cell with its bias sources, and the well table where one is attached."""
     library = kit().ngspice / "models"
     lines = [
-        f"* Well attachment proof of {cell_name}, {form} netlist, gate at {gate_volts} V",
+        f"* {purpose} of {cell_name}, {form} netlist, gate at {gate_volts} V",
         f".lib {library / 'cornerMOShv.lib'} mos_tt",
         f".lib {library / 'cornerRES.lib'} res_typ",
         f".lib {library / 'cornerDIO.lib'} dio_tt",
@@ -260,12 +291,12 @@ def _deck_lines(cell_name, netlist, table, form, gate_volts, vdd):
     return lines
 
 
-def _probe_lines(nets):
+def _probe_lines(nets, probe_current):
     """Probe and drive sources on each well's nets."""
     lines = []
     for index, (body, nwell, _, _) in enumerate(nets, 1):
-        lines.append(f"iprobebody{index} 0 {body} dc {PROBE_CURRENT}")
-        lines.append(f"iprobewell{index} {nwell} 0 dc {PROBE_CURRENT}")
+        lines.append(f"iprobebody{index} 0 {body} dc {probe_current}")
+        lines.append(f"iprobewell{index} {nwell} 0 dc {probe_current}")
         lines.append(f"idrivebody{index} 0 {body} dc 0 ac 0")
         lines.append(f"idrivewell{index} 0 {nwell} dc 0 ac 0")
     return lines
@@ -273,12 +304,12 @@ def _probe_lines(nets):
 
 def _control_lines(nets):
     """Operating point of each well's nets, then two AC runs a well."""
-    lines = [".control", "op"]
+    lines = [".control", "set numdgt=10", "op"]
     for index, (body, nwell, _, _) in enumerate(nets, 1):
         lines += [
-            f"let body_volts = v({body})",
-            f"let well_volts = v({nwell})",
-            f"echo bias{index} = $&body_volts $&well_volts",
+            f"let body{index} = v({body})",
+            f"let nwell{index} = v({nwell})",
+            f"print body{index} nwell{index}",
         ]
     for index, (body, nwell, _, _) in enumerate(nets, 1):
         for drive in ("body", "well"):
@@ -296,7 +327,33 @@ def _control_lines(nets):
     return lines
 
 
-def run_proof(folder, cell_name, netlist, table, form, gate_volts, nets_from=None, vdd=3.3, timeout=300):
+def _held_lines(nets, measured_wells):
+    """Sources that hold each well's nets where the proof run left them, and the currents they take."""
+    lines = []
+    for index, ((body, nwell, _, _), well) in enumerate(zip(nets, measured_wells), 1):
+        lines.append(f"vholdbody{index} {body} 0 dc {well['body_volts']!r}")
+        lines.append(f"vholdwell{index} {nwell} 0 dc {well['well_volts']!r}")
+    lines += [".control", "set numdgt=10", "op"]
+    for index in range(1, len(nets) + 1):
+        lines += [
+            f"let held_body{index} = i(vholdbody{index})",
+            f"let held_well{index} = i(vholdwell{index})",
+            f"print held_body{index} held_well{index}",
+        ]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def _run(deck, folder, name, timeout):
+    """One ngspice run of the proof."""
+    try:
+        return spice.run("\n".join(deck), folder, name, timeout)
+    except spice.SpiceError as error:
+        raise WellError(str(error)) from error
+
+
+def run_proof(folder, cell_name, netlist, table, form, gate_volts, nets_from=None, vdd=VDD,
+              probe_current=PROBE_CURRENT, timeout=300):
     """Run the proof bench in its own folder and return what it measured.
 
     The bench biases the cell with both channel ends at 0 V, VDD at vdd and
@@ -305,51 +362,129 @@ def run_proof(folder, cell_name, netlist, table, form, gate_volts, nets_from=Non
     and then into its n-well, and prints both nets' voltages. nets_from names
     the table whose nets the bench probes. It defaults to the attached table,
     and a run without wells probes the nets of the same table, so that both
-    runs measure the same nodes.
+    runs measure the same nodes. probe_current of 0 leaves the bias runs as a
+    bench without probes would see them.
+
+    Two more runs hold every well's nets at the voltages of the first, once
+    with the table and once without it. The currents that the holding sources
+    take are what the cell drives into each net and the residual that nothing
+    in the circuit balances, so each well is classed as attached, detached or
+    unbalanced.
     """
+    folder = Path(folder)
     nets = read_table(nets_from or table, form)
-    deck = _deck_lines(cell_name, netlist, table, form, gate_volts, vdd) + _probe_lines(nets) + _control_lines(nets)
+    output = _run(_deck_lines("Well attachment proof", cell_name, netlist, table, form, gate_volts, vdd)
+                  + _probe_lines(nets, probe_current) + _control_lines(nets), folder, "proof", timeout)
+    measured = parse_proof(output, len(nets))
+
+    # Residual with the table, and the cell's own currents without it
+    held = _held_lines(nets, measured["wells"])
+    output = _run(_deck_lines("Held well nets", cell_name, netlist, table, form, gate_volts, vdd)
+                  + _probe_lines(nets, probe_current) + held, folder, "held", timeout)
+    residuals = parse_held(output, len(nets))
+    currents = residuals
+    if table is not None:
+        output = _run(_deck_lines("Held well nets without the table", cell_name, netlist, None, form, gate_volts, vdd)
+                      + _probe_lines(nets, probe_current) + held, folder, "held_cell", timeout)
+        currents = parse_held(output, len(nets))
+
+    for well, residual, current in zip(measured["wells"], residuals, currents):
+        well["residual_body"], well["residual_nwell"] = residual
+        well["cell_body"], well["cell_nwell"] = current
+        well["state"] = classify(well, vdd)
+    measured["wells_attached"] = count_attached(measured["wells"], vdd)
+    measured["wells_unbalanced"] = sum(1 for well in measured["wells"] if well["state"] == "unbalanced")
+    return measured
+
+
+def _number(word, line):
+    """A finite number that a proof run printed."""
     try:
-        output = spice.run("\n".join(deck), folder, "proof", timeout)
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise WellError(f"proof line not understood: {line}")
+    return value
+
+
+def _printed(text, name):
+    """One finite figure that a proof run printed as 'name = value'."""
+    try:
+        value = spice.printed(text, name)
     except spice.SpiceError as error:
         raise WellError(str(error)) from error
-    measured = parse_proof(output, len(nets))
-    measured["wells_attached"] = count_attached(measured["wells"], vdd)
-    return measured
+    if not math.isfinite(value):
+        raise WellError(f"proof line not understood: {name} = {value}")
+    return value
 
 
 def parse_proof(text, wells):
     """Biases and AC voltages of every well from a proof run; anything missing is an error."""
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*(bias\d+|drive\d+_body|drive\d+_well)\s*=\s*(.+)$", line)
+        match = re.match(r"^\s*(drive\d+_body|drive\d+_well)\s*=\s*(.+)$", line)
         if match:
-            try:
-                found[match.group(1)] = [float(word) for word in match.group(2).split()]
-            except ValueError as error:
-                raise WellError(f"proof line not understood: {line}") from error
+            found[match.group(1)] = [_number(word, line) for word in match.group(2).split()]
     result = {"wells": []}
     for index in range(1, wells + 1):
-        keys = (f"bias{index}", f"drive{index}_body", f"drive{index}_well")
+        keys = (f"drive{index}_body", f"drive{index}_well")
         missing = [key for key in keys if key not in found]
         if missing:
             raise WellError(f"the proof run printed no {', '.join(missing)}")
-        bias, body, well = (found[key] for key in keys)
-        if len(bias) != 2 or len(body) != 4 or len(well) != 4:
+        body, well = (found[key] for key in keys)
+        if len(body) != 4 or len(well) != 4:
             raise WellError(f"the proof run printed a short line for well {index}")
         result["wells"].append({
-            "body_volts": bias[0],
-            "well_volts": bias[1],
+            "body_volts": _printed(text, f"body{index}"),
+            "well_volts": _printed(text, f"nwell{index}"),
             "z": [[complex(body[0], body[1]), complex(well[0], well[1])],
                   [complex(body[2], body[3]), complex(well[2], well[3])]],
         })
     return result
 
 
+def parse_held(text, wells):
+    """(current into the body, current into the n-well) that each well's holding sources take, in A."""
+    return [(_printed(text, f"held_body{index}"), _printed(text, f"held_well{index}")) for index in range(1, wells + 1)]
+
+
 def count_attached(measured_wells, vdd):
     """Wells whose n-well lies within 0.1 V of VDD and whose body lies within 0.1 V of 0 V."""
     return sum(1 for well in measured_wells
                if abs(well["well_volts"] - vdd) < ATTACHED_WITHIN and abs(well["body_volts"]) < ATTACHED_WITHIN)
+
+
+def classify(well, vdd):
+    """attached, detached or unbalanced, for one well of a proof run.
+
+    A well is unbalanced when the residual at its body or its n-well exceeds
+    BALANCED_WITHIN, for then ngspice returned no operating point. A balanced
+    well is attached when count_attached counts it, and detached otherwise.
+    """
+    try:
+        residual = (well["residual_body"], well["residual_nwell"])
+        bias = (well["body_volts"], well["well_volts"])
+    except KeyError as error:
+        raise WellError(f"a well of the proof has no {error.args[0]}") from None
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in residual + bias):
+        raise WellError(f"a well of the proof has no finite residual and bias: {residual} {bias}")
+    if max(abs(value) for value in residual) > BALANCED_WITHIN:
+        return "unbalanced"
+    return "attached" if count_attached([well], vdd) else "detached"
+
+
+def well_lines(index, well):
+    """The figures of one well of a proof run, as 'name = value' lines."""
+    return [
+        f"well{index}_body_V = {well['body_volts']:.6f}",
+        f"well{index}_nwell_V = {well['well_volts']:.6f}",
+        f"well{index}_cell_into_body_uA = {well['cell_body'] * 1e6:.6g}",
+        f"well{index}_cell_into_nwell_uA = {well['cell_nwell'] * 1e6:.6g}",
+        f"well{index}_residual_body_uA = {well['residual_body'] * 1e6:.6g}",
+        f"well{index}_residual_nwell_uA = {well['residual_nwell'] * 1e6:.6g}",
+        f"well{index} = {well['state']}",
+    ]
 
 
 def admittance(z):
@@ -387,17 +522,20 @@ def main(argv=None):
     table = Path("build/wells") / f"{cell}.spice"
     expected = len(read_table(table, form))
     worst = 0
-    for gate in (0.0, 3.3):
+    for gate in (0.0, VDD):
         state = "on" if gate else "off"
         print(f"{cell} {form} {state}: running with and without the well table", flush=True)
         attached = run_proof(folder / f"{state}_with", cell, netlist, table, form, gate)
         detached = run_proof(folder / f"{state}_without", cell, netlist, None, form, gate, nets_from=table)
         print(f"wells_attached = {attached['wells_attached']} of {expected}")
+        print(f"wells_unbalanced = {attached['wells_unbalanced']} with the table, "
+              f"{detached['wells_unbalanced']} without it")
         for index, (with_wells, without_wells) in enumerate(zip(attached["wells"], detached["wells"]), 1):
+            print("\n".join(well_lines(index, with_wells)))
             body, nwell = added_capacitance(with_wells["z"], without_wells["z"])
             print(f"well{index}_added_body_fF = {body * 1e15:.2f}")
             print(f"well{index}_added_nwell_fF = {nwell * 1e15:.2f}")
-        if attached["wells_attached"] != expected:
+        if attached["wells_attached"] != expected or attached["wells_unbalanced"] or detached["wells_unbalanced"]:
             worst = 1
     return worst
 
