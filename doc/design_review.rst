@@ -5,16 +5,22 @@ The plan had one round of design review before any design work, from three
 reviewers who had no part in the plan. Its findings are R1 to R12 of the
 plan's design review, each with a failing case, and the plan was changed to
 answer them. A second set of review cases, S1 and S2, was found later by
-reading the plan and the specification. Nothing was simulated for them. The
-table below is the project's own record of each finding, with the test or run
-that covers it.
+reading the plan and the specification. Nothing was simulated for them.
+
+After the first landing the plan's design review gained two more sections.
+Its findings M1 to M4 came from simulating the landed primitives against hand
+calculations and a second extraction. Its findings F1 to F5 came from one
+reviewer who read the requirements and the changed plan. The tables below are
+the project's own record of each finding, with the test or run that covers
+it.
 
 Reading the table
 -----------------
 
 Each row gives the finding, the case that shows it, its severity, and the fix
-or the reason why none was needed. The severities of R1 to R12 are those of
-the plan's design review. The cases S1 and S2 carry no severity.
+or the reason why none was needed. The severities of R1 to R12 and F1 to F5
+are those of the plan's design review. The cases S1 and S2 and the findings
+M1 to M4 carry no severity.
 
 The last column names the test or sign-off run that covers the finding. Where
 that test or run is not built yet, the row says so, and the finding is listed
@@ -243,3 +249,138 @@ Each case of the second review has one resolution.
   built yet, listed as ditlay:review:S1.
 - S2, the stress-limited P1dB figure taken from the violating step, is not
   built yet, listed as ditlay:review:S2.
+
+Findings measured after the first landing
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 25
+
+   * - Id
+     - Finding
+     - Case (short)
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The switch cell's stripes add more capacitance than its device.
+     - The source and drain stripes of the 700 um cell interleave over the
+       whole finger on Metal1 to Metal3. Magic extracts 235 fF of wiring
+       capacitance from D to S against the device's own 144 fF, so Ron·Coff
+       rises from 288 fs to 761 fs. An off arm of two 200 um cells isolates
+       10 dB less, −23.7 against −33.6 dB.
+     - Not rated
+     - The wiring capacitance from D to S is held to at most half the
+       device's own, with the Ron extracted with resistance within 10 % of
+       the schematic's. Switch cells, arms and the switch are extracted with
+       resistance, and sizing reads the extracted arm.
+     - The switch cell's layout for a low Ron·Coff and its extraction with
+       parasitics "rc" in the primitives' sign-off, a rework of the switch
+       cell (step 1). Not built yet, listed on signoff/pending as
+       ditlay:review:M1.
+   * - M2
+     - The well table admits a false operating point.
+     - Without a .nodeset, 9 of 28 switch-cell runs with the well table
+       settled with the body near −1.2 V and the n-well near 8.5 V at a VDD
+       of 3.3 V. Ron moved by up to 12 %.
+     - Not rated
+     - The well table sets a .nodeset on every body and n-well, and the
+       proof bench tells a false operating point from a detached well.
+     - ``tests/test_wells.py::test_false_point_of_the_700_um_cell_and_its_mend``
+       reproduces the point on switch_cell_w700_f10 without the .nodeset,
+       where the proof classes the well unbalanced, and finds it attached
+       with the table's .nodeset.
+       ``test_false_point_of_the_random_draw_and_its_mend`` does the same on
+       the extracted netlist of the random-draw cell. The cause and the
+       figures are in the README, section Well junctions in simulation.
+       Built now.
+   * - M3
+     - Rg and Rb were sized where their loss is least.
+     - R1 sized Rg and Rb at rppd wcs, where they are highest. Their loss is
+       worst where they are lowest, at rppd bcs, 10.8 kOhm for a 12 kOhm
+       design at 27 °C.
+     - Not rated
+     - Rg and Rb are sized at rppd bcs.
+     - The sizing study's Rg and Rb sweep at rppd bcs (step 5). Not built
+       yet, listed on signoff/pending as ditlay:review:M3.
+   * - M4
+     - The gate capacitance in S1 was an estimate.
+     - S1 took 1.9 pF for the 700 um cell's gate. The cell simulates at
+       1.64 pF when on, so Rg·Cg is 19.7 ns for 12 kOhm.
+     - Not rated
+     - The figures of S1 and R1 stay estimates, and the switching bench
+       measures the time.
+     - The switching bench and its comparison of the switching time with
+       Rg·Cg (step 6). Not built yet, listed on signoff/pending as
+       ditlay:review:M4.
+
+Review of the changes after the first landing
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 25
+
+   * - Id
+     - Finding
+     - Case (short)
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A .nodeset taken up without its cause could hide a fault.
+     - The M2 point needs 100 uA into the body and 104 uA out of the n-well,
+       which nothing on a connected cell carries. It is therefore an
+       unconverged solution or a detachment.
+     - High
+     - The cause is found first from the currents in Rb and Rnw. The
+       misspelled-attachment fault must still fail with any .nodeset.
+     - The cause was found first. ngspice starts the isolbox's
+       reverse-leakage diodes at their critical voltages (31 to 91 V) and
+       accepts an iterate held by the 9.7 V breakdown of the p-well
+       junction, which leaves about 104 uA unbalanced at each net.
+       ``tests/test_wells.py::test_misspelled_attachment_fails_the_count``
+       applies tests/faults/well_misspelled.patch, whose .nodeset names the
+       misspelled node too, and the proof classes that well detached.
+       ``test_nodeset_lets_go_at_another_vdd`` shows that the n-well settles
+       at a VDD of 3.0 V against a .nodeset of 3.3 V. Built now.
+   * - F2
+     - Ron from the device's drain conductance leaves out the wiring.
+     - On an arm extracted with resistance, the 700 um cell's Ron is 2.3 Ohm
+       from terminal to terminal against 2.0 Ohm from the device alone, so
+       Ron·Coff is about 13 % low.
+     - Medium
+     - Ron is taken from terminal to terminal of the arm.
+     - The sizing study's Ron measurement by a small DC step across the arm,
+       cross-checked by a low-frequency .ac run (step 5). Not built yet,
+       listed on signoff/pending as ditlay:review:F2.
+   * - F3
+     - A fallback to capacitance-only extraction hides part of the loss.
+     - Without wiring resistance each binding loss row reads about 0.05 dB
+       low at ss_hot, while the extracted target equals the 1.5 dB limit.
+     - Medium
+     - A loss row judged on such a netlist stays on signoff/pending.
+     - The extraction of switch cells and arms with parasitics "rc" in the
+       primitives' sign-off (step 1, with M1), and the switch's own sign-off
+       on its extracted netlist (step 7). Not built yet, listed on
+       signoff/pending as ditlay:review:F3.
+   * - F4
+     - Thinner stripes alone cannot meet both halves of the M1 budget.
+     - Metal1-only stripes on 10 um fingers give about 78 fF of wiring, over
+       the 72 fF budget, and about 1.05 Ohm of strap resistance, 53 % more.
+     - Medium
+     - Narrower fingers, because the strap resistance grows with the square
+       of the finger width. A Metal1-only variant is tried first, and three
+       recorded attempts come before the row is declared out of reach.
+     - The switch cell's layout rework with M1 (step 1). Not built yet,
+       listed on signoff/pending as ditlay:review:F4.
+   * - F5
+     - The switching window is too short for an Rg sized at rppd bcs.
+     - Rg sized at rppd bcs is 15 kOhm at ss_hot, so the gate time constant
+       is 24.5 ns and settling to 0.1 dB takes about 54 ns, beyond a 20 ns
+       window.
+     - Low
+     - The switching window runs at least three time constants at ss_hot.
+     - The switching bench (step 6). Not built yet, listed on
+       signoff/pending as ditlay:review:F5.

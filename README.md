@@ -76,7 +76,39 @@ A bench instantiates the cell as xdut with VSS on node 0 and loads the section t
 python -m ditlay.wells arm_n2_w200_f5 build/netlist/arm_n2_w200_f5.spice hier
 ```
 
-It prints wells_attached, the number of wells whose n-well lies within 0.1 V of VDD and whose body lies within 0.1 V of 0 V after .op, and the capacitance that each well adds to its body and its n-well at 2.45 GHz. It exits non-zero when a well is not attached.
+The table also starts every well at its bias, with `.nodeset v(BODY)=0 v(NWELL)=3.3` after each isolbox. ngspice lets go of a .nodeset after the first solution, so a bench at another VDD still settles at its own, and a misspelled node still drifts away.
+
+The proof bench runs each case three times. After the main run, it holds each well's body and n-well at the voltages that run found, once with the table and once without it. It prints these figures for each well:
+
+| Figure | Meaning |
+| --- | --- |
+| wells_attached | wells whose n-well lies within 0.1 V of VDD and whose body lies within 0.1 V of 0 V after .op |
+| wells_unbalanced | wells whose operating point breaks current balance, with and without the table |
+| wellN_body_V, wellN_nwell_V | bias after .op |
+| wellN_cell_into_body_uA, wellN_cell_into_nwell_uA | current that the cell (Rb or Rnw, the device and the 1 nA probe) drives into each net, held without the table |
+| wellN_residual_body_uA, wellN_residual_nwell_uA | current into each net that nothing balances, held with the table |
+| wellN | attached, detached or unbalanced |
+| wellN_added_body_fF, wellN_added_nwell_fF | capacitance that the well adds to its body and its n-well at 2.45 GHz |
+
+Each well falls in one class:
+
+| Class | Residual at both nets | Bias |
+| --- | --- | --- |
+| attached | 1 uA or less | body within 0.1 V of 0 V, n-well within 0.1 V of VDD |
+| detached | 1 uA or less | any other |
+| unbalanced | over 1 uA at either net | any |
+
+It exits non-zero when a well is not attached, or when a well of either run is unbalanced.
+
+### False operating points
+
+Without the .nodeset, ngspice can return a point that is no solution. In `tests/test_wells.py::test_false_point_of_the_700_um_cell_and_its_mend` (switch_cell_w700_f10, Hdl21 netlist, tt, 27 °C, gate at 0 V, no probe current), ngspice 45 returned a body at -1.244 V and an n-well at 8.483 V after 72 Newton iterations, with no gmin or source stepping. Rb then carries 103.6 uA into the body and Rnw 103.6 uA out of the n-well. Held at those voltages, the isolbox passes only 0.06 uA, so 103.7 uA at each net is unbalanced. The random-draw cell switch_cell_w123p49_f2p33_g33_rg2200_rb43500_rnw11400 stopped on its extracted netlist at -5.081 V and 4.632 V after 100 iterations, with 116.8 uA unbalanced (`test_false_point_of_the_random_draw_and_its_mend`).
+
+The cause is the starting point. ngspice starts every diode at its critical voltage, and for the isolbox's reverse-leakage diodes (dinrevl, dinrevlside and dinrevh, with emission coefficients 100, 100 and 30 and the anode on the n-well) that is 91, 90 and 31 V. The first iterations push the n-well far above the body, until the p-well junction's breakdown (bv = 9.7 V, nbv = 0.1, so the current grows e-fold every 2.6 mV) holds them. There ngspice accepts an iterate under its default reltol of 1e-3. In scratch runs of the 700 um case, each of these removed the false point: starting those three diodes at 0 V in a copy of the kit's card, removing the breakdown, a reltol of 5e-4 (the random draw needed 2e-4), and the .nodeset. Only the .nodeset changes neither the kit's model nor the accuracy of the whole deck.
+
+A scratch sweep, which is not committed, ran 168 proof runs (seven cells, both netlists, tt at 27 °C, ss at 125 °C and ff at -40 °C, gate at 0 and 3.3 V, probe current 0 and 1 nA). Without the .nodeset, 44 runs left 52 wells unbalanced, most at ff and -40 °C. With it, none did. Attached wells left at most 3.5 fA unbalanced, and unbalanced wells at least 101 uA. With the misspelled-attachment fault (tests/faults/well_misspelled.patch), whose .nodeset names the misspelled node too, that n-well still drifts to -0.347 V and the proof classes the well detached (`test_misspelled_attachment_fails_the_count`).
+
+The hand calculation of the junction capacitance takes each diode's area and perimeter from the kit card's own formulas, such as pj = pws - 3 um for the p-well junction.
 
 ## Ring check
 
