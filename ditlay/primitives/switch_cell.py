@@ -40,8 +40,14 @@ BUS_TOP = "Metal4"
 # Width of each source and drain stripe on Metal2 and Metal3, in um
 STRIPE_WIDTH = 0.5
 
-# Pitch of the three resistor rows below the well, in um
-ROW_PITCH = 2.5
+# Space between the three resistor rows below the well, in um
+ROW_GAP = 2.0
+
+# Offset of each resistor row's start from the row below, in um
+ROW_STEP = 2.0
+
+# Half width of the via pad on each resistor head, in um
+HEAD_PAD = 0.35
 
 # Greatest distance from device active to a body tap that the generator allows
 TAP_REACH = 1.1
@@ -311,10 +317,10 @@ def draw(canvas, params):
     # Resistor rows below the well
     lengths = {name: float(value) for name, value in params.resistor_lengths().items()}
     width = float(params.resistor_width)
+    pitch = width + ROW_GAP
     top_row = min(ring.outer[1], source_bus[1]) - 2.0
-    rows = {"rb": top_row, "rg": top_row - ROW_PITCH, "rnw": top_row - 2 * ROW_PITCH}
-    first = ring.metal_outer[0] + 0.8
-    starts = {"rnw": first, "rg": first + 2.0, "rb": first + 4.0}
+    rows = {"rb": top_row, "rg": top_row - pitch, "rnw": top_row - 2 * pitch}
+    starts = _row_starts(rules, ring.metal_outer[0] + 0.8, lengths)
     ends = {}
     for name in ("rb", "rg", "rnw"):
         resistor = canvas.pcell("rppd", {"w": f"{width}u", "l": f"{lengths[name]}u"})
@@ -382,6 +388,28 @@ def _pad_width(rules, finger_width):
     via = rules.rule("V1_a") + 2 * rules.rule("V1_c1")
     for_area = (rules.rule("M1_d") / finger_width * 100).to_integral_value(rounding="ROUND_CEILING") / 100
     return max(via, for_area)
+
+
+def _row_starts(rules, first, lengths):
+    """Left end in um of each resistor body, Rnw's row at first.
+
+    The outer ends of Rg and Rb drop to their port pads on Metal2 across the
+    rows below. Each row starts ROW_STEP right of the row below, and further
+    right where its outer head would land within a via pad and the Metal space
+    of an outer head below.
+    """
+    clearance = 2 * HEAD_PAD + float(rules.rule("Mn_b"))
+    starts = {"rnw": first}
+    below = ["rnw"]
+    for name in ("rg", "rb"):
+        start = starts[below[-1]] + ROW_STEP
+        heads = sorted(starts[lower] + lengths[lower] for lower in below)
+        for head in heads:
+            if abs(start + lengths[name] - head) < clearance:
+                start = head + clearance - lengths[name]
+        starts[name] = start
+        below.append(name)
+    return starts
 
 
 def _resistor_ends(canvas, x, y, length, width):

@@ -43,7 +43,7 @@ A switch cell's name gives its total gate width and its finger width in um, as i
 | rg, rb, rnw | resistor value in Ohm | 12000, 12000, 50000 |
 | rw | rppd width in um | 0.5 |
 
-For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in groups of 33 and an Rg of 2.2 kOhm. A resistor whose rppd body would be shorter than the kit's least rppd length (rppd_minL, 0.5 um) is refused, because the kit's PCell draws no shorter body. The least value at typical sheet resistance, from ditlay.devices.rppd_resistance, is 394 Ohm at a width of 0.5 um and 100 Ohm at 2 um.
+For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in groups of 33 and an Rg of 2.2 kOhm. A resistor whose rppd body would be shorter than the kit's least rppd length (rppd_minL, 0.5 um) is refused, because the kit's PCell draws no shorter body. The least value at typical sheet resistance, from ditlay.devices.rppd_resistance, is 394 Ohm at a width of 0.5 um and 100 Ohm at 2 um. The three resistors lie in rows below the well, 2 um apart at any rppd width. Each row starts further right where its outer head would come within a via pad and the metal space of a head below, because that head's port line drops across the rows below on Metal2.
 
 An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. Its name is arm_nN followed by its cell's name without switch_cell, as in arm_n2_w200_f5. The source and drain buses run on Metal2 to Metal4 in parallel, and each cell's drain bus joins the source bus of the cell above on Metal4.
 
