@@ -5,10 +5,9 @@ Python 3.13, which is a plain Debian 13 machine's python3. Each case runs
 `make python` with a PATH that holds only the interpreters of the case.
 """
 
-import glob
-import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -17,25 +16,21 @@ ROOT = Path(__file__).resolve().parents[1]
 MAKE = shutil.which("make")
 
 
-def interpreter(version):
-    """A Python binary of one version on this machine, found on PATH, in pyenv's versions or in /usr/bin.
+def interpreter(version, folder):
+    """A stand-in for Python of one version, which answers the Makefile's two calls as that version.
 
-    Each candidate must run with an empty PATH, which passes over pyenv's
-    shims, because they are scripts that look for bash on PATH.
+    The Makefile only runs each candidate and reads its version, so a script
+    stands in for versions that this machine may lack, such as 3.12 here.
     """
-    candidates = [os.path.join(folder, f"python{version}") for folder in os.environ.get("PATH", "").split(os.pathsep)]
-    pyenv = os.environ.get("PYENV_ROOT", "")
-    if pyenv:
-        candidates += sorted(glob.glob(os.path.join(pyenv, "versions", f"{version}*", "bin", f"python{version}")))
-    candidates.append(f"/usr/bin/python{version}")
-    for candidate in candidates:
-        if not os.access(candidate, os.X_OK):
-            continue
-        result = subprocess.run([candidate, "-c", "import sys; print('%d.%d' % sys.version_info[:2])"],
-                                capture_output=True, text=True, env={"PATH": ""}, timeout=60)
-        if result.returncode == 0 and result.stdout.strip() == version:
-            return candidate
-    pytest.fail(f"no Python {version} on this machine to test the Makefile with")
+    path = Path(folder) / f"stand-in-{version}"
+    path.write_text(f"#!/bin/sh\n# Stand-in for Python {version} in the Makefile's tests\necho {version}\n")
+    path.chmod(0o755)
+    return path
+
+
+def running_interpreter():
+    """The real Python that runs the tests, which the venv's rule accepts."""
+    return Path(sys.executable).resolve()
 
 
 def run_make(folder, *arguments):
@@ -60,7 +55,7 @@ def path_of(tmp_path, **links):
 
 
 def test_plain_debian13_machine_is_refused_with_the_need(tmp_path):
-    latest = interpreter("3.13")
+    latest = interpreter("3.13", tmp_path)
     result = run_make(path_of(tmp_path, python3=latest, python3_13=latest))
     assert result.returncode != 0
     assert "Python 3.11 or 3.12" in result.stderr
@@ -68,26 +63,33 @@ def test_plain_debian13_machine_is_refused_with_the_need(tmp_path):
 
 
 def test_python312_is_taken_when_it_is_the_only_one(tmp_path):
-    result = run_make(path_of(tmp_path, python3=interpreter("3.13"), python3_12=interpreter("3.12")))
+    result = run_make(path_of(tmp_path, python3=interpreter("3.13", tmp_path), python3_12=interpreter("3.12", tmp_path)))
     assert result.returncode == 0
     assert "venv Python: python3.12 (3.12)" in result.stdout
 
 
 def test_python311_comes_before_python312(tmp_path):
-    result = run_make(path_of(tmp_path, python3_12=interpreter("3.12"), python3_11=interpreter("3.11")))
+    result = run_make(path_of(tmp_path, python3_12=interpreter("3.12", tmp_path), python3_11=interpreter("3.11", tmp_path)))
     assert result.returncode == 0
     assert "venv Python: python3.11 (3.11)" in result.stdout
 
 
 def test_python311_that_does_not_run_is_passed_over(tmp_path):
     # A pyenv shim of a version that is not selected is on PATH but exits 127
-    result = run_make(path_of(tmp_path, python3_11=tmp_path / "missing", python3_12=interpreter("3.12")))
+    result = run_make(path_of(tmp_path, python3_11=tmp_path / "missing", python3_12=interpreter("3.12", tmp_path)))
     assert result.returncode == 0
     assert "venv Python: python3.12 (3.12)" in result.stdout
 
 
 def test_python313_given_by_name_is_refused(tmp_path):
-    latest = interpreter("3.13")
-    result = run_make(path_of(tmp_path, python3_11=interpreter("3.11"), python3_13=latest), "PYTHON=python3.13")
+    latest = interpreter("3.13", tmp_path)
+    result = run_make(path_of(tmp_path, python3_11=interpreter("3.11", tmp_path), python3_13=latest), "PYTHON=python3.13")
     assert result.returncode != 0
     assert "Python 3.11 or 3.12" in result.stderr
+
+
+def test_real_python_of_the_tests_is_taken(tmp_path):
+    version = "%d.%d" % sys.version_info[:2]
+    result = run_make(path_of(tmp_path, **{f"python{version.replace('.', '_')}": running_interpreter()}))
+    assert result.returncode == 0
+    assert f"venv Python: python{version} ({version})" in result.stdout
