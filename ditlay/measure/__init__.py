@@ -1,0 +1,1 @@
+"""Own measurements of ditlay's cells"""
