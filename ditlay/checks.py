@@ -262,19 +262,43 @@ def tap_reach_faults(distances, reach):
 # Bulk and Rb after extraction
 
 
+def wire_nets(subcircuit):
+    """A function from each node to its net, where wire resistors join the pieces of one net.
+
+    With parasitics "rc", Magic splits a net into pieces joined by plain
+    resistors, while every device, an rppd too, is a subcircuit call.
+    """
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for element in subcircuit.elements:
+        if element[0][0].lower() == "r":
+            first, second = root(element[1]), root(element[2])
+            if first != second:
+                parent[max(first, second)] = min(first, second)
+    return root
+
+
 def bulk_faults(spice, cell_name, resistor_end="VSS"):
     """Faults: the switch cell's MOS bulks are not one net reaching an rppd whose other end is VSS."""
     circuits = read_spice(spice)
     if cell_name not in circuits:
         raise CheckError(f"{spice}: no subcircuit {cell_name}")
     instances = circuits[cell_name].instances
-    bulks = {instance.nodes[3] for instance in instances if instance.model == "sg13_hv_nmos"}
+    net = wire_nets(circuits[cell_name])
+    bulks = {net(instance.nodes[3]) for instance in instances if instance.model == "sg13_hv_nmos"}
     if not bulks:
         raise CheckError(f"{cell_name}: no sg13_hv_nmos in the extracted netlist")
     if len(bulks) > 1:
         return [f"the MOS bulk is split over nets {sorted(bulks)}"]
     bulk = bulks.pop()
     for instance in instances:
-        if instance.model == "rppd" and set(instance.nodes[:2]) == {bulk, resistor_end}:
+        if instance.model == "rppd" and {net(node) for node in instance.nodes[:2]} == {bulk, net(resistor_end)}:
             return []
     return [f"no rppd joins the bulk net {bulk} to {resistor_end}"]

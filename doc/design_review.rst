@@ -275,10 +275,14 @@ Findings measured after the first landing
        device's own, with the Ron extracted with resistance within 10 % of
        the schematic's. Switch cells, arms and the switch are extracted with
        resistance, and sizing reads the extracted arm.
-     - The switch cell's layout for a low Ron·Coff and its extraction with
-       parasitics "rc" in the primitives' sign-off, a rework of the switch
-       cell (step 1). Not built yet, listed on signoff/pending as
-       ditlay:review:M1.
+     - The switch cell's layout now keeps the stripes on Metal1 over the
+       fingers, and signoff/primitives.toml extracts switch cells and arms
+       with parasitics "rc". Its rows ron_coff_w700, ron_coff_ratio_w700 and
+       coff_ratio_w700 hold the 700 um cell at 431 fs at tt and Coff at 1.34
+       to 1.35 times the schematic's. The Ron half is not met, 1.075 to 1.146
+       times the schematic's, and stays listed on signoff/pending as
+       ditlay:review:M1 and primitives:spec:ron_ratio_w700. The attempts are
+       in doc/primitives.rst, section Layout variants.
    * - M2
      - The well table admits a false operating point.
      - Without a .nodeset, 9 of 28 switch-cell runs with the well table
@@ -361,9 +365,10 @@ Review of the changes after the first landing
        low at ss_hot, while the extracted target equals the 1.5 dB limit.
      - Medium
      - A loss row judged on such a netlist stays on signoff/pending.
-     - The extraction of switch cells and arms with parasitics "rc" in the
-       primitives' sign-off (step 1, with M1), and the switch's own sign-off
-       on its extracted netlist (step 7). Not built yet, listed on
+     - signoff/primitives.toml extracts switch cells and arms with
+       parasitics "rc", and the well table reaches those netlists
+       (wells_attached rows of every Ron and Coff bench). The switch's own
+       sign-off on its extracted netlist (step 7) is not built yet, listed on
        signoff/pending as ditlay:review:F3.
    * - F4
      - Thinner stripes alone cannot meet both halves of the M1 budget.
@@ -373,8 +378,10 @@ Review of the changes after the first landing
      - Narrower fingers, because the strap resistance grows with the square
        of the finger width. A Metal1-only variant is tried first, and three
        recorded attempts come before the row is declared out of reach.
-     - The switch cell's layout rework with M1 (step 1). Not built yet,
-       listed on signoff/pending as ditlay:review:F4.
+     - Three recorded attempts in doc/primitives.rst, section Layout
+       variants: Metal1-only stripes with vias at the bus end, longer vias
+       and wider buses, and narrower fingers with more Metal1 and vias.
+       Narrower fingers did not lower Ron. Built now.
    * - F5
      - The switching window is too short for an Rg sized at rppd bcs.
      - Rg sized at rppd bcs is 15 kOhm at ss_hot, so the gate time constant

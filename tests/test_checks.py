@@ -53,6 +53,18 @@ def test_rb_to_another_net_is_a_fault():
     assert faults == ["no rppd joins the bulk net body to VSS"]
 
 
+def test_bulk_in_wire_pieces_is_one_net():
+    faults = checks.bulk_faults(CASES / "extracted_rc_pieces.spice", "pieces")
+    print(f"bulk pieces joined by wire resistors: {faults}", flush=True)
+    assert faults == []
+
+
+def test_bulk_piece_joined_only_by_a_capacitance_is_split():
+    faults = checks.bulk_faults(CASES / "extracted_rc_cut_piece.spice", "cut")
+    print(f"bulk piece joined by a capacitance: {faults}", flush=True)
+    assert faults and "split" in faults[0]
+
+
 def test_bulk_check_of_an_absent_cell_fails():
     with pytest.raises(checks.CheckError, match="no subcircuit"):
         checks.bulk_faults(CASES / "extracted_joined.spice", "absent")

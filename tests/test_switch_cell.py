@@ -95,3 +95,43 @@ def test_every_switch_cell_built_is_signed_off():
     missing = [name for name in SWITCH_CELLS if name not in cells]
     print(f"switch cells built: {SWITCH_CELLS}, not signed off: {missing}", flush=True)
     assert missing == []
+
+
+@pytest.mark.parametrize("finger, length", [
+    ("0.3", "0.3"), ("1", "1"), ("2", "1"), ("2.33", "1.04"), ("2.25", "1.01"), ("5", "2.25"), ("10", "4.5")])
+def test_vias_at_the_stripe_end(finger, length):
+    assert switch_cell._via_length(Decimal(finger)) == Decimal(length)
+
+
+@pytest.mark.parametrize("name", ["switch_cell_w700_f10", "switch_cell_w200_f5"])
+def test_no_source_or_drain_metal_above_metal1_over_the_middle_of_the_fingers(built, name):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    kit = tech.kit()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(layer)))).merged()
+
+    params = next(params for params in switch_cell.SIZES if params.name == name)
+    finger = float(params.finger_width)
+    via = float(switch_cell._via_length(params.finger_width))
+    active = region("Activ").interacting(region("GatPoly"))
+    middle = active & db.Region(db.Box(active.bbox().left, round(via * 1000), active.bbox().right,
+                                       round((finger - via) * 1000)))
+    metal2 = (region("Metal2") & middle).area() * 1e-6
+    metal3 = (region("Metal3") & active).area() * 1e-6
+    print(f"{name}: Metal2 over the fingers' middle {metal2:.3f} um2, Metal3 over active {metal3:.3f} um2", flush=True)
+    assert not middle.is_empty()
+    assert metal2 == 0
+    assert metal3 == 0
+
+
+def test_label_of_a_narrow_bus_stays_on_the_bus():
+    bus = (1.18, -10.2, 1.68, -1.2)
+    x0, y0, x1, y1 = switch_cell.label_box(bus)
+    print(f"label {x0, y0, x1, y1} on bus {bus}", flush=True)
+    assert (x0, y0, x1, y1) == pytest.approx(bus)
+    assert switch_cell.label_box((0, 0, 80, 9)) == pytest.approx((35.5, 0, 44.5, 9))

@@ -183,12 +183,14 @@ def test_false_point_of_the_random_draw_and_its_mend(random_draw, tmp_path):
     name, table, netlist = random_draw["name"], random_draw["table"], random_draw["flat"]
     bare = _without_nodeset(table, tmp_path / "bare")
 
-    print(f"{name}, extracted netlist, gate at 0 V: without and with the .nodeset", flush=True)
-    false = wells.run_proof(tmp_path / "without", name, netlist, bare, "flat", 0.0, nets_from=table)
+    # No probe current, as a bench sees the cell. Since the stripe rework of the
+    # layout, this netlist settles at the true point with the proof's 1 nA probes.
+    print(f"{name}, extracted netlist, gate at 0 V, no probe current: without and with the .nodeset", flush=True)
+    false = wells.run_proof(tmp_path / "without", name, netlist, bare, "flat", 0.0, nets_from=table, probe_current=0.0)
     _print_wells("without the .nodeset", false)
     assert false["wells"][0]["state"] == "unbalanced"
 
-    mended = wells.run_proof(tmp_path / "with", name, netlist, table, "flat", 0.0)
+    mended = wells.run_proof(tmp_path / "with", name, netlist, table, "flat", 0.0, probe_current=0.0)
     _print_wells("with the .nodeset", mended)
     assert [well["state"] for well in mended["wells"]] == ["attached"]
 

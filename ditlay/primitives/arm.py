@@ -5,10 +5,11 @@ each cell's Rg, all inside one substrate guard ring on VSS. Ports are A, Z, G,
 VDD and VSS.
 
 The cells are stacked upwards. Each cell's drain bus joins the source bus of
-the cell above on Metal4 as wide as the buses, and the cells' G, VDD and VSS pads run out on Metal3
-to three Metal4 lines on the right of the stack.
+the cell above in Metal4 bars across the buses, and the cells' G, VDD and VSS
+pads run out on Metal3 to three Metal4 lines on the right of the stack.
 """
 
+import math
 from dataclasses import dataclass, field
 
 from .. import devices
@@ -25,6 +26,12 @@ LINE_WIDTH = 1.0
 
 # Space from the cells to the substrate ring, in um
 RING_MARGIN = 1.5
+
+# Width and space of the Metal4 bars that join a drain bus to the source bus
+# above, in um. A bar wider than the kit's 30 um (rule Slt.c) would need slits,
+# and one over 10 um a wider space (rule M4.f).
+JOIN_WIDTH = 10.0
+JOIN_SPACE = 1.0
 
 
 @dataclass(frozen=True)
@@ -90,13 +97,12 @@ def layout(params):
     for well, offset in zip(canvas.wells, offsets):
         canvas.net_label("Metal1", well.flat_net("nwell"), x_metal, y_metal + offset)
 
-    # Drain of each cell to the source of the cell above, on the buses' top metal
+    # Drain of each cell to the source of the cell above, in bars on the buses' top metal
     for lower, upper in zip(offsets, offsets[1:]):
         drain = _shift(plan.drain_bus, lower)
         source = _shift(plan.source_bus, upper)
-        left = max(drain[0], source[0])
-        right = min(drain[2], source[2])
-        canvas.box(switch_cell.BUS_TOP, left, drain[1], right, source[3])
+        for left, right in join_bars(max(drain[0], source[0]), min(drain[2], source[2])):
+            canvas.box(switch_cell.BUS_TOP, left, drain[1], right, source[3])
 
     # Port runs under each cell out to three lines on the right
     lines = {"G": x1 + 2.0, "VSS": x1 + 4.0, "VDD": x1 + 6.0}
@@ -134,6 +140,15 @@ def layout(params):
     for port, x in lines.items():
         canvas.port("Metal4", port, x - LINE_WIDTH / 2, low, x + LINE_WIDTH / 2, low + LINE_WIDTH)
     return canvas
+
+
+def join_bars(left, right):
+    """(left, right) of each bar across a span in um, as few as JOIN_WIDTH allows, JOIN_SPACE apart."""
+    span = right - left
+    count = max(1, math.ceil((span + JOIN_SPACE) / (JOIN_WIDTH + JOIN_SPACE)))
+    width = (span - (count - 1) * JOIN_SPACE) / count
+    starts = [left + index * (width + JOIN_SPACE) for index in range(count)]
+    return [(round(start, 2), round(start + width, 2)) for start in starts]
 
 
 def _shift(box, offset):

@@ -31,14 +31,20 @@ PORTS = ("D", "S", "G", "VDD", "VSS")
 TAP_GAP = 0.5
 
 # Width of the source and drain buses, in um, and their top metal. Each bus
-# runs on Metal2 to Metal4 in parallel, because a single 2 um Metal2 bus raised
-# the on-resistance of the 700 um cell from 2.0 to 2.65 Ohm in a scratch
-# extraction with parasitics "rc" at tt.
-BUS_WIDTH = 3.0
+# runs on Metal2 to Metal4 in parallel. In scratch runs of the bench
+# ron_coff_w700 at tt (doc/primitives.rst, Switch cell layout), widening the
+# buses from 6 to 9 um took the 700 um cell's Ron from 2.241 to 2.209 Ohm.
+BUS_WIDTH = 9.0
 BUS_TOP = "Metal4"
 
-# Width of each source and drain stripe on Metal2 and Metal3, in um
+# Width of each source and drain stripe's Metal2, in um
 STRIPE_WIDTH = 0.5
+
+# Length of the Metal1 to Metal2 vias at the end of each stripe: a share of the
+# finger up to a greatest length, and the whole finger up to a least length, in um
+VIA_SHARE = 0.45
+VIA_LENGTH = 4.5
+VIA_LEAST = 1.0
 
 # Space between the three resistor rows below the well, in um
 ROW_GAP = 2.0
@@ -218,10 +224,10 @@ def layout(params):
 
 
 def label_box(bus):
-    """A square pin at the middle of a bus."""
+    """A pin at the middle of a bus, square where the bus is longer than it is tall."""
     x0, y0, x1, y1 = bus
     middle = (x0 + x1) / 2
-    half = (y1 - y0) / 2
+    half = min(y1 - y0, x1 - x0) / 2
     return (middle - half, y0, middle + half, y1)
 
 
@@ -258,25 +264,31 @@ def draw(canvas, params):
         canvas.place(tap_cell, x, tap_bottom)
     right = x + tap_width
 
-    # Source and drain stripes on Metal2 and Metal3, out to their buses
-    stripe_half = float(_pad_width(rules, params.finger_width)) / 2
+    # Source and drain stripes: the device's own Metal1 over the finger, and
+    # Metal2 from the finger's end that faces the stripe's bus. No source and
+    # drain metal run side by side above Metal1, because that wiring
+    # capacitance adds to the off cell's.
+    via_length = _via_length(params.finger_width)
+    stripe_half = float(_pad_width(rules, via_length)) / 2
+    via_length = float(via_length)
     half = STRIPE_WIDTH / 2
     source_top = -1.2
     drain_bottom = finger + 1.2
     for centre, is_source in stripes:
-        canvas.via_stack("Metal1", "Metal2", centre - stripe_half, 0, centre + stripe_half, finger)
-        canvas.via_stack("Metal2", "Metal3", centre - half, 0, centre + half, finger)
-        for metal in ("Metal2", "Metal3"):
-            if is_source:
-                canvas.box(metal, centre - half, source_top, centre + half, finger)
-            else:
-                canvas.box(metal, centre - half, 0, centre + half, drain_bottom)
+        if is_source:
+            via = (centre - stripe_half, 0, centre + stripe_half, via_length)
+            canvas.box("Metal2", centre - half, source_top, centre + half, via_length)
+        else:
+            via = (centre - stripe_half, finger - via_length, centre + stripe_half, finger)
+            canvas.box("Metal2", centre - half, finger - via_length, centre + half, drain_bottom)
+        canvas.via_stack("Metal1", "Metal2", *via)
     sources = [centre for centre, is_source in stripes if is_source]
     drains = [centre for centre, is_source in stripes if not is_source]
     source_bus = (min(sources) - half, source_top - BUS_WIDTH, max(sources) + half, source_top)
     drain_bus = (min(drains) - half, drain_bottom, max(drains) + half, drain_bottom + BUS_WIDTH)
     if len(drains) == 1:
-        drain_bus = (drains[0] - BUS_WIDTH / 2, drain_bottom, drains[0] + BUS_WIDTH / 2, drain_bottom + BUS_WIDTH)
+        # An arm joins this bus to the source bus of the cell above, so it spans the source too
+        drain_bus = (min(drains + sources) - half, drain_bottom, max(drains + sources) + half, drain_bottom + BUS_WIDTH)
     canvas.via_stack("Metal2", BUS_TOP, *source_bus)
     canvas.via_stack("Metal2", BUS_TOP, *drain_bus)
 
@@ -378,15 +390,21 @@ def draw(canvas, params):
     )
 
 
-def _pad_width(rules, finger_width):
-    """Width in um of the Metal1 pad that takes a source or drain stripe up to Metal2.
+def _via_length(finger_width):
+    """Length in um of the vias at a stripe's end, on the 10 nm grid."""
+    share = (finger_width * Decimal(str(VIA_SHARE)) * 100).to_integral_value(rounding="ROUND_FLOOR") / 100
+    return max(min(share, Decimal(str(VIA_LENGTH))), min(finger_width, Decimal(str(VIA_LEAST))))
 
-    The pad is one finger tall. It holds a via with its endcaps, and under
-    0.32 um fingers it is widened to the least Metal1 area, on the 10 nm grid
-    so that its half width stays on the drawing grid.
+
+def _pad_width(rules, length):
+    """Width in um of the Metal1 pad of a length in um that takes a stripe up to Metal2.
+
+    The pad holds a via with its endcaps. Where it is a whole finger of under
+    0.32 um, it is widened to the least Metal1 area, on the 10 nm grid so that
+    its half width stays on the drawing grid.
     """
     via = rules.rule("V1_a") + 2 * rules.rule("V1_c1")
-    for_area = (rules.rule("M1_d") / finger_width * 100).to_integral_value(rounding="ROUND_CEILING") / 100
+    for_area = (rules.rule("M1_d") / length * 100).to_integral_value(rounding="ROUND_CEILING") / 100
     return max(via, for_area)
 
 

@@ -30,7 +30,7 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | DC block | ditlay/primitives/dc_block.py | dc_block_c2p, dc_block_c6p, dc_block_c15p | A, B |
 | rppd array | ditlay/primitives/resistor_array.py | resistor_array_s2_w2_l1, resistor_array_p4_w2_l2, resistor_array_s8_w0p5_l10 | A, B, VSS |
 
-A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default.
+A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default. Over the fingers the source and drain stripes are the device's own Metal1 only. Each stripe reaches its 9 um bus on Metal2 to Metal4 through vias at the finger's end, so that little wiring capacitance lies between D and S. doc/primitives.rst describes the drawing and its measured Ron and Coff.
 
 The generator draws every finger width from the kit's least 0.30 um up, on the 10 nm grid. Besides the three sizes of the design, the build writes switch cells at that least width with 1, 3 and 21 fingers (one group, and two groups), so that every sign-off run judges the narrowest drawing.
 
@@ -45,7 +45,7 @@ A switch cell's name gives its total gate width and its finger width in um, as i
 
 For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in groups of 33 and an Rg of 2.2 kOhm. A resistor whose rppd body would be shorter than the kit's least rppd length (rppd_minL, 0.5 um) is refused, because the kit's PCell draws no shorter body. The least value at typical sheet resistance, from ditlay.devices.rppd_resistance, is 394 Ohm at a width of 0.5 um and 100 Ohm at 2 um. The three resistors lie in rows below the well, 2 um apart at any rppd width. Each row starts further right where its outer head would come within a via pad and the metal space of a head below, because that head's port line drops across the rows below on Metal2.
 
-An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. Its name is arm_nN followed by its cell's name without switch_cell, as in arm_n2_w200_f5. The source and drain buses run on Metal2 to Metal4 in parallel, and each cell's drain bus joins the source bus of the cell above on Metal4.
+An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. Its name is arm_nN followed by its cell's name without switch_cell, as in arm_n2_w200_f5. Each cell's drain bus joins the source bus of the cell above in Metal4 bars of at most 10 um, because the kit asks for slits in wider metal.
 
 A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with A on the top plates (TopMetal1) and B on the bottom plates (Metal5). You give the capacitance in pF. A value over one plate's limit (the kit's 8 pF for one cmim, or 5625 um² by rule MIM.g) is split into more plates.
 
@@ -102,7 +102,7 @@ It exits non-zero when a well is not attached, or when a well of either run is u
 
 ### False operating points
 
-Without the .nodeset, ngspice can return a point that is no solution. In `tests/test_wells.py::test_false_point_of_the_700_um_cell_and_its_mend` (switch_cell_w700_f10, Hdl21 netlist, tt, 27 °C, gate at 0 V, no probe current), ngspice 45 returned a body at -1.244 V and an n-well at 8.483 V after 72 Newton iterations, with no gmin or source stepping. Rb then carries 103.6 uA into the body and Rnw 103.6 uA out of the n-well. Held at those voltages, the isolbox passes only 0.06 uA, so 103.7 uA at each net is unbalanced. The random-draw cell switch_cell_w123p49_f2p33_g33_rg2200_rb43500_rnw11400 stopped on its extracted netlist at -5.081 V and 4.632 V after 100 iterations, with 116.8 uA unbalanced (`test_false_point_of_the_random_draw_and_its_mend`).
+Without the .nodeset, ngspice can return a point that is no solution. In `tests/test_wells.py::test_false_point_of_the_700_um_cell_and_its_mend` (switch_cell_w700_f10, Hdl21 netlist, tt, 27 °C, gate at 0 V, no probe current), ngspice 45 returned a body at -1.244 V and an n-well at 8.483 V after 72 Newton iterations, with no gmin or source stepping. Rb then carries 103.6 uA into the body and Rnw 103.6 uA out of the n-well. Held at those voltages, the isolbox passes only 0.06 uA, so 103.7 uA at each net is unbalanced. The random-draw cell switch_cell_w123p49_f2p33_g33_rg2200_rb43500_rnw11400 stopped on its extracted netlist at -5.081 V and 4.632 V, with 116.8 uA unbalanced (`test_false_point_of_the_random_draw_and_its_mend`, with no probe current). On the layout before the stripe rework it stopped there after 100 iterations even with the proof's 1 nA probes, which now take it to its true point.
 
 The cause is the starting point. ngspice starts every diode at its critical voltage, and for the isolbox's reverse-leakage diodes (dinrevl, dinrevlside and dinrevh, with emission coefficients 100, 100 and 30 and the anode on the n-well) that is 91, 90 and 31 V. The first iterations push the n-well far above the body, until the p-well junction's breakdown (bv = 9.7 V, nbv = 0.1, so the current grows e-fold every 2.6 mV) holds them. There ngspice accepts an iterate under its default reltol of 1e-3. In scratch runs of the 700 um case, each of these removed the false point: starting those three diodes at 0 V in a copy of the kit's card, removing the breakdown, a reltol of 5e-4 (the random draw needed 2e-4), and the .nodeset. Only the .nodeset changes neither the kit's model nor the accuracy of the whole deck.
 
@@ -124,7 +124,7 @@ This runs `python -m ditlay.ringcheck` on every arm, switch cell and ring cell. 
 
 | Configuration | What it signs off |
 | --- | --- |
-| signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive |
+| signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive, and Ron and Coff of the switch cells and arms extracted with wire resistance |
 | signoff/trcal_switch.toml | the switch against the specification's rows at its five corners |
 
 Both include the specification's locked limits, which `make lock` copies into signoff/. You never edit those copies.
@@ -149,4 +149,5 @@ Step times of the last green run of .ci/run, on a clean clone with an empty HOME
 
 | Document | Contents |
 | --- | --- |
+| doc/primitives.rst | the switch cell's layout, its Ron and Coff after extraction at every corner, and the layout variants that were tried |
 | doc/design_review.rst | each finding of the plan's design review, with the test or run that covers it |
