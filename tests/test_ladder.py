@@ -98,8 +98,8 @@ def test_netlist_ports_and_sizes(tmp_path, params):
     assert len(cell.instances) == params.units + 2
     for instance in cell.instances:
         assert instance.model == "rppd"
-        assert instance.params["w"] == "1u"
-        assert instance.params["l"] == "4u"
+        assert instance.params["w"] == f"{params.width.normalize():f}u"
+        assert instance.params["l"] == f"{params.length.normalize():f}u"
         assert instance.nodes[2] == "VSS"
 
 
