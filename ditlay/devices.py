@@ -18,6 +18,7 @@ from ihp_hdl21.primitives.prim_dicts import caps, ress, xtors
 from .tech import KitError, kit
 
 NMOS_HV = xtors[("HV_NMOS", MosType.NMOS, MosVth.STD, MosFamily.IO)]
+PMOS_HV = xtors[("HV_PMOS", MosType.PMOS, MosVth.STD, MosFamily.IO)]
 RPPD = ress["rppd"]
 CMIM = caps["cap_cmim"]
 
@@ -30,6 +31,11 @@ def micro(value):
 def nmos_hv(width, length, fingers):
     """sg13_hv_nmos of a total width and a length in um."""
     return NMOS_HV(IhpMosHvParams(w=micro(width), l=micro(length), ng=fingers))
+
+
+def pmos_hv(width, length, fingers):
+    """sg13_hv_pmos of a total width and a length in um."""
+    return PMOS_HV(IhpMosHvParams(w=micro(width), l=micro(length), ng=fingers))
 
 
 def rppd(width, length):

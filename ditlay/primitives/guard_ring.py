@@ -91,15 +91,22 @@ def _contact_ring(canvas, inner, outer):
     return metal_inner, metal_outer
 
 
-def nwell_ring(canvas, inner, width=NWELL_RING_WIDTH):
-    """N-well ring with nBuLay under its whole area; inner is the ring's inner edge in um."""
+def nwell_ring(canvas, inner, width=NWELL_RING_WIDTH, isolated=True):
+    """N-well ring; inner is the ring's inner edge in um.
+
+    An isolated ring has nBuLay under its whole area and closes an isolated
+    p-well. Otherwise the n-well fills the ring, as the bulk of pmos inside.
+    """
     kit = canvas.kit
     outer = _grow(inner, width)
 
     # Well and isolation
-    canvas.ring("NWell", inner, width)
-    overlap = float(kit.rule("nmosi_d")) + 0.03
-    canvas.box("nBuLay", *_grow(inner, overlap))
+    if isolated:
+        canvas.ring("NWell", inner, width)
+        overlap = float(kit.rule("nmosi_d")) + 0.03
+        canvas.box("nBuLay", *_grow(inner, overlap))
+    else:
+        canvas.box("NWell", *outer)
 
     # N+ tap ring inside the well
     inset = float(kit.rule("NW_e"))
