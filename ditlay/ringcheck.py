@@ -21,8 +21,9 @@ centre to centre.
 
 Run it as `python -m ditlay.ringcheck GDS [GDS ...]` or call check_files(). The
 rule of a top cell follows from its name: arm_*, switch_cell_*,
-substrate_ring_* and nwell_ring_*. A cell of any other name is a fault, and so
-is a missing or unreadable file.
+substrate_ring_*, nwell_ring_*, pair_* and ladder_*. A pair's gates and a
+ladder's resistor bodies must lie inside a closed substrate ring on VSS. A cell
+of any other name is a fault, and so is a missing or unreadable file.
 """
 
 import math
@@ -46,7 +47,8 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 # Roles of top cells by the start of their name
 ROLES = (("arm_", "arm"), ("switch_cell_", "switch cell"),
-         ("substrate_ring_", "substrate ring cell"), ("nwell_ring_", "n-well ring cell"))
+         ("substrate_ring_", "substrate ring cell"), ("nwell_ring_", "n-well ring cell"),
+         ("pair_", "pair"), ("ladder_", "ladder"))
 
 
 class RingCheckError(RuntimeError):
@@ -260,7 +262,7 @@ def _distance_to_edge(point, edge):
 # Rules
 
 
-def check_substrate_ring(shapes, subject, devices):
+def check_substrate_ring(shapes, subject, devices, noun="gates"):
     """A closed substrate ring whose hole holds every device, on the net of the VSS label."""
     finding = Finding(subject, shapes.cell.name, "")
     vss = shapes.labels.get("VSS")
@@ -269,23 +271,23 @@ def check_substrate_ring(shapes, subject, devices):
     gates = devices.count()
     finding.figures["gates"] = gates
     if not closed:
-        finding.text = f"{gates} gates"
+        finding.text = f"{gates} {noun}"
         finding.faults.append("no closed substrate ring (p+ Activ with pSD outside nBuLay and NWell)")
         return finding
     if not holding:
-        finding.text = f"{gates} gates, {len(closed)} closed p+ loops"
-        finding.faults.append(f"no closed substrate ring holds all {gates} gates")
+        finding.text = f"{gates} {noun}, {len(closed)} closed p+ loops"
+        finding.faults.append(f"no closed substrate ring holds all {gates} {noun}")
         return finding
     if not vss:
-        finding.text = f"{gates} gates inside substrate ring {shapes.um(holding[0][0].bbox())}"
+        finding.text = f"{gates} {noun} inside substrate ring {shapes.um(holding[0][0].bbox())}"
         finding.faults.append("no VSS label on metal in the top cell")
         return finding
     for polygon, inner in holding:
         if shapes.net_of("pdiff", polygon) in vss:
-            finding.text = f"{gates} gates inside substrate ring {shapes.um(polygon.bbox())} on VSS"
+            finding.text = f"{gates} {noun} inside substrate ring {shapes.um(polygon.bbox())} on VSS"
             _contacts_all_round(shapes, finding, db.Region(polygon) & shapes.region("Metal1"), inner, "p+")
             return finding
-    finding.text = f"{gates} gates inside substrate ring {shapes.um(holding[0][0].bbox())}"
+    finding.text = f"{gates} {noun} inside substrate ring {shapes.um(holding[0][0].bbox())}"
     finding.faults.append("the substrate ring is not on the net of VSS")
     return finding
 
@@ -399,7 +401,7 @@ def check_cell(layout, cell):
     """Findings of one top cell by the rule of its name."""
     role = role_of(cell.name)
     if role is None:
-        return [Finding("cell", cell.name, "no ring rule for this name", ["not an arm, switch cell or ring cell"])]
+        return [Finding("cell", cell.name, "no ring rule for this name", ["not an arm, switch cell, ring cell, pair or ladder"])]
     shapes = CellShapes(layout, cell)
     if role == "arm":
         findings = [check_substrate_ring(shapes, "arm", shapes.gates)]
@@ -416,6 +418,16 @@ def check_cell(layout, cell):
         return findings
     if role == "substrate ring cell":
         return [check_substrate_ring(shapes, "substrate ring", shapes.gates)]
+    if role == "pair":
+        finding = check_substrate_ring(shapes, "pair", shapes.gates)
+        if shapes.gates.is_empty():
+            finding.faults.append("no device in the pair")
+        return [finding]
+    if role == "ladder":
+        finding = check_substrate_ring(shapes, "ladder", shapes.resistor_bodies, "resistor bodies")
+        if shapes.resistor_bodies.is_empty():
+            finding.faults.append("no resistor in the ladder")
+        return [finding]
     return check_nwell_rings(shapes, "n-well ring", "NW")
 
 

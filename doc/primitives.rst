@@ -1,9 +1,9 @@
 Primitive library
 =================
 
-This guide covers how the switch cells and arms are drawn and what they
-measure after extraction. The README lists every primitive with its ports and
-sizes.
+This guide covers how the switch cells, arms, common-centroid pairs and
+ladder segments are drawn and what they measure after extraction. The README
+lists every primitive with its ports and sizes.
 
 Switch cell layout
 ------------------
@@ -368,3 +368,172 @@ Known limits
 * The arms' Coff from A to Z is small because the nodes between cells are
   loaded by their capacitance to ground. Their isolation in the switch is
   judged by the switch's own sp bench.
+
+Common-centroid pair
+--------------------
+
+A pair holds two matched thick-oxide devices A and B of one flavour, each of a
+multiple of 4 unit fingers. You give the flavour, the finger width, the length
+and the fingers of each device:
+
+.. code-block:: python
+
+   from ditlay.primitives import pair
+   params = pair.PairParams("nmos", finger_width=4, length=1, fingers=8)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - DA, DB
+     - drain of A and of B
+   * - GA, GB
+     - gate of A and of B
+   * - S
+     - common source
+   * - VDD
+     - bulk of a pmos pair, on its n-well ring
+   * - VSS
+     - substrate ring, and bulk of an nmos pair
+
+The units sit in two rows. The lower row runs ABBA ABBA, and the upper row is
+the lower one turned by 180 degrees about the pair's centre, with A and B
+exchanged. The centroids of A and B coincide, and each device sees the other's
+wiring turned round, so its capacitance to every other net is the same. Each
+row has its drain and source tracks on Metal3 on its outer side and its two
+gate tracks on its inner side. Metal2 lines beside the rows join the tracks of
+a net, A's on the left, B's on the right and S on both sides. A dummy unit
+ends each row with its gate, drain and source on the bulk rail. The generator
+refuses a finger count that is not a multiple of 4, because only ABBA rows
+keep the centroids when the upper row is the lower one turned round.
+
+The bench ``python -m ditlay.measure.pair_offset CELL`` biases A and B as
+diodes at 1 uA for each square of W/L, with S and the bulk on their rails,
+and prints offset_mV, V(GA) − V(GB). It also prints Id/gm from a second run
+at 1 % more current, and pelgrom_mV, the hand calculation below.
+
+Each pair has two rows. offset_sigma_* holds the sigma of the offset over 20
+mismatch samples at tt. offset_* holds the offset with no mismatch within
+±0.1 mV at every corner, because mirrored wiring leaves no offset of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit on sigma
+     - Where the limit comes from
+   * - offset_sigma_nmos_w32
+     - 10 mV
+     - the comparator of the next release's 4-bit flash ADC. Over a 1 V full
+       scale a step is 62.5 mV, and a sigma of a sixth of a step keeps the
+       thresholds inside half a step at three sigma.
+   * - every other pair
+     - 1.5 times its Pelgrom figure
+     - a 20-sample sigma lies within about 40 % of the true one, so a pair
+       drawn as intended holds the limit and one twice as poor fails
+
+The Pelgrom hand calculation reads the kit's mismatch parameters of the
+flavour from its model file (sg13g2_moshv_mismatch.lib): 7 mV·um of threshold
+for sg13_hv_nmos and 4.5 mV·um for sg13_hv_pmos, a current factor of 0.5 %·um
+and 0.4 %·um, and 3 nm of length and width on each instance. The offset's sigma
+is √2 times the hypotenuse of the threshold term and Id/gm times the current
+factor term. ``tests/test_pair_offset.py::test_monte_carlo_sigma_agrees_with_pelgrom``
+compares it with 20 fixed-seed samples of pair_nmos_w8_f2_l1's Hdl21 netlist
+and gave 2.70 mV against 3.52 mV, inside the test's band of 0.6 to 1.5 times.
+In scratch runs, not committed, 100 seeds of the same netlist gave 3.23 mV.
+
+Figures of ``signoff run signoff/primitives.toml`` on the commit that added
+this table, on netlists extracted with wire resistance. The offset with no
+mismatch stayed under 0.5 uV in magnitude on every pair at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Current
+     - Sigma of 20 samples
+     - Pelgrom
+     - Limit
+   * - pair_nmos_w4_f1_l0p45
+     - 8.9 uA
+     - 7.45 mV
+     - 7.40 mV
+     - 11.1 mV
+   * - pair_nmos_w8_f2_l1
+     - 8 uA
+     - 3.21 mV
+     - 3.51 mV
+     - 5.3 mV
+   * - pair_nmos_w32_f4_l1
+     - 32 uA
+     - 1.64 mV
+     - 1.76 mV
+     - 10 mV
+   * - pair_pmos_w4_f1_l0p4
+     - 10 uA
+     - 4.34 mV
+     - 5.12 mV
+     - 7.7 mV
+   * - pair_pmos_w8_f2_l1
+     - 8 uA
+     - 2.26 mV
+     - 2.29 mV
+     - 3.5 mV
+   * - pair_pmos_w32_f4_l1
+     - 32 uA
+     - 1.46 mV
+     - 1.15 mV
+     - 1.8 mV
+
+Ladder segment
+--------------
+
+A ladder segment joins N rppd units of one width and length in series from T0
+to TN. Every joint is a tap, labelled T1 to TN−1 on Metal2. The units lie
+side by side at one pitch and in one orientation, with a dummy unit on VSS at
+each end, inside a substrate ring on VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - T0 to TN
+     - the ends and every joint
+   * - VSS
+     - substrate ring, dummies and every unit's substrate terminal
+
+The bench ``python -m ditlay.measure.ladder_inl CELL`` puts T0 at 1 V and TN
+and VSS at 0 V and prints inl_lsb, the worst tap off the line through the end
+taps in steps of the ladder, and dnl_lsb, the worst step off one step. The
+rows ladder_inl_n4, ladder_inl_n8 and ladder_inl_n16 hold the worst INL at
+every corner to 0.01 LSB, which leaves the wiring a hundredth of a step. The
+row ladder_inl_n16_mismatch holds every one of 20 mismatch samples of the
+16-unit ladder, the next release's 15 thresholds, to 0.1 LSB.
+
+Equal units give taps at i/N exactly, and the extracted wiring's resistance is
+what moves them. ``tests/test_ladder_inl.py::test_one_longer_unit_gives_the_hand_inl``
+makes one unit of eight 10 % longer and finds the INL of the hand value within
+2 %. With equal units the Hdl21 netlist gives 1.5e-6 to 5.9e-6 LSB instead of
+zero, because the kit's rppd card has a voltage coefficient near 3e-6 per volt
+(scratch runs, not committed). That test's bound of 1e-6 LSB is listed on
+signoff/pending as ditlay:test:ladder_equal_units.
+
+Figures of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - Worst INL, ss_hot to ff_cold
+     - Limit
+   * - ladder_n4_w1_l4
+     - 0.0036 to 0.0044 LSB
+     - 0.01 LSB
+   * - ladder_n8_w1_l4
+     - 0.0054 to 0.0066 LSB
+     - 0.01 LSB
+   * - ladder_n16_w1_l4
+     - 0.0063 to 0.0077 LSB, and 0.012 to 0.049 LSB over 20 mismatch samples
+     - 0.01 LSB, and 0.1 LSB in every sample

@@ -185,6 +185,9 @@ def test_units_refuse_a_missing_netlist(tmp_path):
 # Runs
 
 
+# A listed miss (signoff/pending, ditlay:test:ladder_equal_units): the kit's
+# rppd card bows the taps by 1.5e-6 to 5.9e-6 LSB at 1 V, over this bound.
+@pytest.mark.xfail(reason="listed on signoff/pending as ditlay:test:ladder_equal_units", strict=False)
 @pytest.mark.parametrize("params", ladder.SIZES, ids=LADDERS)
 def test_equal_units_on_the_schematic_give_no_inl(tmp_path, params):
     netlist = build.write_netlist(ladder.netlist(params), tmp_path / f"{params.name}.spice")

@@ -29,6 +29,8 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | N-well ring | ditlay/primitives/guard_ring.py | nwell_ring_10x6, nwell_ring_40x10, nwell_ring_80x20 | NW |
 | DC block | ditlay/primitives/dc_block.py | dc_block_c2p, dc_block_c6p, dc_block_c15p | A, B |
 | rppd array | ditlay/primitives/resistor_array.py | resistor_array_s2_w2_l1, resistor_array_p4_w2_l2, resistor_array_s8_w0p5_l10 | A, B, VSS |
+| Common-centroid pair | ditlay/primitives/pair.py | pair_nmos_w4_f1_l0p45, pair_nmos_w8_f2_l1, pair_nmos_w32_f4_l1, pair_pmos_w4_f1_l0p4, pair_pmos_w8_f2_l1, pair_pmos_w32_f4_l1 | DA, DB, GA, GB, S, VSS, and VDD on pmos |
+| rppd ladder segment | ditlay/primitives/ladder.py | ladder_n4_w1_l4, ladder_n8_w1_l4, ladder_n16_w1_l4 | T0 to TN, VSS |
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default. Over the fingers the source and drain stripes are the device's own Metal1 only. Each stripe reaches its 9 um bus on Metal2 to Metal4 through vias at the finger's end, so that little wiring capacitance lies between D and S. doc/primitives.rst describes the drawing and its measured Ron and Coff.
 
@@ -50,6 +52,10 @@ An arm stacks N switch cells in series from A to Z inside one substrate ring on 
 A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with A on the top plates (TopMetal1) and B on the bottom plates (Metal5). You give the capacitance in pF. A value over one plate's limit (the kit's 8 pF for one cmim, or 5625 um² by rule MIM.g) is split into more plates.
 
 An rppd array joins straight rppd units of one width and length in series or in parallel from A to B. Each unit's substrate terminal and one substrate tap are on VSS. The cell name gives the form and unit count (s2, p4), then the unit width and length in um (w0p5 is 0.5 um). Magic names the inner nodes of a series array from their coordinates, so a bench cannot probe them by their schematic names on the extracted netlist.
+
+A common-centroid pair holds two matched sg13_hv_nmos or sg13_hv_pmos devices A and B, each of a multiple of 4 unit fingers, in two rows. The lower row runs ABBA ABBA and the upper row is the lower one turned by 180 degrees with A and B exchanged, so the centroids coincide and A's wiring is B's turned round. A dummy unit ends each row with its gate, drain and source on the bulk rail. Its name gives the flavour, each device's total width, the finger width and the length, as in pair_nmos_w32_f4_l1. An nmos pair sits in a substrate ring on VSS. A pmos pair sits in an n-well whose tap ring is its bulk on VDD, inside a substrate ring on VSS.
+
+An rppd ladder segment joins N equal rppd units in series from T0 to TN, with every joint brought out as a tap. A dummy unit on VSS ends the row on each side, and a substrate ring on VSS encloses it. Its name gives N and the unit's width and length, as in ladder_n16_w1_l4.
 
 The rings are drawn by ditlay/primitives/guard_ring.py, inside the switch cell and the arm and as cells of their own. A ring cell's name gives its inner box in um. The substrate ring is a closed p+ tap ring. The n-well ring closes an nBuLay box into an isolated p-well and carries a closed n+ contact ring, and its cell encloses an empty well. Kit paths, layers and rule values come from ditlay/tech.py, which reads the kit's own files.
 
@@ -118,13 +124,13 @@ LVS cannot see whether an n-well ring is tapped, and it cannot see a missing sub
 make ringcheck
 ```
 
-This runs `python -m ditlay.ringcheck` on every arm, switch cell and ring cell. For each arm it proves that every gate lies inside one closed p+ substrate ring on VSS. For each isolated well it proves that a closed NWell ring overlaps the nBuLay all round and carries a closed n+ and Metal1 contact ring. On both kinds of ring, no two neighbouring contacts may lie more than 1.02 um apart (three contact pitches). The ring must reach VDD through an rppd, or sit on the NW port in a ring cell. It prints a line for each arm and each ring, and ends with `ring check: PASS` or `ring check: FAIL`, which exits 1.
+This runs `python -m ditlay.ringcheck` on every arm, switch cell, ring cell, pair and ladder. For each arm and pair it proves that every gate lies inside one closed p+ substrate ring on VSS, and for each ladder every resistor body. For each isolated well it proves that a closed NWell ring overlaps the nBuLay all round and carries a closed n+ and Metal1 contact ring. On both kinds of ring, no two neighbouring contacts may lie more than 1.02 um apart (three contact pitches). The ring must reach VDD through an rppd, or sit on the NW port in a ring cell. It prints a line for each arm and each ring, and ends with `ring check: PASS` or `ring check: FAIL`, which exits 1.
 
 ## Sign-off
 
 | Configuration | What it signs off |
 | --- | --- |
-| signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive, and Ron and Coff of the switch cells and arms extracted with wire resistance |
+| signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive, Ron and Coff of the switch cells and arms, the pairs' offset and the ladders' linearity, all extracted with wire resistance |
 | signoff/trcal_switch.toml | the switch against the specification's rows at its five corners |
 
 Both include the specification's locked limits, which `make lock` copies into signoff/. You never edit those copies.
@@ -149,5 +155,5 @@ Step times of the last green run of .ci/run, on a clean clone with an empty HOME
 
 | Document | Contents |
 | --- | --- |
-| doc/primitives.rst | the switch cell's layout, its Ron and Coff after extraction at every corner, and the layout variants that were tried |
+| doc/primitives.rst | the switch cell's layout, its Ron and Coff after extraction at every corner, the layout variants that were tried, and the pairs' offset and the ladders' linearity |
 | doc/design_review.rst | each finding of the plan's design review, with the test or run that covers it |
