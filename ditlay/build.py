@@ -12,10 +12,10 @@ from pathlib import Path
 import hdl21 as h
 
 from . import wells
-from .primitives import arm, dc_block, guard_ring, ladder, pair, resistor_array, switch_cell
+from .primitives import arm, dc_block, guard_ring, ladder, logic, pair, resistor_array, switch_cell
 
 # Primitive modules; each gives the sizes that the build writes as SIZES
-PRIMITIVES = (switch_cell, arm, guard_ring, dc_block, resistor_array, pair, ladder)
+PRIMITIVES = (switch_cell, arm, guard_ring, dc_block, resistor_array, pair, ladder, logic)
 
 
 def cells():
