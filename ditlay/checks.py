@@ -5,6 +5,7 @@ Small proofs that the generators keep their promises:
 - every device size in a netlist carries an SI prefix;
 - the ports of a netlist's subcircuit equal the port labels of its layout;
 - every body tap of a switch cell lies within reach of device active;
+- a row cell keeps its shapes clear of its side edges, so that cells abut;
 - after extraction, the MOS bulk and Rb of a switch cell share one net.
 
 Each check raises CheckError when its input is missing or cannot be read, and
@@ -257,6 +258,57 @@ def tap_reach_faults(distances, reach):
         raise CheckError("no tap distances to judge")
     return [f"tap {index} lies {value:.3f} um from device active, over {reach} um"
             for index, value in enumerate(distances) if value > reach + 1e-9]
+
+
+# Side edges of a row cell
+
+# Space rule of each layer that a row cell keeps half of clear of its side
+# edges. Rails, wells, implants and thick oxide run to the edges and merge
+# with the next cell's, so they have no entry.
+EDGE_SPACES = {"Activ": "Act_b", "GatPoly": "Gat_b", "Cont": "Cnt_b", "Metal1": "M1_b", "Via1": "V1_b",
+               "Metal2": "Mn_b"}
+
+
+def edge_faults(gds, cell_name, kit, rails=("VDD", "VSS")):
+    """Faults: shapes within half their layer's space rule of the cell's left or right edge.
+
+    The edges are those of the cell's bounding box. The Metal1 pin boxes
+    that carry a rail's label in the top cell are the rails, which may run
+    to the edges.
+    """
+    layout, cell = read_gds(gds, cell_name)
+    bounds = cell.bbox()
+    if bounds.empty():
+        raise CheckError(f"{gds}: cell {cell_name} holds no shape")
+
+    # Rail boxes under their labels
+    rail_boxes = db.Region()
+    pin = layout.find_layer(*kit.layer("Metal1.pin"))
+    if pin is not None:
+        boxes = [shape.box for shape in cell.shapes(pin).each() if shape.is_box()]
+        for shape in cell.shapes(pin).each():
+            if shape.is_text() and shape.text_string in rails:
+                point = shape.text_trans.disp
+                for box in boxes:
+                    if box.contains(point):
+                        rail_boxes.insert(box)
+
+    faults = []
+    for name, rule in EDGE_SPACES.items():
+        index = layout.find_layer(*kit.layer(name))
+        if index is None:
+            continue
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        if name == "Metal1":
+            region -= rail_boxes
+        margin = round(float(kit.rule(rule)) / 2 / layout.dbu)
+        for side, band in (("left", db.Box(bounds.left, bounds.bottom, bounds.left + margin, bounds.top)),
+                           ("right", db.Box(bounds.right - margin, bounds.bottom, bounds.right, bounds.top))):
+            for polygon in (region & db.Region(band)).each():
+                box = polygon.bbox()
+                faults.append(f"{name} within {margin * layout.dbu:g} um of the {side} edge at "
+                              f"({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}) um")
+    return faults
 
 
 # Bulk and Rb after extraction

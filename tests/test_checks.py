@@ -220,3 +220,72 @@ def test_cell_without_port_labels_is_a_fault(tmp_path):
 def test_text_labels_of_a_missing_layout_fail(tmp_path):
     with pytest.raises(checks.CheckError, match="missing"):
         checks.text_label_faults(tmp_path / "absent.gds", "labelled")
+
+
+# Side edges of a row cell
+
+def _edge_case(tmp_path, shapes, labels=()):
+    """A 10 um wide cell of thick oxide with (layer, x0, x1) boxes from y = 1 to 2 um and (text, x, y) rail labels."""
+    kit = tech.kit()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("edges")
+
+    def box(name, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*kit.layer(name))).insert(db.DBox(x0, y0, x1, y1))
+
+    box("ThickGateOx", 0, 0, 10, 5)
+    for name, x0, x1 in shapes:
+        box(name, x0, 1, x1, 2)
+    for text, x, y in labels:
+        cell.shapes(layout.layer(*kit.layer("Metal1.pin"))).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+    path = tmp_path / "edges.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("layer", sorted(checks.EDGE_SPACES))
+def test_shape_at_half_the_space_from_each_edge_passes(tmp_path, layer):
+    half = float(tech.kit().rule(checks.EDGE_SPACES[layer])) / 2
+    gds = _edge_case(tmp_path, [(layer, half, 1), (layer, 9, 10 - half)])
+    faults = checks.edge_faults(gds, "edges", tech.kit())
+    print(f"{layer} at {half:g} um from both edges: {faults}", flush=True)
+    assert faults == []
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("layer", sorted(checks.EDGE_SPACES))
+def test_shape_just_past_half_the_space_is_a_fault(tmp_path, layer, side):
+    half = float(tech.kit().rule(checks.EDGE_SPACES[layer])) / 2 - 0.005
+    shapes = [(layer, half, 1), (layer, 9, 9.5)] if side == "left" else [(layer, 0.5, 1), (layer, 9, 10 - half)]
+    faults = checks.edge_faults(_edge_case(tmp_path, shapes), "edges", tech.kit())
+    print(f"{layer} 5 nm inside the {side} margin: {faults}", flush=True)
+    assert len(faults) == 1 and f"of the {side} edge" in faults[0] and faults[0].startswith(layer)
+
+
+def test_labelled_rail_may_reach_the_edges(tmp_path):
+    kit = tech.kit()
+    gds = _edge_case(tmp_path, [("Metal1", 0, 10), ("Metal1.pin", 0, 10)], [("VSS", 5, 1.5)])
+    assert checks.edge_faults(gds, "edges", kit) == []
+
+
+@pytest.mark.parametrize("labels", [(), (("IN", 5, 1.5),), (("VSS", 5, 3),)],
+                         ids=["no label", "other label", "label off the pin"])
+def test_metal_to_the_edges_without_a_rail_label_is_a_fault(tmp_path, labels):
+    gds = _edge_case(tmp_path, [("Metal1", 0, 10), ("Metal1.pin", 0, 10)], labels)
+    faults = checks.edge_faults(gds, "edges", tech.kit())
+    print(f"unlabelled rail: {faults}", flush=True)
+    assert len(faults) == 2
+
+
+def test_edges_of_a_missing_layout_fail(tmp_path):
+    with pytest.raises(checks.CheckError, match="missing"):
+        checks.edge_faults(tmp_path / "absent.gds", "edges", tech.kit())
+
+
+def test_edges_of_an_empty_cell_fail(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("edges")
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(checks.CheckError, match="holds no shape"):
+        checks.edge_faults(tmp_path / "empty.gds", "edges", tech.kit())
