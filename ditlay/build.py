@@ -1,4 +1,4 @@
-"""Build of every primitive
+"""Build of every primitive and block
 
 `python -m ditlay build` writes build/gds/CELL.gds and build/netlist/CELL.spice
 for every size of every primitive, and build/wells/CELL.spice for every cell
@@ -12,15 +12,19 @@ from pathlib import Path
 import hdl21 as h
 
 from . import wells
+from .blocks import decoder
 from .primitives import arm, dc_block, guard_ring, ladder, logic, pair, resistor_array, switch_cell
 
 # Primitive modules; each gives the sizes that the build writes as SIZES
 PRIMITIVES = (switch_cell, arm, guard_ring, dc_block, resistor_array, pair, ladder, logic)
 
+# Blocks built from the primitives, each with its sizes as SIZES too
+BLOCKS = (decoder,)
+
 
 def cells():
     """(module, params) of every cell that the build writes."""
-    return [(module, params) for module in PRIMITIVES for params in module.SIZES]
+    return [(module, params) for module in PRIMITIVES + BLOCKS for params in module.SIZES]
 
 
 def write_netlist(module, path):

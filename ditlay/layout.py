@@ -118,6 +118,12 @@ class Canvas:
             raise RuntimeError(f"kit PCell {name} did not load")
         return cell
 
+    def include(self, other):
+        """Another canvas's top cell and all below it, copied into this layout as a cell of its own."""
+        cell = self.layout.create_cell(other.name)
+        cell.copy_tree(other.top)
+        return cell
+
     def place(self, cell, x, y, rotation=0, mirror=False, into=None):
         """Place a cell with its origin at (x, y) um, rotated by a multiple of 90 degrees."""
         trans = db.Trans(rotation // 90, mirror, dbu(x), dbu(y))

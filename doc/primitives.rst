@@ -537,3 +537,96 @@ Figures of the same run:
    * - ladder_n16_w1_l4
      - 0.0063 to 0.0077 LSB, and 0.012 to 0.049 LSB over 20 mismatch samples
      - 0.01 LSB, and 0.1 LSB in every sample
+
+Logic cells
+-----------
+
+The logic cells are static 3.3 V gates of sg13_hv_nmos and sg13_hv_pmos at
+the kit's least length of each flavour, on one row height of 8.5 um, with
+VDD and VSS rails on Metal1 along the top and bottom. Inputs A and B and
+output Y are ports on Metal2. The README gives the device widths of each cell.
+
+The bench ``python -m ditlay.measure.logic_cell CELL`` prints, at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+   * - truth_errors, input combinations whose output lies on the wrong side of VDD / 2
+     - truth_CELL
+     - 0
+   * - low_level_V, the highest low output with 1 uA into it
+     - low_level_CELL
+     - at most 0.1 V
+   * - high_drop_V, the greatest drop below VDD of a high output with 1 uA out of it
+     - high_drop_CELL
+     - at most 0.1 V
+   * - tphl_ns and tplh_ns, from input A's 50 % point to the output's, into 50 fF
+     - tphl_CELL, tplh_CELL
+     - at most 1 ns, 5 % of a gate line's 20 ns Rg·Cg
+   * - pull_down_uA and pull_up_uA, the output stage's current with its output at the other rail
+     -
+     -
+
+The 1 uA load stands for a gate line's leakage with a wide margin. The other
+input of a two-input cell sits at its non-controlling level during the delay
+run.
+
+Delays in ns, falling / rising, from ``signoff run signoff/primitives.toml``
+on the commit that added this table, on the extracted netlists. Every cell
+met its truth table at every corner, with every output within 4 mV of its
+rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss_hot
+     - ff_cold
+   * - logic_inv_x1
+     - 0.193 / 0.215
+     - 0.253 / 0.300
+     - 0.157 / 0.165
+   * - logic_inv_x2
+     - 0.111 / 0.123
+     - 0.143 / 0.167
+     - 0.090 / 0.097
+   * - logic_inv_x4
+     - 0.070 / 0.078
+     - 0.089 / 0.102
+     - 0.058 / 0.064
+   * - logic_nand2_x1
+     - 0.161 / 0.240
+     - 0.223 / 0.336
+     - 0.124 / 0.184
+   * - logic_nand2_x2
+     - 0.099 / 0.151
+     - 0.136 / 0.208
+     - 0.077 / 0.118
+   * - logic_nand2_x4
+     - 0.068 / 0.106
+     - 0.093 / 0.143
+     - 0.053 / 0.085
+   * - logic_nor2_x1
+     - 0.224 / 0.221
+     - 0.293 / 0.312
+     - 0.181 / 0.166
+   * - logic_nor2_x2
+     - 0.143 / 0.135
+     - 0.186 / 0.188
+     - 0.117 / 0.103
+   * - logic_nor2_x4
+     - 0.102 / 0.091
+     - 0.131 / 0.125
+     - 0.084 / 0.071
+
+``tests/test_logic_cell.py::test_nand_delay_against_its_hand_calculation``
+compares the delays of logic_nand2_x1 into 1 pF with C·VDD / (2·I), where I is
+the stage's current with its output at the other rail. At tt it gave 2.51 ns
+falling against 2.40 ns by hand and 3.57 ns rising against 3.34 ns. Its
+pull-down is about 1.4 times its pull-up, so the test's band of 0.85 to 1.2
+times also catches a swapped edge.
+

@@ -1,0 +1,1 @@
+"""Blocks of the switch, built from the primitive library"""

@@ -31,6 +31,11 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | rppd array | ditlay/primitives/resistor_array.py | resistor_array_s2_w2_l1, resistor_array_p4_w2_l2, resistor_array_s8_w0p5_l10 | A, B, VSS |
 | Common-centroid pair | ditlay/primitives/pair.py | pair_nmos_w4_f1_l0p45, pair_nmos_w8_f2_l1, pair_nmos_w32_f4_l1, pair_pmos_w4_f1_l0p4, pair_pmos_w8_f2_l1, pair_pmos_w32_f4_l1 | DA, DB, GA, GB, S, VSS, and VDD on pmos |
 | rppd ladder segment | ditlay/primitives/ladder.py | ladder_n4_w1_l4, ladder_n8_w1_l4, ladder_n16_w1_l4 | T0 to TN, VSS |
+| 3.3 V logic | ditlay/primitives/logic.py | logic_inv_x1, _x2, _x4, logic_nand2_x1, _x2, _x4, logic_nor2_x1, _x2, _x4 | A, B (nand2 and nor2), Y, VDD, VSS |
+
+| Block | Module | Cell | Ports |
+| --- | --- | --- | --- |
+| Mode decoder | ditlay/blocks/decoder.py | decoder | B1, B0, RXSE, TXSE, CALSE, RXSH, TXSH, CALSH, VDD, VSS |
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default. Over the fingers the source and drain stripes are the device's own Metal1 only. Each stripe reaches its 9 um bus on Metal2 to Metal4 through vias at the finger's end, so that little wiring capacitance lies between D and S. doc/primitives.rst describes the drawing and its measured Ron and Coff.
 
@@ -56,6 +61,16 @@ An rppd array joins straight rppd units of one width and length in series or in 
 A common-centroid pair holds two matched sg13_hv_nmos or sg13_hv_pmos devices A and B, each of a multiple of 4 unit fingers, in two rows. The lower row runs ABBA ABBA and the upper row is the lower one turned by 180 degrees with A and B exchanged, so the centroids coincide and A's wiring is B's turned round. A dummy unit ends each row with its gate, drain and source on the bulk rail. Its name gives the flavour, each device's total width, the finger width and the length, as in pair_nmos_w32_f4_l1. An nmos pair sits in a substrate ring on VSS. A pmos pair sits in an n-well whose tap ring is its bulk on VDD, inside a substrate ring on VSS.
 
 An rppd ladder segment joins N equal rppd units in series from T0 to TN, with every joint brought out as a tap. A dummy unit on VSS ends the row on each side, and a substrate ring on VSS encloses it. Its name gives N and the unit's width and length, as in ladder_n16_w1_l4.
+
+The logic cells are static 3.3 V gates of sg13_hv_nmos and sg13_hv_pmos at the kit's least length of each, on one row height of 8.5 um, with the VDD rail on Metal1 along the top and VSS along the bottom. The pmos sit in an n-well tapped to VDD and the nmos beside substrate taps on VSS, under thick oxide. Inputs and output are ports on Metal2. Cells abut side by side in a row. Fingers are 1 um for nmos and 2 um for pmos, and d is the drive:
+
+| Cell | nmos A | nmos B | pmos A | pmos B |
+| --- | --- | --- | --- | --- |
+| inv | 1 d um | | 2 d um | |
+| nand2 | 2 d um, in series | 2 d um, in series | 2 d um | 2 d um |
+| nor2 | 1 d um | 1 d um | 4 d um, in series | 4 d um, in series |
+
+The decoder turns B1 and B0 into the six gate lines of the switch's arms, from the logic cells and two rppd pull-downs. doc/decoder.rst gives its truth table and ports.
 
 The rings are drawn by ditlay/primitives/guard_ring.py, inside the switch cell and the arm and as cells of their own. A ring cell's name gives its inner box in um. The substrate ring is a closed p+ tap ring. The n-well ring closes an nBuLay box into an isolated p-well and carries a closed n+ contact ring, and its cell encloses an empty well. Kit paths, layers and rule values come from ditlay/tech.py, which reads the kit's own files.
 
@@ -130,7 +145,7 @@ This runs `python -m ditlay.ringcheck` on every arm, switch cell, ring cell, pai
 
 | Configuration | What it signs off |
 | --- | --- |
-| signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive, Ron and Coff of the switch cells and arms, the pairs' offset and the ladders' linearity, all extracted with wire resistance |
+| signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive and of the decoder, Ron and Coff of the switch cells and arms, the pairs' offset and the ladders' linearity, extracted with wire resistance, and the truth tables, levels and delays of the logic cells and the decoder |
 | signoff/trcal_switch.toml | the switch against the specification's rows at its five corners |
 
 Both include the specification's locked limits, which `make lock` copies into signoff/. You never edit those copies.
@@ -156,4 +171,5 @@ Step times of the last green run of .ci/run, on a clean clone with an empty HOME
 | Document | Contents |
 | --- | --- |
 | doc/primitives.rst | the switch cell's layout, its Ron and Coff after extraction at every corner, the layout variants that were tried, and the pairs' offset and the ladders' linearity |
+| doc/decoder.rst | the mode decoder: truth table, ports, loads and measured figures |
 | doc/design_review.rst | each finding of the plan's design review, with the test or run that covers it |
