@@ -156,14 +156,14 @@ signoff/pending lists every item that is not met or not built yet, one row each.
 
 .ci/run checks the tools, installs Debian's make where it is missing, builds the venv, runs `make test`, builds every cell, runs `signoff run` on both configurations and prints signoff/pending. It fails when either sign-off fails.
 
-Step times of the last green run of .ci/run, on a clean clone with an empty HOME on an 8-core machine (88 s in all):
+Step times of the last green run of .ci/run, on a clean clone of commit f13afe0 with an empty HOME on an 8-core machine (423 s in all, within the specification's 60 minutes):
 
 | Step | Time |
 | --- | --- |
-| venv | 29 s |
-| make test | 34 s (258 tests) |
-| build | 3 s |
-| signoff run signoff/primitives.toml | 22 s |
+| venv | 43 s |
+| make test | 144 s (850 tests passed, 3 listed misses) |
+| build | 7 s |
+| signoff run signoff/primitives.toml | 228 s |
 | signoff run signoff/trcal_switch.toml | under 1 s |
 
 ## Documents
