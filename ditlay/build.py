@@ -12,14 +12,14 @@ from pathlib import Path
 import hdl21 as h
 
 from . import wells
-from .blocks import decoder
+from .blocks import attenuator, decoder
 from .primitives import arm, dc_block, guard_ring, ladder, logic, pair, resistor_array, switch_cell
 
 # Primitive modules; each gives the sizes that the build writes as SIZES
 PRIMITIVES = (switch_cell, arm, guard_ring, dc_block, resistor_array, pair, ladder, logic)
 
 # Blocks built from the primitives, each with its sizes as SIZES too
-BLOCKS = (decoder,)
+BLOCKS = (decoder, attenuator)
 
 
 def cells():
