@@ -1,0 +1,310 @@
+"""Attenuator: pad values, refusals, netlist, layout and S-parameters"""
+
+import math
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+from ditlay import build, checks, devices, tech
+from ditlay.blocks import attenuator
+from ditlay.blocks.attenuator import AttenuatorParams
+from ditlay.measure import attenuator_bench
+from ditlay.primitives import resistor_array
+
+# The 19 dB pad by hand: K = 10^(19/20) = 8.912509, shunt = 50 (K + 1) / (K - 1),
+# series = 50 (K^2 - 1) / (2 K)
+HAND_SHUNT = 62.6382
+HAND_SERIES = 220.0077
+
+
+def tt_header(folder):
+    """A corner header as signoff writes one, at tt and 27 C."""
+    models = tech.kit().ngspice / "models"
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join([
+        "* tt",
+        f".lib {models / 'cornerMOShv.lib'} mos_tt",
+        f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerDIO.lib'} dio_tt",
+        ".temp 27",
+    ]) + "\n")
+    return path
+
+
+def pad_netlist(folder, name, arms):
+    """A pad of three given arrays as shunt at IN, series and shunt at OUT, written into a folder."""
+    block = devices.module(name, attenuator.PORTS)
+    modules = {}
+    for role, array in arms.items():
+        if array.name not in modules:
+            modules[array.name] = resistor_array.netlist(array)
+    ends = {"shunt_in": ("IN", "VSS"), "series": ("IN", "OUT"), "shunt_out": ("OUT", "VSS")}
+    for role, (first, second) in ends.items():
+        module = modules[arms[role].name]
+        block.add(module(A=getattr(block, first), B=getattr(block, second), VSS=block.VSS), name=role)
+    folder.mkdir(parents=True, exist_ok=True)
+    return build.write_netlist(block, folder / f"{name}.spice")
+
+
+def run_text(loss=19.0, return_in=40.0, return_out=40.0):
+    """What an .sp run prints."""
+    return (f"loss_db = {loss!r}\nreturn_loss_in_db = {return_in!r}\n"
+            f"return_loss_out_db = {return_out!r}\n")
+
+
+# Pad values
+
+
+def test_pad_values_by_hand():
+    shunt, series = attenuator.pad_values(19, 50)
+    print(f"19 dB at 50 Ohm: shunt {shunt:.4f} Ohm, series {series:.4f} Ohm", flush=True)
+    assert shunt == pytest.approx(HAND_SHUNT, abs=1e-3)
+    assert series == pytest.approx(HAND_SERIES, abs=1e-3)
+
+
+def test_swapped_values_fail_the_hand_check():
+    shunt, series = attenuator.pad_values(19, 50)
+    assert (series, shunt) != pytest.approx((HAND_SHUNT, HAND_SERIES), rel=0.01)
+
+
+def test_drawn_arms_of_19_db():
+    params = AttenuatorParams(19)
+    shunt, series = params.drawn_values
+    print(f"shunt arm {params.shunt.name} {shunt:.2f} Ohm, series arm {params.series.name} {series:.2f} Ohm",
+          flush=True)
+    assert params.shunt.name == "resistor_array_p2_w2_l0p7"
+    assert params.series.name == "resistor_array_s1_w2_l1p43"
+    assert shunt == pytest.approx(HAND_SHUNT, rel=0.01)
+    assert series == pytest.approx(HAND_SERIES, rel=0.01)
+
+
+def test_every_loss_keeps_its_arms_within_one_percent():
+    losses = [Decimal(hundredths) / 100 for hundredths in range(1251, 7428, 7)]
+    worst = 0.0
+    for loss in losses:
+        params = AttenuatorParams(loss)
+        for drawn, formula in zip(params.drawn_values, params.values):
+            worst = max(worst, abs(drawn / formula - 1))
+    print(f"{len(losses)} losses from {losses[0]} to {losses[-1]} dB: worst arm {worst * 100:.3f} % off", flush=True)
+    assert worst <= 0.01
+
+
+def test_unit_length_takes_the_nearer_grid_length():
+    # One grid step of a 2 um unit is 1.29 Ohm, so each value lies 0.3 Ohm from one length
+    shorter = devices.rppd_resistance(2, Decimal("0.50"))
+    longer = devices.rppd_resistance(2, Decimal("0.51"))
+    print(f"2 um units: 0.50 um {shorter:.2f} Ohm, 0.51 um {longer:.2f} Ohm", flush=True)
+    assert attenuator.unit_length(shorter + 0.3) == Decimal("0.50")
+    assert attenuator.unit_length(longer - 0.3) == Decimal("0.51")
+
+
+def test_unit_just_under_the_least_length_is_refused():
+    least = devices.rppd_resistance(2, tech.kit().rule("rppd_minL"))
+    assert attenuator.unit_length(least) == tech.kit().rule("rppd_minL")
+    with pytest.raises(ValueError, match="rppd minimum length"):
+        attenuator.unit_length(least - 0.01)
+
+
+# Refusals and names
+
+
+@pytest.mark.parametrize("loss", [0, "0.0", -1, "-19"])
+def test_no_loss_is_refused(loss):
+    with pytest.raises(ValueError, match="above 0 dB"):
+        AttenuatorParams(loss)
+
+
+@pytest.mark.parametrize("loss", ["x", "nan", "inf", None, ""])
+def test_loss_that_is_no_number_is_refused(loss):
+    with pytest.raises(ValueError, match="not a number"):
+        AttenuatorParams(loss)
+
+
+@pytest.mark.parametrize("impedance", [0, -50, "fifty"])
+def test_impedance_that_is_no_positive_number_is_refused(impedance):
+    with pytest.raises(ValueError, match="impedance"):
+        AttenuatorParams(19, impedance)
+
+
+@pytest.mark.parametrize("loss", ["12.50", 12, 3])
+def test_low_loss_whose_series_unit_is_too_short_is_refused(loss):
+    _, series = attenuator.pad_values(loss, 50)
+    print(f"{loss} dB: series arm {series:.2f} Ohm", flush=True)
+    with pytest.raises(ValueError, match="series arm .* rppd minimum length"):
+        AttenuatorParams(loss)
+
+
+def test_low_loss_just_inside_the_limit_is_taken():
+    params = AttenuatorParams("12.51")
+    print(f"12.51 dB: series arm {params.series.name}", flush=True)
+    assert params.series.length == tech.kit().rule("rppd_minL")
+
+
+def test_high_loss_whose_shunt_unit_is_too_short_is_refused():
+    # At 40 Ohm the shunt arm's units fall under the least length above 19.23 dB
+    print(f"shunt arm at 40 Ohm: 19.23 dB {attenuator.pad_values('19.23', 40)[0]:.2f} Ohm, "
+          f"19.24 dB {attenuator.pad_values('19.24', 40)[0]:.2f} Ohm", flush=True)
+    assert AttenuatorParams("19.23", 40).shunt.length == tech.kit().rule("rppd_minL")
+    with pytest.raises(ValueError, match="shunt arm .* rppd minimum length"):
+        AttenuatorParams("19.24", 40)
+
+
+def test_high_loss_whose_series_unit_is_too_long_is_refused():
+    longest = tech.kit().quantity("rppd_maxL") / Decimal("1e-6")
+    params = AttenuatorParams("74.27")
+    print(f"74.27 dB: series unit {params.series.length} um, the kit's longest {longest:f} um", flush=True)
+    assert params.series.length <= longest
+    with pytest.raises(ValueError, match="series arm .* over the kit's rppd maximum length"):
+        AttenuatorParams("74.28")
+
+
+def test_names():
+    names = [AttenuatorParams(19).name, AttenuatorParams("18.9").name, AttenuatorParams(19, 75).name]
+    print(f"names: {names}", flush=True)
+    assert names == ["attenuator_l19", "attenuator_l18p9", "attenuator_l19_z75"]
+    assert AttenuatorParams(19.0).name == "attenuator_l19"
+
+
+def test_one_size_of_19_db_is_built():
+    built = [params.name for module, params in build.cells() if module is attenuator]
+    assert built == ["attenuator_l19"]
+
+
+# Netlist and layout
+
+
+def test_netlist_ports_arms_and_prefixed_sizes(tmp_path):
+    params = AttenuatorParams(19)
+    path = build.write_netlist(attenuator.netlist(params), tmp_path / f"{params.name}.spice")
+    circuits = checks.read_spice(path)
+    block = circuits[params.name]
+    calls = {instance.name.lower(): (instance.nodes, instance.model) for instance in block.instances}
+    print(f"{params.name} ports {block.ports}, calls {calls}", flush=True)
+    assert tuple(block.ports) == attenuator.PORTS
+    assert checks.unprefixed_sizes(path) == []
+    assert calls == {
+        "xshunt_in": (["IN", "VSS", "VSS"], params.shunt.name),
+        "xseries": (["IN", "OUT", "VSS"], params.series.name),
+        "xshunt_out": (["OUT", "VSS", "VSS"], params.shunt.name),
+    }
+    units = [instance.params for instance in circuits[params.shunt.name].instances]
+    assert units == [{"w": "2u", "l": "0.7u", "m": "1"}] * 2
+
+
+def test_layout_labels_every_port(tmp_path):
+    params = AttenuatorParams(19)
+    gds = attenuator.layout(params).write(tmp_path / f"{params.name}.gds")
+    spice = build.write_netlist(attenuator.netlist(params), tmp_path / f"{params.name}.spice")
+    faults = checks.port_faults(spice, gds, params.name)
+    print(f"{params.name} ports: {faults or 'every port labelled'}", flush=True)
+    assert faults == []
+    assert checks.text_label_faults(gds, params.name) == []
+
+
+# Bench figures
+
+
+def test_figures_of_a_matched_run():
+    result = attenuator_bench.figures(run_text(19.1, 45.0, 50.0))
+    print(f"figures: {result}", flush=True)
+    assert result == {"loss_db": 19.1, "return_loss_in_db": 45.0, "return_loss_out_db": 50.0,
+                      "return_loss_db": 45.0}
+    assert attenuator_bench.faults(result, 19) == []
+
+
+@pytest.mark.parametrize("first, second", [(25.0, 19.0), (19.0, 25.0)])
+def test_return_loss_takes_the_worse_port_in_either_order(first, second):
+    result = attenuator_bench.figures(run_text(19.0, first, second))
+    assert result["return_loss_db"] == 19.0
+    assert len(attenuator_bench.faults(result, 19)) == 1
+
+
+@pytest.mark.parametrize("loss, caught", [(19.29, False), (19.31, True), (18.71, False), (18.69, True)])
+def test_loss_just_past_the_tolerance_is_caught(loss, caught):
+    found = attenuator_bench.faults(attenuator_bench.figures(run_text(loss)), 19)
+    print(f"loss {loss} dB against 19 dB: {found or 'no fault'}", flush=True)
+    assert bool(found) == caught
+
+
+@pytest.mark.parametrize("return_loss, caught", [(20.01, False), (19.99, True)])
+def test_return_loss_just_past_the_limit_is_caught(return_loss, caught):
+    found = attenuator_bench.faults(attenuator_bench.figures(run_text(19.0, return_loss, 40.0)), 19)
+    assert bool(found) == caught
+
+
+@pytest.mark.parametrize("text", [
+    run_text().replace("return_loss_out_db = 40.0\n", ""),
+    run_text(loss=math.nan),
+    run_text().replace("loss_db = 19.0", "loss_db = low"),
+    "",
+])
+def test_figures_refuse_a_missing_or_garbled_run(text):
+    with pytest.raises(attenuator_bench.AttenuatorBenchError):
+        attenuator_bench.figures(text)
+
+
+def test_bench_refuses_a_missing_netlist_or_other_ports(tmp_path):
+    with pytest.raises(attenuator_bench.AttenuatorBenchError, match="missing"):
+        attenuator_bench.check_ports(tmp_path / "none.spice", "attenuator_l19")
+    path = tmp_path / "swapped.spice"
+    path.write_text(".subckt attenuator_l19 OUT IN VSS\nr1 OUT IN 220\n.ends\n")
+    with pytest.raises(attenuator_bench.AttenuatorBenchError, match="ports OUT IN VSS"):
+        attenuator_bench.check_ports(path, "attenuator_l19")
+    with pytest.raises(attenuator_bench.AttenuatorBenchError, match="no subcircuit"):
+        attenuator_bench.check_ports(path, "attenuator_l20")
+
+
+# S-parameters at tt
+
+
+def test_pad_matches_the_formula_at_tt(tmp_path):
+    params = AttenuatorParams(19)
+    netlist = build.write_netlist(attenuator.netlist(params), tmp_path / f"{params.name}.spice")
+    result = attenuator_bench.measure(tt_header(tmp_path), netlist, params.name, params.impedance, tmp_path / "run")
+    print(f"{params.name} at tt, 2.45 GHz: loss {result['loss_db']:.3f} dB, "
+          f"return loss {result['return_loss_in_db']:.1f} dB at IN and {result['return_loss_out_db']:.1f} dB at OUT",
+          flush=True)
+    assert attenuator_bench.faults(result, params.loss_db) == []
+
+
+def faulted_arms(params, role, factor):
+    """The pad's arms with one at twice or half its value, from the same units."""
+    arms = {"shunt_in": params.shunt, "series": params.series, "shunt_out": params.shunt}
+    arm = arms[role]
+    if role == "series":
+        units, connection = (2, "series") if factor == 2 else (2, "parallel")
+    else:
+        units, connection = (arm.units // 2, "parallel") if factor == 2 else (arm.units * 2, "parallel")
+    arms[role] = resistor_array.ResistorArrayParams(arm.width, arm.length, units, connection)
+    return arms
+
+
+@pytest.mark.parametrize("factor", [2, 0.5])
+@pytest.mark.parametrize("role", ["shunt_in", "series", "shunt_out"])
+def test_one_arm_at_twice_or_half_its_value_is_caught(tmp_path, role, factor):
+    params = AttenuatorParams(19)
+    arms = faulted_arms(params, role, factor)
+    assert attenuator.arm_ohms(arms[role]) == pytest.approx(
+        factor * attenuator.arm_ohms(params.series if role == "series" else params.shunt))
+    netlist = pad_netlist(tmp_path, "pad_fault", arms)
+    result = attenuator_bench.measure(tt_header(tmp_path), netlist, "pad_fault", 50, tmp_path / "run")
+    found = attenuator_bench.faults(result, params.loss_db)
+    print(f"{role} x{factor}: loss {result['loss_db']:.2f} dB, return loss {result['return_loss_db']:.1f} dB, "
+          f"{found}", flush=True)
+    assert found
+
+
+def test_swapped_arms_are_caught(tmp_path):
+    params = AttenuatorParams(19)
+    shunt, series = params.values
+    arms = {}
+    for role, value in (("shunt_in", series), ("series", shunt), ("shunt_out", series)):
+        arms[role] = resistor_array.ResistorArrayParams(
+            attenuator.WIDTH, attenuator.unit_length(value * 2), 2, "parallel")
+    netlist = pad_netlist(tmp_path, "pad_swapped", arms)
+    result = attenuator_bench.measure(tt_header(tmp_path), netlist, "pad_swapped", 50, tmp_path / "run")
+    found = attenuator_bench.faults(result, params.loss_db)
+    print(f"swapped arms: loss {result['loss_db']:.2f} dB, return loss {result['return_loss_db']:.1f} dB, {found}",
+          flush=True)
+    assert len(found) == 2
