@@ -8,8 +8,10 @@ comes from the pi-pad formula for the loss that you give.
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 
+import klayout.db as db
+
 from .. import devices
-from ..layout import Canvas, size_name
+from ..layout import Canvas, size_name, um
 from ..primitives import guard_ring, resistor_array
 from ..tech import kit
 
@@ -150,101 +152,124 @@ def netlist(params):
 
 # Layout
 
+# Turn and mirror of each array: the shunts with A on top, the output shunt
+# also mirrored left to right so that its tap lies on its outer side, and the
+# series arm lying with A on the left
+ORIENTATIONS = (("shunt_in", "shunt", 0, True), ("series", "series", 270, False), ("shunt_out", "shunt", 180, False))
+
 # Space between neighbouring arrays, in um
 ARRAY_GAP = 1.0
 
-# Width of the IN and OUT bars on Metal3, in um
+# Width of the IN, OUT and VSS bars, in um
 BAR_WIDTH = 2.0
 
 # Space from the drawing to the substrate ring's inner edge, in um
 RING_MARGIN = 1.0
 
-# Side of the Metal1 to Metal2 landing of a VSS strap on the ring, in um
-RING_LANDING = 0.7
-
 
 def layout(params):
     """The pad as a Canvas: the three arrays side by side inside one substrate ring."""
     canvas = Canvas(params.name)
-    shunt_child = resistor_array.layout(params.shunt)
-    series_child = resistor_array.layout(params.series)
-    shunt_cell = canvas.include(shunt_child)
-    series_cell = canvas.include(series_child)
-    shunt_box, series_box = shunt_child.bbox(), series_child.bbox()
-    shunt_ports, series_ports = _pin_boxes(shunt_child), _pin_boxes(series_child)
+    children = {"shunt": resistor_array.layout(params.shunt), "series": resistor_array.layout(params.series)}
+    cells = {kind: canvas.include(child) for kind, child in children.items()}
+    ends = {kind: _ends(child) for kind, child in children.items()}
 
-    # Arrays side by side, the output shunt flipped so that its A meets the series arm's B
-    shunt_in_x = -shunt_box[0]
-    series_x = shunt_in_x + shunt_box[2] + ARRAY_GAP - series_box[0]
-    shunt_out_x = series_x + series_box[2] + ARRAY_GAP - shunt_box[0]
-    shunt_out_y = series_ports["B"][1] + shunt_ports["A"][3]
-    canvas.place(shunt_cell, shunt_in_x, 0)
-    canvas.place(series_cell, series_x, 0)
-    canvas.place(shunt_cell, shunt_out_x, shunt_out_y, mirror=True)
+    # RF bars from the top of the shunts' A landings up
+    _, _, rotation, mirror = ORIENTATIONS[0]
+    landing = _um(db.Trans(rotation // 90, mirror, 0, 0) * ends["shunt"]["A"][0])
+    bars = (landing[3], landing[3] + BAR_WIDTH)
 
-    shunt_in = {port: _shift(box, shunt_in_x, 0) for port, box in shunt_ports.items()}
-    series = {port: _shift(box, series_x, 0) for port, box in series_ports.items()}
-    shunt_out = {port: _flip(box, shunt_out_x, shunt_out_y) for port, box in shunt_ports.items()}
-    outline = (0.0, min(shunt_box[1], series_box[1], shunt_out_y - shunt_box[3]),
-               shunt_out_x + shunt_box[2], max(shunt_box[3], series_box[3], shunt_out_y - shunt_box[1]))
+    # Arrays side by side, the series arm's ends level with the bars
+    placed, outlines = {}, []
+    left = 0.0
+    for role, kind, rotation, mirror in ORIENTATIONS:
+        turn = db.Trans(rotation // 90, mirror, 0, 0)
+        box = turn * children[kind].top.bbox()
+        y = 0.0
+        if role == "series":
+            head = turn * ends[kind]["A"][1]
+            y = (bars[0] + bars[1]) / 2 - um(head.bottom + head.top) / 2
+        instance = canvas.place(cells[kind], left - um(box.left), y, rotation, mirror)
+        placed[role] = {port: [_um(instance.trans * item) for item in items] for port, items in ends[kind].items()}
+        outlines.append(_um(instance.trans * children[kind].top.bbox()))
+        left = outlines[-1][2] + ARRAY_GAP
+    outline = (min(box[0] for box in outlines), min(box[1] for box in outlines),
+               max(box[2] for box in outlines), max(max(box[3] for box in outlines), bars[1]))
 
-    # RF landings up to Metal3, each bar running outwards from its landings
-    in_bar = (series["A"][3] - BAR_WIDTH, series["A"][3])
-    out_bar = (series["B"][1], series["B"][1] + BAR_WIDTH)
-    for landing in (shunt_in["A"], series["A"], series["B"], shunt_out["A"]):
-        canvas.via_stack("Metal2", "Metal3", *landing)
+    # RF pads: each shunt's A head widened up to the bar and joined to the
+    # series arm's end, with vias up to Metal3. Keep the vias clear of the
+    # arrays' landings and let the current bypass them, because each landing
+    # holds one via, which Magic extracts at 9 Ohm.
+    pads = {}
+    for net, shunt_role, end in (("IN", "shunt_in", "A"), ("OUT", "shunt_out", "B")):
+        landing, head = placed[shunt_role]["A"]
+        series_landing, series_head = placed["series"][end]
+        canvas.box("Metal1", head[0], head[1], head[2], bars[1])
+        canvas.box("Metal1", min(head[0], series_head[0]), bars[0], max(head[2], series_head[2]), bars[1])
+        if series_landing[0] > head[2]:
+            pads[net] = (head[0], bars[0], series_landing[0], bars[1])
+        else:
+            pads[net] = (series_landing[2], bars[0], head[2], bars[1])
+        canvas.via_stack("Metal1", "Metal3", *pads[net])
 
-    # Substrate ring around the arrays and the bars' inner parts
-    inner = (outline[0] - RING_MARGIN, min(outline[1], in_bar[0]) - RING_MARGIN,
-             outline[2] + RING_MARGIN, max(outline[3], out_bar[1]) + RING_MARGIN)
+    # Substrate ring, with room for the VSS bar below the arrays
+    inner = (outline[0] - RING_MARGIN, outline[1] - BAR_WIDTH, outline[2] + RING_MARGIN, outline[3] + RING_MARGIN)
     ring = guard_ring.substrate_ring(canvas, inner)
 
-    # IN and OUT bars across the ring, with a port square beyond it
+    # IN and OUT bars on Metal3 across the ring, with a port square beyond it
     in_end = ring.outer[0] - BAR_WIDTH
     out_end = ring.outer[2] + BAR_WIDTH
-    canvas.box("Metal3", in_end, in_bar[0], series["A"][2], in_bar[1])
-    canvas.box("Metal3", series["B"][0], out_bar[0], out_end, out_bar[1])
-    canvas.port("Metal3", "IN", in_end, in_bar[0], in_end + BAR_WIDTH, in_bar[1])
-    canvas.port("Metal3", "OUT", out_end - BAR_WIDTH, out_bar[0], out_end, out_bar[1])
+    canvas.box("Metal3", in_end, bars[0], pads["IN"][2], bars[1])
+    canvas.box("Metal3", pads["OUT"][0], bars[0], out_end, bars[1])
+    canvas.port("Metal3", "IN", in_end, bars[0], in_end + BAR_WIDTH, bars[1])
+    canvas.port("Metal3", "OUT", out_end - BAR_WIDTH, bars[0], out_end, bars[1])
 
-    # VSS landings straight up or down to the ring on Metal2
-    bottom = (ring.metal_outer[1] + ring.metal_inner[1]) / 2
+    # VSS bar on Metal1 and Metal2 across the ring's bottom side, under the
+    # shunts' B ends. The ring's own Metal1 is only 0.26 um wide, so the
+    # shunts' current returns through this bar.
+    vss = (ring.metal_outer[0], ring.metal_inner[1], ring.metal_outer[2], outline[1])
+    canvas.via_stack("Metal1", "Metal2", *vss)
+    centre = (vss[0] + vss[2]) / 2
+    canvas.port("Metal2", "VSS", centre - BAR_WIDTH / 2, vss[1], centre + BAR_WIDTH / 2, vss[3])
+
+    # Shunt ends and taps straight up or down to the ring on Metal1
+    middle = (outline[1] + outline[3]) / 2
     top = (ring.metal_outer[3] + ring.metal_inner[3]) / 2
-    for box in (shunt_in["B"], shunt_in["VSS"], series["VSS"], shunt_out["B"], shunt_out["VSS"]):
-        middle = (box[1] + box[3]) / 2
-        level = bottom if middle < (outline[1] + outline[3]) / 2 else top
-        canvas.box("Metal2", box[0], min(box[1], level), box[2], max(box[3], level))
-        canvas.via_stack("Metal1", "Metal2", box[0], level - RING_LANDING / 2, box[2], level + RING_LANDING / 2)
-
-    # VSS port on the ring's bottom side, at its middle
-    middle = (ring.metal_outer[0] + ring.metal_outer[2]) / 2
-    half = (ring.metal_inner[1] - ring.metal_outer[1]) / 2
-    canvas.port("Metal1", "VSS", middle - half, ring.metal_outer[1], middle + half, ring.metal_inner[1])
+    for role, port in (("shunt_in", "B"), ("shunt_in", "VSS"), ("series", "VSS"), ("shunt_out", "B"),
+                       ("shunt_out", "VSS")):
+        _, metal = placed[role][port]
+        if (metal[1] + metal[3]) / 2 < middle:
+            canvas.box("Metal1", metal[0], vss[1], metal[2], metal[3])
+        else:
+            canvas.box("Metal1", metal[0], metal[1], metal[2], top)
     return canvas
 
 
-def _pin_boxes(canvas):
-    """Box in um of each labelled Metal2 port of an array's top cell, by name."""
-    ports = {}
+def _ends(canvas):
+    """Landing and head metal of each port of an array, as klayout.db boxes in dbu, by name.
+
+    The landing is the Metal2 port box, and the head metal is the merged
+    Metal1 under it: the unit heads and their strap, or the substrate tap.
+    """
     index = canvas.index("Metal2.pin")
     shapes = list(canvas.top.shapes(index).each())
     boxes = [shape.box for shape in shapes if shape.is_box()]
+    metals = canvas.shapes_of(canvas.top, "Metal1")
+    ends = {}
     for shape in shapes:
-        if shape.is_text():
-            point = shape.text_trans.disp
-            for box in boxes:
-                if box.contains(point):
-                    ports[shape.text_string] = (box.left * 1e-3, box.bottom * 1e-3, box.right * 1e-3, box.top * 1e-3)
-    missing = set(resistor_array.PORTS) - set(ports)
+        if not shape.is_text():
+            continue
+        point = shape.text_trans.disp
+        landing = next((box for box in boxes if box.contains(point)), None)
+        metal = next((box for box in metals if box.contains(point)), None)
+        if landing is not None and metal is not None:
+            ends[shape.text_string] = (landing, metal)
+    missing = set(resistor_array.PORTS) - set(ends)
     if missing:
-        raise RuntimeError(f"{canvas.name} labels no {', '.join(sorted(missing))} on Metal2")
-    return ports
+        raise RuntimeError(f"{canvas.name} has no landing over head metal for {', '.join(sorted(missing))}")
+    return ends
 
 
-def _shift(box, dx, dy):
-    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
-
-
-def _flip(box, dx, dy):
-    """A box of a cell placed mirrored about its x axis at (dx, dy)."""
-    return (box[0] + dx, dy - box[3], box[2] + dx, dy - box[1])
+def _um(box):
+    """A klayout.db box in dbu as a tuple in um."""
+    return (um(box.left), um(box.bottom), um(box.right), um(box.top))
