@@ -106,11 +106,26 @@ def table_text(cell_name, wells):
     return "\n".join(lines) + "\n"
 
 
+def section_path(path, form):
+    """The file beside a table that holds one section alone, for a deck that may only .include."""
+    path = Path(path)
+    return path.with_name(f"{path.stem}.{form}{path.suffix}")
+
+
 def write_table(cell_name, wells, path):
-    """Write a cell's well table."""
+    """Write a cell's well table, and each of its sections alone beside it.
+
+    signoff refuses a deck with a .lib of its own, so its benches .include
+    the section file of their netlist's form.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(table_text(cell_name, wells))
+    text = table_text(cell_name, wells)
+    path.write_text(text)
+    for form in FORMS:
+        inside = text.split(f".lib {form}\n", 1)[1].split(f".endl {form}\n", 1)[0]
+        header = f"* Section {form} of the well table of {cell_name}, for .include\n"
+        section_path(path, form).write_text(header + inside)
     return path
 
 
