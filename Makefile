@@ -13,7 +13,7 @@ PYTHON := $(shell for version in $(PYTHON_VERSIONS); do \
 endif
 PYTHON_NEED := ditlay's venv needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions
 
-.PHONY: all python venv build test lock ringcheck signoff clean
+.PHONY: all python venv build test lock ringcheck signoff acceptance clean
 
 all: venv build signoff
 
@@ -59,6 +59,10 @@ lock:
 signoff: build
 	signoff run signoff/primitives.toml
 	signoff run signoff/trcal_switch.toml
+
+# Own checks on the switch's sign-off figures, after signoff run signoff/trcal_switch.toml
+acceptance: venv
+	$(VENV)/bin/python -m ditlay.measure.s21_agreement build/signoff/trcal_switch/spec/values.csv
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 """Build of every primitive and block
 
 `python -m ditlay build` writes build/gds/CELL.gds and build/netlist/CELL.spice
-for every size of every primitive, and build/wells/CELL.spice for every cell
-that holds isolated wells. It prints one line a cell as it goes.
+for every size of every primitive and block, and build/wells/CELL.spice for
+every cell that holds isolated wells. A block with no layout yet gets its
+netlist and well table only. It prints one line a cell as it goes.
 """
 
 import sys
@@ -12,14 +13,14 @@ from pathlib import Path
 import hdl21 as h
 
 from . import wells
-from .blocks import attenuator, decoder
+from .blocks import attenuator, decoder, trcal_switch
 from .primitives import arm, dc_block, guard_ring, ladder, logic, pair, resistor_array, switch_cell
 
 # Primitive modules; each gives the sizes that the build writes as SIZES
 PRIMITIVES = (switch_cell, arm, guard_ring, dc_block, resistor_array, pair, ladder, logic)
 
 # Blocks built from the primitives, each with its sizes as SIZES too
-BLOCKS = (decoder, attenuator)
+BLOCKS = (decoder, attenuator, trcal_switch)
 
 
 def cells():
@@ -40,11 +41,18 @@ def build(root="build"):
     root = Path(root)
     for module, params in cells():
         start = time.monotonic()
-        canvas = module.layout(params)
-        written = [canvas.write(root / "gds" / f"{params.name}.gds")]
+        written = []
+
+        # A block with no layout yet gives its wells from its arms' layouts
+        if hasattr(module, "layout"):
+            canvas = module.layout(params)
+            written.append(canvas.write(root / "gds" / f"{params.name}.gds"))
+            cell_wells = canvas.wells
+        else:
+            cell_wells = module.well_list(params)
         written.append(write_netlist(module.netlist(params), root / "netlist" / f"{params.name}.spice"))
-        if canvas.wells:
-            written.append(wells.write_table(params.name, canvas.wells, root / "wells" / f"{params.name}.spice"))
+        if cell_wells:
+            written.append(wells.write_table(params.name, cell_wells, root / "wells" / f"{params.name}.spice"))
         files = " ".join(str(path) for path in written)
         print(f"built {params.name}: {files} ({time.monotonic() - start:.1f} s)", flush=True)
 

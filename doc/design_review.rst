@@ -65,10 +65,13 @@ Findings
      - ANT, TX and RX are DC-coupled at 0 V with no series block, and only
        CAL keeps one. Sizing holds 12 dB return loss and 1.3 dB schematic
        loss at every corner, and a test fails the design point otherwise.
-     - A schematic sp run at all five corners with rppd resistors and the
-       wells attached, from the switch schematic and sp bench (step 4) and
-       the sizing study (step 5). Not built yet, listed on signoff/pending as
-       ditlay:review:R2.
+     - ``signoff run signoff/trcal_switch.toml`` runs the sp bench on the
+       switch schematic at all five corners, with rppd resistors, every well
+       attached (wells_attached 12 of 12) and only the Cal DC block. On the
+       commit that built it, the worst Ant to Rx loss was 0.79 dB and the
+       worst return loss at Ant in Rx mode 18.2 dB, both at the design point's
+       700 um series and 300 um shunt cells (doc/trcal_switch.rst). The
+       sizing study's 12 dB and 1.3 dB test (step 5) is not built yet.
    * - R3
      - Well-junction models can detach without a word.
      - The benches attach the isolbox model by hierarchical names such as
@@ -89,9 +92,13 @@ Findings
        the patch tests/faults/well_misspelled.patch to a copy. The arm labels
        each cell's n-well ring net with its flat schematic name, because
        nothing else in the netlist tells those nets apart and the extraction
-       would name them after Magic's well nodes. The goal that holds
-       wells_attached in every sign-off bench comes with the benches (step 6).
-       Not built yet, listed on signoff/pending as ditlay:review:R3.
+       would name them after Magic's well nodes. The switch's sp bench
+       prints wells_attached, a row and a goal in signoff/trcal_switch.toml
+       hold it at the switch's 12 wells, and the planted fault
+       tests/faults/switch_well_misspelled.patch brings it to 11 under
+       signoff. The primitives' Ron and Coff benches hold it for each switch
+       cell and arm. The other benches of the switch (step 6) are not built
+       yet, so the row stays listed on signoff/pending as ditlay:review:R3.
    * - R4
      - NF against insertion loss fails on a correct switch.
      - For a passive network at the simulation temperature, NF − IL equals
@@ -172,7 +179,9 @@ Findings
        figure.
      - The switching bench's run that drives TX across both changes and
        prints coupling_tx_rx_peak_db, built with the other benches (step 6).
-       Not built yet, listed on signoff/pending as ditlay:review:R9.
+       The switch schematic was built without a break-before-make stage, and
+       the decision waits for that figure. Not built yet, listed on
+       signoff/pending as ditlay:review:R9.
    * - R10
      - A P1dB sweep to 30 dBm overstresses the devices and reports
        "above 30 dBm".

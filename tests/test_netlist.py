@@ -6,6 +6,9 @@ from ditlay import build, checks
 
 CELLS = [params.name for _, params in build.cells()]
 
+# Cells with a layout; the switch has its netlist only so far
+DRAWN = [params.name for module, params in build.cells() if hasattr(module, "layout")]
+
 
 @pytest.mark.parametrize("name", CELLS)
 def test_every_device_size_has_an_si_prefix(built, name):
@@ -14,7 +17,7 @@ def test_every_device_size_has_an_si_prefix(built, name):
     assert checks.unprefixed_sizes(spice) == []
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_netlist_ports_equal_layout_labels(built, name):
     spice = built / "netlist" / f"{name}.spice"
     gds = built / "gds" / f"{name}.gds"
@@ -41,7 +44,7 @@ def test_arm_calls_its_cell_n_times(built):
     assert calls[0].nodes[1] == "A" and calls[-1].nodes[0] == "Z"
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_every_port_label_is_also_on_the_text_purpose(built, name):
     gds = built / "gds" / f"{name}.gds"
     print(f"reading the port labels of {gds}")

@@ -1,0 +1,269 @@
+T/R/Calibration switch
+======================
+
+The switch joins an antenna port to a transmitter, a receiver and a
+calibration source for one element of a digital beam-forming array at
+2.45 GHz. It is built only from the library's primitives, and every size comes
+from the design point, design/trcal_switch.toml. It has a schematic and no
+layout yet, so signoff holds the schematic to every row of the specification.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - ANT
+     - antenna, DC-coupled at 0 V
+   * - TX
+     - transmitter, DC-coupled at 0 V
+   * - RX
+     - receiver, DC-coupled at 0 V
+   * - CAL
+     - calibration source, behind a DC block
+   * - B1, B0
+     - control bits, each pulled down to VSS, so that open inputs idle
+   * - VDD, VSS
+     - 3.3 V and ground
+
+The parts around the switch must present 0 V DC at ANT, TX and RX, or block
+their own bias.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - B1
+     - B0
+     - Mode
+     - Series arms on
+     - Shunt arms on
+     - Path
+   * - 0
+     - 0
+     - Idle
+     - none
+     - Rx, Tx, Cal
+     - none
+   * - 0
+     - 1
+     - Rx
+     - Rx
+     - Tx, Cal
+     - ANT to RX
+   * - 1
+     - 0
+     - Tx
+     - Tx
+     - Rx, Cal
+     - TX to ANT
+   * - 1
+     - 1
+     - Cal
+     - Cal
+     - Tx
+     - CAL to RX
+
+doc/decoder.rst gives the decoder that sets the gate lines. It has no
+break-before-make.
+
+Design
+------
+
+The Rx series arm joins ANT and RX, the Tx series arm TX and ANT, and the
+Cal series arm the Cal node and RX, so that Cal mode drives the receiver from
+its far end. A shunt arm joins each of RX, TX and the Cal node to VSS. The
+Cal path runs from CAL through a DC block and the attenuator to the Cal node.
+An rppd bleed holds each of ANT, TX and RX at 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - At the design point
+   * - Stack
+     - 2 cells in every arm
+   * - Rx and Tx series cells
+     - 70 fingers of 10 um, 700 um (switch_cell_w700_f10)
+   * - Cal series cells
+     - 40 fingers of 5 um, 200 um (switch_cell_w200_f5)
+   * - Shunt cells
+     - 30 fingers of 10 um, 300 um (switch_cell_w300_f10)
+   * - Rg, Rb and Rnw of every cell
+     - 12, 12 and 50 kOhm
+   * - Cal DC block
+     - 6 pF (dc_block_c6p)
+   * - Attenuator
+     - a 19 dB rppd pi pad for 50 Ohm (attenuator_l19)
+   * - Bleeds
+     - 4 rppd units of 0.5 um by 50 um in series, about 102 kOhm
+
+The attenuator's arm values come from the pi-pad formula: 62.6 Ohm for each
+shunt arm and 220.0 Ohm for the series arm at 19 dB. With the Cal DC block,
+the Cal series arm and the loading of the Rx node, Cal to Rx comes to about
+20.5 dB at tt.
+
+You build the switch's netlist and its well table with ``python -m ditlay
+build``: build/netlist/trcal_switch.spice, and build/wells/trcal_switch.spice
+with its sections alone in trcal_switch.hier.spice and trcal_switch.flat.spice.
+The table holds the 12 wells of the six arms.
+
+Benches
+-------
+
+The sp bench, benches/sp.sp, sets each mode in turn and takes the
+four-port S-parameters with 50 Ohm ports at 2.45 and 5.8 GHz. It is generated
+from the switch's well table by ``python -m ditlay.measure.sparams deck``,
+and its post script prints the figures of the specification's rows and
+wells_attached, the least count over the four modes of wells biased within
+0.1 V of VDD and 0 V. The ac_check bench, benches/ac_check.sp, takes the
+insertion loss again from node voltages, as 2·V(load)/V(source) with a 50 Ohm
+source and loads. ``make acceptance`` compares the two at every corner and
+fails when they differ by more than 0.05 dB.
+
+Results on the schematic
+------------------------
+
+Figures of ``signoff run signoff/trcal_switch.toml`` on the commit that added
+this document, on the Hdl21 netlist with every well attached, in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Loss Ant to Rx
+     - 1.5
+     - 0.68
+     - 0.79
+     - 0.61
+     - 0.75
+     - 0.59
+   * - Loss Tx to Ant
+     - 1.5
+     - 0.65
+     - 0.76
+     - 0.57
+     - 0.71
+     - 0.55
+   * - Isolation Tx to Rx, Rx mode
+     - 30
+     - 43.6
+     - 40.4
+     - 44.7
+     - 41.5
+     - 45.8
+   * - Isolation Tx to Rx, Tx mode
+     - 30
+     - 43.6
+     - 40.4
+     - 44.7
+     - 41.5
+     - 45.7
+   * - Return loss Ant, Rx mode
+     - 10
+     - 18.2
+     - 18.4
+     - 18.3
+     - 18.7
+     - 18.5
+   * - Return loss Rx, Rx mode
+     - 10
+     - 18.3
+     - 18.5
+     - 18.4
+     - 18.8
+     - 18.5
+   * - Return loss Tx, Tx mode
+     - 10
+     - 19.4
+     - 19.6
+     - 19.5
+     - 19.9
+     - 19.6
+   * - Return loss Ant, Tx mode
+     - 10
+     - 19.1
+     - 19.2
+     - 19.3
+     - 19.5
+     - 19.4
+   * - Return loss Cal, Cal mode
+     - 10
+     - 19.3
+     - 18.3
+     - 18.2
+     - 19.1
+     - 19.4
+   * - Return loss Rx, Cal mode
+     - 10
+     - 16.6
+     - 13.9
+     - 16.0
+     - 17.0
+     - 19.0
+   * - Loss Cal to Rx
+     - 18 to 22
+     - 20.5
+     - 21.1
+     - 20.3
+     - 20.8
+     - 20.1
+   * - Loss Ant to Rx at 5.8 GHz (stretch)
+     - 2.5
+     - 1.36
+     - 1.42
+     - 1.25
+     - 1.35
+     - 1.21
+   * - Idle isolation Ant to Tx (stretch)
+     - 35
+     - 37.2
+     - 33.9
+     - 38.4
+     - 35.1
+     - 39.5
+
+Over 20 mismatch samples at tt, Cal to Rx ran from 20.32 to 20.55 dB. The
+ac_check bench agreed with the sp bench within 0.0001 dB at every corner.
+
+Faults
+------
+
+signoff/trcal_switch.toml plants four faults in the schematic, and each was
+caught on the commit that added this document:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+   * - The Ant to Rx series arm at one fifth of its width
+     - il_ant_rx on the schematic, 2.49 dB at ss_hot
+   * - The decoder's Rx and Tx series outputs swapped
+     - il_ant_rx on the schematic, 37.5 dB at ff_cold
+   * - Tx and Rx joined in the netlist by the kit's shortest rppd
+     - iso_tx_rx_rxmode on the schematic, 22.3 dB at ss_hot
+   * - One well's n-well misspelled in the well table
+     - wells_attached on the schematic, 11 of 12
+
+Known limits
+------------
+
+* The switch has no layout, so every row is held on the schematic only and
+  stays on signoff/pending. The faults that need a layout (Tx and Rx shorted
+  in the layout, a via removed from a shunt arm's ground) are not planted.
+* The idle isolation from Ant to Tx and to Rx, a stretch row, misses 35 dB at
+  ss_hot (33.9 dB).
+* P1dB, IIP3, noise and switching time have no bench yet.
+* The design point is the architecture's budget, not the sizing study's
+  result. The study will rewrite design/trcal_switch.toml.

@@ -36,6 +36,8 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | Block | Module | Cell | Ports |
 | --- | --- | --- | --- |
 | Mode decoder | ditlay/blocks/decoder.py | decoder | B1, B0, RXSE, TXSE, CALSE, RXSH, TXSH, CALSH, VDD, VSS |
+| Cal attenuator | ditlay/blocks/attenuator.py | attenuator_l19 | IN, OUT, VSS |
+| T/R/Calibration switch | ditlay/blocks/trcal_switch.py | trcal_switch (schematic only) | ANT, TX, RX, CAL, B1, B0, VDD, VSS |
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default. Over the fingers the source and drain stripes are the device's own Metal1 only. Each stripe reaches its 9 um bus on Metal2 to Metal4 through vias at the finger's end, so that little wiring capacitance lies between D and S. doc/primitives.rst describes the drawing and its measured Ron and Coff.
 
@@ -70,7 +72,7 @@ The logic cells are static 3.3 V gates of sg13_hv_nmos and sg13_hv_pmos at the k
 | nand2 | 2 d um, in series | 2 d um, in series | 2 d um | 2 d um |
 | nor2 | 1 d um | 1 d um | 4 d um, in series | 4 d um, in series |
 
-The decoder turns B1 and B0 into the six gate lines of the switch's arms, from the logic cells and two rppd pull-downs. doc/decoder.rst gives its truth table and ports.
+The decoder turns B1 and B0 into the six gate lines of the switch's arms, from the logic cells and two rppd pull-downs. doc/decoder.rst gives its truth table and ports. The Cal attenuator is an rppd pi pad for 50 Ohm whose arm values come from the pi-pad formula for the loss you give, 12.51 to 74.27 dB. The switch joins six arms, the Cal DC block and attenuator, the decoder and a bleed on each RF node, and takes every size from the design point design/trcal_switch.toml, which `ditlay.design` reads and checks. doc/trcal_switch.rst describes it with its results on the schematic.
 
 The rings are drawn by ditlay/primitives/guard_ring.py, inside the switch cell and the arm and as cells of their own. A ring cell's name gives its inner box in um. The substrate ring is a closed p+ tap ring. The n-well ring closes an nBuLay box into an isolated p-well and carries a closed n+ contact ring, and its cell encloses an empty well. Kit paths, layers and rule values come from ditlay/tech.py, which reads the kit's own files.
 
@@ -146,7 +148,7 @@ This runs `python -m ditlay.ringcheck` on every arm, switch cell, ring cell, pai
 | Configuration | What it signs off |
 | --- | --- |
 | signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive and of the decoder, Ron and Coff of the switch cells and arms, the pairs' offset and the ladders' linearity, extracted with wire resistance, and the truth tables, levels and delays of the logic cells and the decoder |
-| signoff/trcal_switch.toml | the switch against the specification's rows at its five corners |
+| signoff/trcal_switch.toml | the switch against the specification's rows at its five corners, with its sp and ac_check benches, a goal on wells_attached and four planted faults; while the switch has no layout, on its schematic |
 
 Both include the specification's locked limits, which `make lock` copies into signoff/. You never edit those copies.
 
@@ -154,7 +156,7 @@ signoff/pending lists every item that is not met or not built yet, one row each.
 
 ## CI
 
-.ci/run checks the tools, installs Debian's make where it is missing, builds the venv, runs `make test`, builds every cell, runs `signoff run` on both configurations and prints signoff/pending. It fails when either sign-off fails.
+.ci/run checks the tools, installs Debian's make where it is missing, builds the venv, runs `make test`, builds every cell, runs `signoff run` on both configurations, runs `make acceptance` and prints signoff/pending. It fails when either sign-off or the acceptance fails. `make acceptance` compares the sp bench's insertion loss with the ac_check bench's at every corner, from build/signoff/trcal_switch/spec/values.csv, and fails when they differ by more than 0.05 dB or a value is missing.
 
 Step times of the last green run of .ci/run, on a clean clone of commit f13afe0 with an empty HOME on an 8-core machine (423 s in all, within the specification's 60 minutes):
 
@@ -172,4 +174,5 @@ Step times of the last green run of .ci/run, on a clean clone of commit f13afe0 
 | --- | --- |
 | doc/primitives.rst | the switch cell's layout, its Ron and Coff after extraction at every corner, the layout variants that were tried, and the pairs' offset and the ladders' linearity |
 | doc/decoder.rst | the mode decoder: truth table, ports, loads and measured figures |
+| doc/trcal_switch.rst | the switch: ports, modes, design point, benches, results on the schematic at every corner and known limits |
 | doc/design_review.rst | each finding of the plan's design review, with the test or run that covers it |
