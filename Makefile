@@ -46,10 +46,10 @@ build: venv
 test: venv
 	$(VENV)/bin/python -m pytest
 
-# Substrate and n-well rings of every arm, switch cell, ring cell, pair and ladder
+# Substrate and n-well rings of every arm, switch cell, ring cell, pair, ladder and attenuator
 ringcheck: build
 	$(VENV)/bin/python -m ditlay.ringcheck build/gds/arm_*.gds build/gds/switch_cell_*.gds build/gds/*_ring_*.gds \
-	    build/gds/pair_*.gds build/gds/ladder_*.gds
+	    build/gds/pair_*.gds build/gds/ladder_*.gds build/gds/attenuator_*.gds
 
 # Copy the specification's locked limits into the project
 lock:

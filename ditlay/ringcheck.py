@@ -21,8 +21,9 @@ centre to centre.
 
 Run it as `python -m ditlay.ringcheck GDS [GDS ...]` or call check_files(). The
 rule of a top cell follows from its name: arm_*, switch_cell_*,
-substrate_ring_*, nwell_ring_*, pair_* and ladder_*. A pair's gates and a
-ladder's resistor bodies must lie inside a closed substrate ring on VSS. A cell
+substrate_ring_*, nwell_ring_*, pair_*, ladder_* and attenuator_*. A pair's
+gates and the resistor bodies of a ladder or an attenuator must lie inside a
+closed substrate ring on VSS. A cell
 of any other name is a fault, and so is a missing or unreadable file.
 """
 
@@ -48,7 +49,7 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 # Roles of top cells by the start of their name
 ROLES = (("arm_", "arm"), ("switch_cell_", "switch cell"),
          ("substrate_ring_", "substrate ring cell"), ("nwell_ring_", "n-well ring cell"),
-         ("pair_", "pair"), ("ladder_", "ladder"))
+         ("pair_", "pair"), ("ladder_", "ladder"), ("attenuator_", "attenuator"))
 
 
 class RingCheckError(RuntimeError):
@@ -401,7 +402,7 @@ def check_cell(layout, cell):
     """Findings of one top cell by the rule of its name."""
     role = role_of(cell.name)
     if role is None:
-        return [Finding("cell", cell.name, "no ring rule for this name", ["not an arm, switch cell, ring cell, pair or ladder"])]
+        return [Finding("cell", cell.name, "no ring rule for this name", ["not an arm, switch cell, ring cell, pair, ladder or attenuator"])]
     shapes = CellShapes(layout, cell)
     if role == "arm":
         findings = [check_substrate_ring(shapes, "arm", shapes.gates)]
@@ -423,10 +424,10 @@ def check_cell(layout, cell):
         if shapes.gates.is_empty():
             finding.faults.append("no device in the pair")
         return [finding]
-    if role == "ladder":
-        finding = check_substrate_ring(shapes, "ladder", shapes.resistor_bodies, "resistor bodies")
+    if role in ("ladder", "attenuator"):
+        finding = check_substrate_ring(shapes, role, shapes.resistor_bodies, "resistor bodies")
         if shapes.resistor_bodies.is_empty():
-            finding.faults.append("no resistor in the ladder")
+            finding.faults.append(f"no resistor in the {role}")
         return [finding]
     return check_nwell_rings(shapes, "n-well ring", "NW")
 

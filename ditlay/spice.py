@@ -23,7 +23,9 @@ def run(deck, folder, name="deck", timeout=300):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    (folder / ".spiceinit").write_text((kit().ngspice / ".spiceinit").read_text())
+    # The kit's models run on several threads unless told, and every run here has one
+    init = (kit().ngspice / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "PDK": kit().name, "PDK_ROOT": str(kit().root)}
     try:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,

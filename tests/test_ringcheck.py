@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from ditlay import build, checks, ringcheck, tech
+from ditlay.blocks import attenuator
 from ditlay.primitives import arm, guard_ring, ladder, pair, switch_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +21,7 @@ SWITCH_CELLS = [params.name for params in switch_cell.SIZES]
 RING_CELLS = [params.name for params in guard_ring.SIZES]
 PAIRS = {params.name: 2 * params.fingers + 4 for params in pair.SIZES}
 LADDERS = {params.name: params.units + 2 for params in ladder.SIZES}
+ATTENUATORS = {params.name: params.shunt.units * 2 + params.series.units for params in attenuator.SIZES}
 
 # Contact row on the bottom side of nwell_ring_40x10, in dbu. The generator
 # centres the contact ring in the n+ band, which lies 0.24 um (NW_e) inside
@@ -164,7 +166,7 @@ def test_command_passes_on_the_built_arms_and_switch_cells(built):
     assert sum(line.startswith("n-well ring ") for line in lines) == sum(params.cells for params in arm.SIZES) + len(SWITCH_CELLS)
 
 
-@pytest.mark.parametrize("name, devices", list(PAIRS.items()) + list(LADDERS.items()))
+@pytest.mark.parametrize("name, devices", list(PAIRS.items()) + list(LADDERS.items()) + list(ATTENUATORS.items()))
 def test_built_pair_and_ladder_pass_with_every_device_counted(built, name, devices):
     # A pair has its fingers and a dummy at each row end, a ladder its units and two dummies
     findings = findings_of(built / "gds" / f"{name}.gds")
@@ -173,7 +175,7 @@ def test_built_pair_and_ladder_pass_with_every_device_counted(built, name, devic
     assert findings[0].figures["gates"] == devices
 
 
-@pytest.mark.parametrize("name", ["pair_nmos_w8_f2_l1", "pair_pmos_w8_f2_l1", "ladder_n4_w1_l4"])
+@pytest.mark.parametrize("name", ["pair_nmos_w8_f2_l1", "pair_pmos_w8_f2_l1", "ladder_n4_w1_l4", "attenuator_l19"])
 def test_pair_or_ladder_with_a_cut_ring_fails(built, tmp_path, name):
     path = edited(built / "gds" / f"{name}.gds", tmp_path / f"{name}.gds", cut("Activ", across_left_side("pSD")))
     findings = findings_of(path)

@@ -141,7 +141,7 @@ LVS cannot see whether an n-well ring is tapped, and it cannot see a missing sub
 make ringcheck
 ```
 
-This runs `python -m ditlay.ringcheck` on every arm, switch cell, ring cell, pair and ladder. For each arm and pair it proves that every gate lies inside one closed p+ substrate ring on VSS, and for each ladder every resistor body. For each isolated well it proves that a closed NWell ring overlaps the nBuLay all round and carries a closed n+ and Metal1 contact ring. On both kinds of ring, no two neighbouring contacts may lie more than 1.02 um apart (three contact pitches). The ring must reach VDD through an rppd, or sit on the NW port in a ring cell. It prints a line for each arm and each ring, and ends with `ring check: PASS` or `ring check: FAIL`, which exits 1.
+This runs `python -m ditlay.ringcheck` on every arm, switch cell, ring cell, pair, ladder and attenuator. For each arm and pair it proves that every gate lies inside one closed p+ substrate ring on VSS, and for each ladder and attenuator every resistor body. For each isolated well it proves that a closed NWell ring overlaps the nBuLay all round and carries a closed n+ and Metal1 contact ring. On both kinds of ring, no two neighbouring contacts may lie more than 1.02 um apart (three contact pitches). The ring must reach VDD through an rppd, or sit on the NW port in a ring cell. It prints a line for each arm and each ring, and ends with `ring check: PASS` or `ring check: FAIL`, which exits 1.
 
 ## Sign-off
 
