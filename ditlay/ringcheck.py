@@ -31,7 +31,6 @@ import math
 import statistics
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 

@@ -47,3 +47,29 @@ def printed(text, name):
         return float(match.group(1))
     except ValueError:
         raise SpiceError(f"the run printed {name} = {match.group(1)}, which is no number") from None
+
+
+def corner_header(folder, seed=None, vdd=3.3):
+    """Write a corner header as signoff writes one, at tt and 27 C, and return its path.
+
+    With a seed the header takes the kit's mismatch models and that seed, as
+    signoff's header of one Monte Carlo sample does. You give it to the
+    measurement commands outside signoff, as their --header.
+    """
+    models = kit().ngspice / "models"
+    mismatch = "_mismatch" if seed is not None else ""
+    lines = [
+        f"* tt{'' if seed is None else f' sample {seed}'}",
+        f".lib {models / 'cornerMOShv.lib'} mos_tt{mismatch}",
+        f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        f".lib {models / 'cornerDIO.lib'} dio_tt",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [".temp 27", f".param vdd={vdd}"]
+    path = Path(folder) / ("header.spice" if seed is None else f"header_{seed}.spice")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+

@@ -2,11 +2,10 @@
 
 import math
 from decimal import Decimal
-from pathlib import Path
 
 import pytest
 
-from ditlay import build, checks, devices, tech
+from ditlay import build, checks, devices, spice, tech
 from ditlay.blocks import attenuator
 from ditlay.blocks.attenuator import AttenuatorParams
 from ditlay.measure import attenuator_bench
@@ -16,20 +15,6 @@ from ditlay.primitives import resistor_array
 # series = 50 (K^2 - 1) / (2 K)
 HAND_SHUNT = 62.6382
 HAND_SERIES = 220.0077
-
-
-def tt_header(folder):
-    """A corner header as signoff writes one, at tt and 27 C."""
-    models = tech.kit().ngspice / "models"
-    path = Path(folder) / "header.spice"
-    path.write_text("\n".join([
-        "* tt",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_tt",
-        ".temp 27",
-    ]) + "\n")
-    return path
 
 
 def pad_netlist(folder, name, arms):
@@ -261,7 +246,7 @@ def test_bench_refuses_a_missing_netlist_or_other_ports(tmp_path):
 def test_pad_matches_the_formula_at_tt(tmp_path):
     params = AttenuatorParams(19)
     netlist = build.write_netlist(attenuator.netlist(params), tmp_path / f"{params.name}.spice")
-    result = attenuator_bench.measure(tt_header(tmp_path), netlist, params.name, params.impedance, tmp_path / "run")
+    result = attenuator_bench.measure(spice.corner_header(tmp_path), netlist, params.name, params.impedance, tmp_path / "run")
     print(f"{params.name} at tt, 2.45 GHz: loss {result['loss_db']:.3f} dB, "
           f"return loss {result['return_loss_in_db']:.1f} dB at IN and {result['return_loss_out_db']:.1f} dB at OUT",
           flush=True)
@@ -288,7 +273,7 @@ def test_one_arm_at_twice_or_half_its_value_is_caught(tmp_path, role, factor):
     assert attenuator.arm_ohms(arms[role]) == pytest.approx(
         factor * attenuator.arm_ohms(params.series if role == "series" else params.shunt))
     netlist = pad_netlist(tmp_path, "pad_fault", arms)
-    result = attenuator_bench.measure(tt_header(tmp_path), netlist, "pad_fault", 50, tmp_path / "run")
+    result = attenuator_bench.measure(spice.corner_header(tmp_path), netlist, "pad_fault", 50, tmp_path / "run")
     found = attenuator_bench.faults(result, params.loss_db)
     print(f"{role} x{factor}: loss {result['loss_db']:.2f} dB, return loss {result['return_loss_db']:.1f} dB, "
           f"{found}", flush=True)
@@ -303,7 +288,7 @@ def test_swapped_arms_are_caught(tmp_path):
         arms[role] = resistor_array.ResistorArrayParams(
             attenuator.WIDTH, attenuator.unit_length(value * 2), 2, "parallel")
     netlist = pad_netlist(tmp_path, "pad_swapped", arms)
-    result = attenuator_bench.measure(tt_header(tmp_path), netlist, "pad_swapped", 50, tmp_path / "run")
+    result = attenuator_bench.measure(spice.corner_header(tmp_path), netlist, "pad_swapped", 50, tmp_path / "run")
     found = attenuator_bench.faults(result, params.loss_db)
     print(f"swapped arms: loss {result['loss_db']:.2f} dB, return loss {result['return_loss_db']:.1f} dB, {found}",
           flush=True)

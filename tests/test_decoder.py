@@ -1,29 +1,14 @@
 """Decoder: mode table, netlist and bench figures"""
 
 import math
-from pathlib import Path
 
 import pytest
 
-from ditlay import build, checks, devices, tech
+from ditlay import build, checks, devices, spice
 from ditlay.blocks import decoder
 from ditlay.measure import decoder_bench
 
 VDD = 3.3
-
-
-def tt_header(folder):
-    """A corner header as signoff writes one, at tt and 27 C."""
-    models = tech.kit().ngspice / "models"
-    path = Path(folder) / "header.spice"
-    path.write_text("\n".join([
-        "* tt",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_tt",
-        ".temp 27",
-    ]) + "\n")
-    return path
 
 
 def dc_text(values=None, open_inputs=(0.0007, 0.0007), open_outputs=None):
@@ -167,7 +152,7 @@ def test_netlist_ports_and_prefixed_sizes(tmp_path):
 
 def test_schematic_decodes_every_mode_and_idles_when_open(tmp_path):
     netlist = build.write_netlist(decoder.netlist(), tmp_path / "decoder.spice")
-    figures = decoder_bench.measure(tt_header(tmp_path), netlist, VDD, tmp_path / "run")
+    figures = decoder_bench.measure(spice.corner_header(tmp_path), netlist, VDD, tmp_path / "run")
     print(f"decoder at tt: {figures}", flush=True)
     assert figures["truth_errors"] == 0
     assert figures["open_input_errors"] == 0

@@ -1,11 +1,10 @@
 """Ladder linearity bench"""
 
 import re
-from pathlib import Path
 
 import pytest
 
-from ditlay import build, checks, devices, tech
+from ditlay import build, checks, devices, spice
 from ditlay.measure import ladder_inl
 from ditlay.primitives import ladder
 
@@ -18,21 +17,6 @@ tap2 = 5.0000000000e-01
 tap3 = 2.5000000000e-01
 tap4 = 0.0000000000e+00
 """
-
-
-def tt_header(folder):
-    """A corner header as signoff writes one, at tt and 27 C."""
-    models = tech.kit().ngspice / "models"
-    path = Path(folder) / "header.spice"
-    path.write_text("\n".join([
-        "* tt",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_tt",
-        ".temp 27",
-    ]) + "\n")
-    return path
 
 
 def equal_taps(units, top=1.0):
@@ -191,7 +175,7 @@ def test_units_refuse_a_missing_netlist(tmp_path):
 @pytest.mark.parametrize("params", ladder.SIZES, ids=LADDERS)
 def test_equal_units_on_the_schematic_give_no_inl(tmp_path, params):
     netlist = build.write_netlist(ladder.netlist(params), tmp_path / f"{params.name}.spice")
-    figures = ladder_inl.measure(params.name, tt_header(tmp_path), netlist, tmp_path / "run")
+    figures = ladder_inl.measure(params.name, spice.corner_header(tmp_path), netlist, tmp_path / "run")
     print(f"{params.name} at tt: {figures}", flush=True)
     assert figures["taps"] == params.units + 1
     assert figures["inl_lsb"] < 1e-6
@@ -222,7 +206,7 @@ def test_one_longer_unit_gives_the_hand_inl(tmp_path):
     hand_inl = max(longer - 1, units - longer) * excess / (units + excess)
     hand_dnl = (units - 1) * excess / (units + excess)
 
-    figures = ladder_inl.measure(params.name, tt_header(tmp_path), changed, tmp_path / "run")
+    figures = ladder_inl.measure(params.name, spice.corner_header(tmp_path), changed, tmp_path / "run")
     print(f"unit {longer} of {units} 10 % longer, {excess:.4%} more resistance: "
           f"inl {figures['inl_lsb']:.6g} LSB against {hand_inl:.6g} by hand, "
           f"dnl {figures['dnl_lsb']:.6g} LSB against {hand_dnl:.6g}", flush=True)
@@ -233,7 +217,7 @@ def test_one_longer_unit_gives_the_hand_inl(tmp_path):
 def test_command_prints_the_figures(tmp_path, capsys):
     params = ladder.SIZES[0]
     netlist = build.write_netlist(ladder.netlist(params), tmp_path / f"{params.name}.spice")
-    code = ladder_inl.main([params.name, "--header", str(tt_header(tmp_path)), "--netlist", str(netlist),
+    code = ladder_inl.main([params.name, "--header", str(spice.corner_header(tmp_path)), "--netlist", str(netlist),
                             "--folder", str(tmp_path / "run")])
     out = capsys.readouterr().out
     print(out, flush=True)
@@ -244,7 +228,7 @@ def test_command_prints_the_figures(tmp_path, capsys):
 
 
 def test_missing_netlist_fails_the_command(tmp_path, capsys):
-    code = ladder_inl.main(["ladder_n4_w1_l4", "--header", str(tt_header(tmp_path)),
+    code = ladder_inl.main(["ladder_n4_w1_l4", "--header", str(spice.corner_header(tmp_path)),
                             "--netlist", str(tmp_path / "missing.spice"), "--folder", str(tmp_path / "run")])
     assert code == 1
     assert "FAIL" in capsys.readouterr().err
@@ -253,7 +237,7 @@ def test_missing_netlist_fails_the_command(tmp_path, capsys):
 def test_wrong_cell_fails_the_command(tmp_path, capsys):
     params = ladder.SIZES[0]
     netlist = build.write_netlist(ladder.netlist(params), tmp_path / f"{params.name}.spice")
-    code = ladder_inl.main(["ladder_n8_w1_l4", "--header", str(tt_header(tmp_path)), "--netlist", str(netlist),
+    code = ladder_inl.main(["ladder_n8_w1_l4", "--header", str(spice.corner_header(tmp_path)), "--netlist", str(netlist),
                             "--folder", str(tmp_path / "run")])
     assert code == 1
     assert "FAIL" in capsys.readouterr().err

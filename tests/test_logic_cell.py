@@ -1,10 +1,8 @@
 """Logic cell bench: truth table, levels, delays and a hand calculation"""
 
-from pathlib import Path
-
 import pytest
 
-from ditlay import build, tech
+from ditlay import build, spice
 from ditlay.measure import logic_cell
 from ditlay.primitives import logic
 
@@ -12,20 +10,6 @@ VDD = 3.3
 INVERTER = logic.LogicParams("inv", 1)
 NAND = logic.LogicParams("nand2", 1)
 NOR = logic.LogicParams("nor2", 1)
-
-
-def tt_header(folder):
-    """A corner header as signoff writes one, at tt and 27 C."""
-    models = tech.kit().ngspice / "models"
-    path = Path(folder) / "header.spice"
-    path.write_text("\n".join([
-        "* tt",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_tt",
-        ".temp 27",
-    ]) + "\n")
-    return path
 
 
 def dc_text(params, values=None):
@@ -113,7 +97,7 @@ def test_delays_keep_their_edges():
 @pytest.mark.parametrize("params", [INVERTER, NAND, NOR])
 def test_schematic_follows_its_truth_table(tmp_path, params):
     netlist = build.write_netlist(logic.netlist(params), tmp_path / f"{params.name}.spice")
-    figures = logic_cell.measure(params, tt_header(tmp_path), netlist, VDD, tmp_path / "run")
+    figures = logic_cell.measure(params, spice.corner_header(tmp_path), netlist, VDD, tmp_path / "run")
     print(f"{params.name} at tt: {figures}", flush=True)
     assert figures["truth_errors"] == 0
     assert figures["low_level_V"] < 0.1
@@ -128,7 +112,7 @@ def test_nand_delay_against_its_hand_calculation(tmp_path, monkeypatch):
     # swapped edge as well as a factor of 2.
     monkeypatch.setattr(logic_cell, "LOAD_CAPACITANCE", 1e-12)
     netlist = build.write_netlist(logic.netlist(NAND), tmp_path / f"{NAND.name}.spice")
-    figures = logic_cell.measure(NAND, tt_header(tmp_path), netlist, VDD, tmp_path / "run")
+    figures = logic_cell.measure(NAND, spice.corner_header(tmp_path), netlist, VDD, tmp_path / "run")
     falling = 1e-12 * VDD / (2 * figures["pull_down_uA"] * 1e-6) * 1e9
     rising = 1e-12 * VDD / (2 * figures["pull_up_uA"] * 1e-6) * 1e9
     print(f"{NAND.name} into 1 pF: tphl {figures['tphl_ns']:.3f} ns against {falling:.3f} ns by hand, "

@@ -5,7 +5,7 @@ import statistics
 
 import pytest
 
-from ditlay import build, tech
+from ditlay import build, spice
 from ditlay.measure import pair_offset
 from ditlay.primitives import pair
 
@@ -26,21 +26,6 @@ PARAMS = pair.PairParams("nmos", 2, 1, 4)
 
 # Seeds of the Monte Carlo comparison, fixed
 SEEDS = range(1, 21)
-
-
-def mismatch_header(folder, seed):
-    """A corner header as signoff writes one for a mismatch sample at tt."""
-    models = tech.kit().ngspice / "models"
-    path = folder / f"header_{seed}.spice"
-    path.write_text("\n".join([
-        f"* tt sample {seed}",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt_mismatch",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_tt",
-        f".option seed={seed}",
-        ".temp 27",
-    ]) + "\n")
-    return path
 
 
 @pytest.fixture
@@ -155,7 +140,7 @@ def test_monte_carlo_sigma_agrees_with_pelgrom(tmp_path):
     netlist = build.write_netlist(pair.netlist(PARAMS), tmp_path / f"{PARAMS.name}.spice")
     offsets, bias = [], []
     for seed in SEEDS:
-        output = pair_offset.spice.run(pair_offset.deck(PARAMS, mismatch_header(tmp_path, seed), netlist, 3.3),
+        output = spice.run(pair_offset.deck(PARAMS, spice.corner_header(tmp_path, seed=seed), netlist, 3.3),
                                        tmp_path / f"seed{seed}", "offset")
         figures = pair_offset.figures(output, PARAMS)
         offsets.append(figures["offset_mV"])
@@ -175,7 +160,7 @@ def test_command_fails_on_a_cell_that_is_no_pair(tmp_path, capsys):
 
 
 def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
-    code = pair_offset.main([PARAMS.name, "--header", str(mismatch_header(tmp_path, 1)),
+    code = pair_offset.main([PARAMS.name, "--header", str(spice.corner_header(tmp_path, seed=1)),
                              "--netlist", str(tmp_path / "missing.spice"), "--folder", str(tmp_path / "run")])
     assert code == 1
     assert "FAIL" in capsys.readouterr().err

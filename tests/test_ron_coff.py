@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ditlay import tech
+from ditlay import spice
 from ditlay.measure import ron_coff
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,21 +33,6 @@ h2_imag = {h2.imag!r}
 """
 
 NETS = [("xdut.body", "xdut.nwell", 10.0, 5.0)]
-
-
-def tt_header(folder):
-    """A corner header as signoff writes one, at tt and 27 C."""
-    models = tech.kit().ngspice / "models"
-    path = Path(folder) / "header.spice"
-    path.write_text("\n".join([
-        "* tt",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_tt",
-        ".temp 27",
-    ]) + "\n")
-    return path
 
 
 def two_port_text(y21, y22, y11=complex(1e-4, 2e-3)):
@@ -177,7 +162,7 @@ def test_ratios_refuse_a_reference_that_is_no_figure(value):
 
 def test_both_analyses_agree_on_the_schematic_cell(built, tmp_path):
     cell = "switch_cell_w40_f5"
-    figures = ron_coff.measure(cell, tt_header(tmp_path), built / "netlist" / f"{cell}.spice",
+    figures = ron_coff.measure(cell, spice.corner_header(tmp_path), built / "netlist" / f"{cell}.spice",
                                built / "wells" / f"{cell}.spice", "hier", 3.3, tmp_path / "run")
     print(f"{cell} at tt: {figures}", flush=True)
     assert ron_coff.disagreement(figures["ron_ohm"], figures["ron_ac_ohm"]) < 0.001
@@ -187,7 +172,7 @@ def test_both_analyses_agree_on_the_schematic_cell(built, tmp_path):
 
 def test_ron_falls_as_the_width_grows(built, tmp_path):
     # Ron of the 200 um cell is about 5 times that of the 40 um cell's, not half or twice
-    header = tt_header(tmp_path)
+    header = spice.corner_header(tmp_path)
     ron = {}
     for cell in ("switch_cell_w40_f5", "switch_cell_w200_f5"):
         ron[cell] = ron_coff.measure(cell, header, built / "netlist" / f"{cell}.spice",
@@ -199,7 +184,7 @@ def test_ron_falls_as_the_width_grows(built, tmp_path):
 
 def test_missing_netlist_fails_the_command(built, tmp_path, capsys):
     cell = "switch_cell_w40_f5"
-    code = ron_coff.main([cell, "--header", str(tt_header(tmp_path)), "--netlist", str(tmp_path / "missing.spice"),
+    code = ron_coff.main([cell, "--header", str(spice.corner_header(tmp_path)), "--netlist", str(tmp_path / "missing.spice"),
                           "--folder", str(tmp_path / "run"), "--table", str(built / "wells" / f"{cell}.spice")])
     assert code == 1
     assert "FAIL" in capsys.readouterr().err

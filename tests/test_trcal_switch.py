@@ -4,28 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from ditlay import build, checks, design, spice, tech, wells
+from ditlay import build, checks, design, spice, wells
 from ditlay.blocks import trcal_switch
 from ditlay.measure import sparams
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 3.3
-
-
-def tt_header(folder):
-    """A corner header as signoff writes one, at tt and 27 C."""
-    models = tech.kit().ngspice / "models"
-    path = Path(folder) / "header.spice"
-    path.write_text("\n".join([
-        "* tt",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_tt",
-        ".temp 27",
-        f".param vdd={VDD}",
-    ]) + "\n")
-    return path
 
 
 @pytest.fixture(scope="module")
@@ -70,7 +54,7 @@ def test_well_table_holds_every_cell_of_every_arm_in_both_forms(built):
 def test_sp_deck_on_the_schematic_attaches_every_well(built, tmp_path):
     # The deck as signoff runs it: the corner's header first, {vdd} and $ROOT filled in
     deck = sparams.deck().replace("$ROOT", str(ROOT))
-    deck = deck.replace("* Generated", f".include {tt_header(tmp_path)}\n.include {built / 'netlist' / 'trcal_switch.spice'}\n* Generated", 1)
+    deck = deck.replace("* Generated", f".include {spice.corner_header(tmp_path)}\n.include {built / 'netlist' / 'trcal_switch.spice'}\n* Generated", 1)
     output = spice.run(deck, tmp_path / "run", "sp", timeout=600)
     count = len(wells.read_table(built / "wells" / "trcal_switch.spice", "hier"))
     figures = sparams.figures(sparams.read_log(output), count, VDD)

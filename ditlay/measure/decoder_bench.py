@@ -18,13 +18,12 @@ The delay run steps through the modes 00 01 11 10 00 10 11 01 00, so that
 each bit rises and falls in both states of the other.
 """
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 from .. import spice
+from . import signoff_arguments, signoff_parser
 from ..blocks import decoder
 
 # Gate line of each output: cells, and each cell's Rg and gate capacitance when on
@@ -182,15 +181,8 @@ def measure(header, netlist, vdd, folder):
 
 def main(argv=None):
     """python -m ditlay.measure.decoder_bench: one corner, from signoff's environment or the options."""
-    parser = argparse.ArgumentParser(prog="python -m ditlay.measure.decoder_bench")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "3.3")))
-    arguments = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
-        if not getattr(arguments, name):
-            parser.error(f"no {name}: give --{name} or run under signoff")
+    parser = signoff_parser("python -m ditlay.measure.decoder_bench")
+    arguments = signoff_arguments(parser, argv)
     print(f"measuring {decoder.NAME} at {arguments.vdd} V", flush=True)
     try:
         figures = measure(arguments.header, arguments.netlist, arguments.vdd, arguments.folder)

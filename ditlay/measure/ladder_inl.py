@@ -1,13 +1,12 @@
 """Ladder linearity"""
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from .. import checks, spice
+from . import signoff_arguments, signoff_parser
 
 # Voltage on T0, in V; TN is held at 0 V
 TOP = 1.0
@@ -128,15 +127,9 @@ def measure(cell, header, netlist, folder):
 
 def main(argv=None):
     """python -m ditlay.measure.ladder_inl CELL: one corner, from signoff's environment or the options."""
-    parser = argparse.ArgumentParser(prog="python -m ditlay.measure.ladder_inl")
+    parser = signoff_parser("python -m ditlay.measure.ladder_inl")
     parser.add_argument("cell")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
-        if not getattr(arguments, name):
-            parser.error(f"no {name}: give --{name} or run under signoff")
+    arguments = signoff_arguments(parser, argv)
     print(f"measuring {arguments.cell} (netlist {arguments.netlist})", flush=True)
     try:
         figures = measure(arguments.cell, arguments.header, arguments.netlist, arguments.folder)

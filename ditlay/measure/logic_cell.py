@@ -14,14 +14,13 @@ The other input of a two-input cell sits at its non-controlling level during
 the delay run: VDD for nand2, 0 V for nor2.
 """
 
-import argparse
 import itertools
 import math
-import os
 import sys
 from pathlib import Path
 
 from .. import spice
+from . import signoff_arguments, signoff_parser
 from ..primitives import logic
 
 # DC load on the output: the leakage of a gate line, with a wide margin, in A
@@ -190,16 +189,9 @@ def measure(params, header, netlist, vdd, folder):
 
 def main(argv=None):
     """python -m ditlay.measure.logic_cell CELL: one corner, from signoff's environment or the options."""
-    parser = argparse.ArgumentParser(prog="python -m ditlay.measure.logic_cell")
+    parser = signoff_parser("python -m ditlay.measure.logic_cell")
     parser.add_argument("cell")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "3.3")))
-    arguments = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
-        if not getattr(arguments, name):
-            parser.error(f"no {name}: give --{name} or run under signoff")
+    arguments = signoff_arguments(parser, argv)
     known = sizes()
     if arguments.cell not in known:
         print(f"logic_cell: FAIL: {arguments.cell} is not a logic cell that the build writes", file=sys.stderr)

@@ -15,14 +15,13 @@ The Pelgrom hand calculation reads the kit's mismatch parameters of the
 flavour from the model files and gives the offset's sigma at one bias.
 """
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from .. import spice
+from . import signoff_arguments, signoff_parser
 from ..primitives import pair
 from ..tech import kit
 
@@ -168,16 +167,9 @@ def pelgrom_sigma(params, id_over_gm, instances=1):
 
 def main(argv=None):
     """python -m ditlay.measure.pair_offset CELL: one run, from signoff's environment or the options."""
-    parser = argparse.ArgumentParser(prog="python -m ditlay.measure.pair_offset")
+    parser = signoff_parser("python -m ditlay.measure.pair_offset")
     parser.add_argument("cell")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "3.3")))
-    arguments = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
-        if not getattr(arguments, name):
-            parser.error(f"no {name}: give --{name} or run under signoff")
+    arguments = signoff_arguments(parser, argv)
     known = sizes()
     if arguments.cell not in known:
         print(f"pair_offset: FAIL: {arguments.cell} is not a pair that the build writes", file=sys.stderr)

@@ -21,13 +21,12 @@ body lies within 0.1 V of 0 V after .op, in each state. A run whose two
 analyses of one figure disagree by more than AGREE_WITHIN fails.
 """
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 from .. import spice, wells
+from . import signoff_arguments, signoff_parser
 
 # Frequency of the off capacitance, in Hz
 FREQUENCY = 2.45e9
@@ -230,19 +229,12 @@ def ratios(extracted, schematic):
 
 def main(argv=None):
     """python -m ditlay.measure.ron_coff CELL: one corner, from signoff's environment or the options."""
-    parser = argparse.ArgumentParser(prog="python -m ditlay.measure.ron_coff")
+    parser = signoff_parser("python -m ditlay.measure.ron_coff")
     parser.add_argument("cell")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", wells.VDD)))
     parser.add_argument("--form", choices=wells.FORMS, default="flat")
     parser.add_argument("--table", help="default build/wells/CELL.spice")
     parser.add_argument("--schematic", help="the cell's Hdl21 netlist, measured too for the ratios")
-    arguments = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
-        if not getattr(arguments, name):
-            parser.error(f"no {name}: give --{name} or run under signoff")
+    arguments = signoff_arguments(parser, argv)
     table = arguments.table or f"build/wells/{arguments.cell}.spice"
     print(f"measuring {arguments.cell} ({arguments.form} netlist {arguments.netlist})", flush=True)
     try:
