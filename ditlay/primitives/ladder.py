@@ -1,30 +1,19 @@
 """rppd ladder segment"""
 
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 
 from .. import devices
 from ..layout import Canvas, pcell_length, size_name
 from ..tech import kit
 from . import guard_ring
-from .resistor_array import LANDING, LANDING_GAP, unit_pitch
+from .resistor_array import LANDING, LANDING_GAP, _decimal, unit_pitch
 
 # Space from the units and port landings to the substrate ring's active, in um
 RING_GAP = 1.0
 
 # Instance names of the two dummy units
 DUMMIES = ("dummy_first", "dummy_last")
-
-
-def _decimal(value, what):
-    """A size in um as a Decimal, or a ValueError that names it."""
-    try:
-        number = Decimal(str(value))
-    except InvalidOperation:
-        raise ValueError(f"unit {what} {value!r} is not a number of um") from None
-    if not number.is_finite():
-        raise ValueError(f"unit {what} {value!r} is not a number of um")
-    return number
 
 
 def tap_names(units):
