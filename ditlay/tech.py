@@ -9,7 +9,9 @@ import functools
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
@@ -97,7 +99,17 @@ class Kit:
         for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
             if str(folder) not in sys.path:
                 sys.path.insert(0, str(folder))
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The kit's loader writes each PCell module into the temp folder under
+        # a fixed name and deletes it, so two builds at once race for the same
+        # files. Load it through a temp folder of this process's own.
+        shared = tempfile.tempdir
+        tempfile.tempdir = tempfile.mkdtemp(prefix="ditlay-pcells-")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = shared
 
         library = db.Library.library_by_name("SG13_dev")
         if library is None:
