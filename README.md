@@ -158,15 +158,16 @@ signoff/pending lists every item that is not met or not built yet, one row each.
 
 .ci/run checks the tools, installs Debian's make where it is missing, builds the venv, runs `make test`, builds every cell, runs `signoff run` on both configurations, runs `make acceptance` and prints signoff/pending. It fails when either sign-off or the acceptance fails. `make acceptance` compares the sp bench's insertion loss with the ac_check bench's at every corner, from build/signoff/trcal_switch/spec/values.csv, and fails when they differ by more than 0.05 dB or a value is missing.
 
-Step times of the last green run of .ci/run, on a clean clone of commit f13afe0 with an empty HOME on an 8-core machine (423 s in all, within the specification's 60 minutes):
+Step times of the last green run of .ci/run, on a clean clone of commit 1f183ec with an empty HOME on an 8-core machine (575 s in all, within the specification's 60 minutes):
 
 | Step | Time |
 | --- | --- |
-| venv | 43 s |
-| make test | 144 s (850 tests passed, 3 listed misses) |
-| build | 7 s |
-| signoff run signoff/primitives.toml | 228 s |
-| signoff run signoff/trcal_switch.toml | under 1 s |
+| venv | 47 s |
+| make test | 186 s (948 tests passed, 3 listed misses) |
+| build | 9 s |
+| signoff run signoff/primitives.toml | 297 s |
+| signoff run signoff/trcal_switch.toml | 36 s |
+| make acceptance | under 1 s |
 
 ## Documents
 
