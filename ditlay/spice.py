@@ -4,6 +4,7 @@ One ngspice run in a folder of its own, with the kit's .spiceinit beside the
 deck and one thread, and the figures it printed as "name = value".
 """
 
+import math
 import os
 import re
 import subprocess
@@ -39,14 +40,17 @@ def run(deck, folder, name="deck", timeout=300):
 
 
 def printed(text, name):
-    """The number that a run printed as 'name = value'; a missing or garbled figure is an error."""
+    """The finite number that a run printed as 'name = value'; a missing, garbled or infinite figure is an error."""
     match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
     if match is None:
         raise SpiceError(f"the run printed no {name}")
     try:
-        return float(match.group(1))
+        value = float(match.group(1))
     except ValueError:
         raise SpiceError(f"the run printed {name} = {match.group(1)}, which is no number") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"the run printed {name} = {match.group(1)}, which is no finite figure")
+    return value
 
 
 def corner_header(folder, seed=None, vdd=3.3):

@@ -426,12 +426,9 @@ def _number(word, line):
 def _printed(text, name):
     """One finite figure that a proof run printed as 'name = value'."""
     try:
-        value = spice.printed(text, name)
+        return spice.printed(text, name)
     except spice.SpiceError as error:
         raise WellError(str(error)) from error
-    if not math.isfinite(value):
-        raise WellError(f"proof line not understood: {name} = {value}")
-    return value
 
 
 def parse_proof(text, wells):

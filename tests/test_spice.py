@@ -23,6 +23,12 @@ def test_garbled_figure_fails():
         spice.printed("ohms = 12k?\n", "ohms")
 
 
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_figure_that_is_not_finite_fails(word):
+    with pytest.raises(spice.SpiceError, match="no finite figure"):
+        spice.printed(f"ohms = {word}\n", "ohms")
+
+
 def test_failing_deck_fails(tmp_path):
     deck = "* unknown subcircuit\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError):

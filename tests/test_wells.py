@@ -246,7 +246,7 @@ def test_proof_output_without_figures_fails(dropped):
                                       ("nwell1 = 3.3", "nwell1 = nan"),
                                       ("body1 = 1e-05", "body1 = 1e-05V")])
 def test_garbled_proof_line_fails(old, new):
-    with pytest.raises(wells.WellError, match="not understood|no number"):
+    with pytest.raises(wells.WellError, match="not understood|no number|no finite figure"):
         wells.parse_proof(PROOF_TEXT.replace(old, new), 1)
 
 
@@ -255,7 +255,7 @@ def test_held_output_reads_and_a_missing_or_garbled_current_fails():
     assert wells.parse_held(text, 1) == [(1.5e-04, -1.5e-04)]
     with pytest.raises(wells.WellError, match="printed no held_well1"):
         wells.parse_held(text.splitlines()[0], 1)
-    with pytest.raises(wells.WellError, match="not understood"):
+    with pytest.raises(wells.WellError, match="no finite figure"):
         wells.parse_held(text.replace("-1.5e-04", "nan"), 1)
 
 

@@ -17,6 +17,12 @@ def signoff_parser(program):
     return result
 
 
+def print_figures(figures):
+    """Each figure as 'name = value', the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def signoff_arguments(command_parser, argv):
     """The arguments of a command; it stops when header, netlist or run folder is missing."""
     arguments = command_parser.parse_args(argv)

@@ -5,7 +5,6 @@ at one frequency, compared with the pi-pad formula. A matched pad has the
 formula's loss and no reflection at either port.
 """
 
-import math
 from pathlib import Path
 
 from .. import checks, spice
@@ -52,12 +51,9 @@ def figures(text):
     result = {}
     for name in FIGURES:
         try:
-            value = spice.printed(text, name)
+            result[name] = spice.printed(text, name)
         except spice.SpiceError as error:
             raise AttenuatorBenchError(str(error)) from None
-        if not math.isfinite(value):
-            raise AttenuatorBenchError(f"{name} = {value} is no figure")
-        result[name] = value
     result["return_loss_db"] = min(result["return_loss_in_db"], result["return_loss_out_db"])
     return result
 

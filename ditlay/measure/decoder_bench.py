@@ -23,7 +23,7 @@ import sys
 from pathlib import Path
 
 from .. import spice
-from . import signoff_arguments, signoff_parser
+from . import print_figures, signoff_arguments, signoff_parser
 from ..blocks import decoder
 
 # Gate line of each output: cells, and each cell's Rg and gate capacitance when on
@@ -128,12 +128,9 @@ def tran_deck(header, netlist, vdd):
 
 def _figure(text, name):
     try:
-        value = spice.printed(text, name)
+        return spice.printed(text, name)
     except spice.SpiceError as error:
         raise DecoderError(str(error)) from None
-    if not math.isfinite(value):
-        raise DecoderError(f"{name} = {value} is no figure")
-    return value
 
 
 def dc_figures(text, vdd):
@@ -189,8 +186,7 @@ def main(argv=None):
     except DecoderError as error:
         print(f"decoder_bench: FAIL: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .. import checks, spice
-from . import signoff_arguments, signoff_parser
+from . import print_figures, signoff_arguments, signoff_parser
 
 # Voltage on T0, in V; TN is held at 0 V
 TOP = 1.0
@@ -136,8 +136,7 @@ def main(argv=None):
     except LinearityError as error:
         print(f"ladder_inl: FAIL: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 from .. import spice
-from . import signoff_arguments, signoff_parser
+from . import print_figures, signoff_arguments, signoff_parser
 from ..primitives import logic
 
 # DC load on the output: the leakage of a gate line, with a wide margin, in A
@@ -141,12 +141,9 @@ def tran_deck(params, header, netlist, vdd):
 
 def _figure(text, name):
     try:
-        value = spice.printed(text, name)
+        return spice.printed(text, name)
     except spice.SpiceError as error:
         raise LogicError(str(error)) from None
-    if not math.isfinite(value):
-        raise LogicError(f"{name} = {value} is no figure")
-    return value
 
 
 def dc_figures(text, params, vdd):
@@ -203,8 +200,7 @@ def main(argv=None):
     except LogicError as error:
         print(f"logic_cell: FAIL: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -21,7 +21,7 @@ import sys
 from pathlib import Path
 
 from .. import spice
-from . import signoff_arguments, signoff_parser
+from . import print_figures, signoff_arguments, signoff_parser
 from ..primitives import pair
 from ..tech import kit
 
@@ -184,8 +184,7 @@ def main(argv=None):
     except (spice.SpiceError, OffsetError) as error:
         print(f"pair_offset: FAIL: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

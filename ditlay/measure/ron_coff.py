@@ -26,7 +26,7 @@ import sys
 from pathlib import Path
 
 from .. import spice, wells
-from . import signoff_arguments, signoff_parser
+from . import print_figures, signoff_arguments, signoff_parser
 
 # Frequency of the off capacitance, in Hz
 FREQUENCY = 2.45e9
@@ -249,8 +249,7 @@ def main(argv=None):
     except (MeasureError, wells.WellError) as error:
         print(f"ron_coff: FAIL: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -29,6 +29,7 @@ import sys
 from pathlib import Path
 
 from .. import wells
+from . import print_figures
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "sp.sp"
@@ -184,8 +185,7 @@ def main(argv=None):
     except (SparamError, wells.WellError) as error:
         print(f"sparams: FAIL: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 
