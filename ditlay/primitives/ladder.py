@@ -5,9 +5,8 @@ from decimal import Decimal
 
 from .. import devices
 from ..layout import Canvas, pcell_length, size_name
-from ..tech import kit
 from . import guard_ring
-from .resistor_array import LANDING, LANDING_GAP, _decimal, unit_pitch
+from .resistor_array import LANDING, LANDING_GAP, ResistorArrayParams, _decimal, unit_pitch
 
 # Space from the units and port landings to the substrate ring's active, in um
 RING_GAP = 1.0
@@ -35,21 +34,12 @@ class LadderParams:
         self.check()
 
     def check(self):
-        """Refuse sizes that the kit or the generator cannot draw."""
-        rules = kit()
+        """Refuse sizes that the kit or the generator cannot draw; the unit's rules are the rppd array's."""
         if isinstance(self.units, bool) or not isinstance(self.units, int):
             raise ValueError(f"a ladder needs a whole number of units, not {self.units!r}")
         if self.units < 2:
             raise ValueError(f"a ladder needs at least 2 units in series to have an inner tap, not {self.units}")
-        for what, value in (("width", self.width), ("length", self.length)):
-            if (value * 100) % 1 != 0:
-                raise ValueError(f"unit {what} {value} um is not on the 10 nm grid")
-        least_width = rules.rule("Rppd_a")
-        if self.width < least_width:
-            raise ValueError(f"unit width {self.width} um is under the kit's rppd minimum of {least_width} um")
-        least_length = rules.rule("rppd_minL")
-        if self.length < least_length:
-            raise ValueError(f"unit length {self.length} um is under the kit's rppd minimum of {least_length} um")
+        ResistorArrayParams(self.width, self.length, self.units)
 
     @property
     def ports(self):
