@@ -13,7 +13,7 @@ PYTHON := $(shell for version in $(PYTHON_VERSIONS); do \
 endif
 PYTHON_NEED := ditlay's venv needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions
 
-.PHONY: all python venv build test lock ringcheck signoff acceptance clean
+.PHONY: all python venv build test lock ringcheck klayout-lvs signoff acceptance clean
 
 all: venv build signoff
 
@@ -51,6 +51,10 @@ ringcheck: build
 	$(VENV)/bin/python -m ditlay.ringcheck build/gds/arm_*.gds build/gds/switch_cell_*.gds build/gds/*_ring_*.gds \
 	    build/gds/pair_*.gds build/gds/ladder_*.gds build/gds/attenuator_*.gds
 
+# The kit's KLayout LVS of every cell of the library against its CDL view
+klayout-lvs: build
+	$(VENV)/bin/python -m ditlay.klayout_lvs --config signoff/primitives.toml
+
 # Copy the specification's locked limits into the project
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -60,9 +64,10 @@ signoff: build
 	signoff run signoff/primitives.toml
 	signoff run signoff/trcal_switch.toml
 
-# Own checks on the switch's sign-off figures, after signoff run signoff/trcal_switch.toml
+# Own checks after both sign-offs: the switch's figures, and the kit's KLayout LVS on the cells built for them
 acceptance: venv
 	$(VENV)/bin/python -m ditlay.measure.s21_agreement build/signoff/trcal_switch/spec/values.csv
+	$(VENV)/bin/python -m ditlay.klayout_lvs --config signoff/primitives.toml
 
 clean:
 	rm -rf build

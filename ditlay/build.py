@@ -1,9 +1,10 @@
 """Build of every primitive and block
 
 `python -m ditlay build` writes build/gds/CELL.gds and build/netlist/CELL.spice
-for every size of every primitive and block, and build/wells/CELL.spice for
-every cell that holds isolated wells. A block with no layout yet gets its
-netlist and well table only. It prints one line a cell as it goes.
+for every size of every primitive and block, build/cdl/CELL.cdl for every cell
+with a layout, and build/wells/CELL.spice for every cell that holds isolated
+wells. A block with no layout yet gets its netlist and well table only. It
+prints one line a cell as it goes.
 """
 
 import sys
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from . import wells
+from . import cdl, wells
 from .blocks import attenuator, decoder, trcal_switch
 from .primitives import arm, dc_block, guard_ring, ladder, logic, pair, resistor_array, switch_cell
 
@@ -44,13 +45,20 @@ def build(root="build"):
         written = []
 
         # A block with no layout yet gives its wells from its arms' layouts
+        canvas = None
         if hasattr(module, "layout"):
             canvas = module.layout(params)
             written.append(canvas.write(root / "gds" / f"{params.name}.gds"))
             cell_wells = canvas.wells
         else:
             cell_wells = module.well_list(params)
-        written.append(write_netlist(module.netlist(params), root / "netlist" / f"{params.name}.spice"))
+        netlist = write_netlist(module.netlist(params), root / "netlist" / f"{params.name}.spice")
+        written.append(netlist)
+
+        # CDL view for the kit's KLayout LVS, with the taps that the layout placed
+        if canvas is not None:
+            written.append(cdl.write(netlist, params.name, root / "cdl" / f"{params.name}.cdl",
+                                     canvas.taps, canvas.ties, deep=module in BLOCKS))
         if cell_wells:
             written.append(wells.write_table(params.name, cell_wells, root / "wells" / f"{params.name}.spice"))
         files = " ".join(str(path) for path in written)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .cdl import SUBSTRATE, Tap
 from .tech import DBU, kit
 
 # Grid of every drawn coordinate, in dbu
@@ -53,6 +54,8 @@ class Canvas:
         self.target = self.top
         self.name = name
         self.wells = []
+        self.taps = {}
+        self.ties = {}
         self._layer_index = {}
 
     @contextlib.contextmanager
@@ -122,7 +125,19 @@ class Canvas:
         """Another canvas's top cell and all below it, copied into this layout as a cell of its own."""
         cell = self.layout.create_cell(other.name)
         cell.copy_tree(other.top)
+        self.taps.update(other.taps)
+        self.ties.update(other.ties)
         return cell
+
+    # Taps that the kit's KLayout LVS sees
+
+    def tap(self, tie, width, length, well=SUBSTRATE):
+        """Record a kit ptap1 PCell of the target cell, from its metal net tie to a well net or the substrate."""
+        self.taps.setdefault(self.target.name, []).append(Tap(tie, well, width, length))
+
+    def tie_substrate(self, net):
+        """Record that the target cell's own p+ taps tie the substrate to a net."""
+        self.ties[self.target.name] = net
 
     def place(self, cell, x, y, rotation=0, mirror=False, into=None):
         """Place a cell with its origin at (x, y) um, rotated by a multiple of 90 degrees."""

@@ -129,6 +129,7 @@ def substrate_ring(canvas, inner, width=None):
     enclosure = float(kit.rule("pSD_c1"))
     canvas.ring("pSD", _grow(inner, -enclosure), width + 2 * enclosure)
     metal_inner, metal_outer = _contact_ring(canvas, inner, outer)
+    canvas.tie_substrate("VSS")
     return RingBoxes(inner, outer, metal_inner, metal_outer)
 
 

@@ -329,6 +329,7 @@ def layout(params):
     # Substrate tap and n-well tap, as far from the side edges as the thick
     # oxide and the n-well of a lone cell need
     _tap(canvas, rules, rules.TGO_a, width - rules.TGO_a, *level["vss_tap"])
+    canvas.tie_substrate("VSS")
     canvas.box("pSD", 0, 0, width, level["vss_implant"])
     _tap(canvas, rules, rules.NW_e1, width - rules.NW_e1, *level["vdd_tap"])
 

@@ -186,6 +186,7 @@ def layout(params):
     tap_x = outline_left - TAP_GAP - tap_side
     tap_y = landings["A"][1]
     canvas.place(tap, tap_x, tap_y)
+    canvas.tap("VSS", tap_side, tap_side)
     tap_metal = _um_box(canvas.shapes_of(tap, "Metal1")[0])
     vss = (tap_x + tap_metal[0], tap_y + tap_metal[1], tap_x + tap_metal[2], tap_y + tap_metal[3])
     canvas.via_stack("Metal1", "Metal2", *vss)

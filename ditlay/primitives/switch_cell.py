@@ -248,6 +248,7 @@ def draw(canvas, params):
     x = 0.0
     taps.append(x)
     canvas.place(tap_cell, x, tap_bottom)
+    canvas.tap("body", tap_width, tap_height, well="pwell")
     for fingers in params.groups:
         x += tap_width + TAP_GAP
         group_width = params.finger_width * fingers
@@ -262,6 +263,7 @@ def draw(canvas, params):
         x += active.width() * 1e-3 + TAP_GAP
         taps.append(x)
         canvas.place(tap_cell, x, tap_bottom)
+        canvas.tap("body", tap_width, tap_height, well="pwell")
     right = x + tap_width
 
     # Source and drain stripes: the device's own Metal1 over the finger, and
@@ -366,6 +368,7 @@ def draw(canvas, params):
     vss_end = ends["rb"][1]
     vss_tap = canvas.pcell("ptap1", {"w": f"{tap_width}u", "l": f"{tap_width}u"})
     canvas.place(vss_tap, vss_end[0] + 0.8, vss_end[1] - tap_width / 2)
+    canvas.tap("VSS", tap_width, tap_width)
     canvas.box("Metal1", vss_end[0] - 0.2, vss_end[1] - 0.3, vss_end[0] + 0.8 + tap_width - 0.14, vss_end[1] + 0.3)
 
     # Outer ends down to port pads at the bottom edge on Metal2

@@ -82,7 +82,7 @@ The rings are drawn by ditlay/primitives/guard_ring.py, inside the switch cell a
 make build
 ```
 
-This runs `python -m ditlay build`, which writes build/gds/CELL.gds and build/netlist/CELL.spice for every cell, one line a cell. For every cell that holds isolated wells it also writes the well table build/wells/CELL.spice.
+This runs `python -m ditlay build`, which writes build/gds/CELL.gds and build/netlist/CELL.spice for every cell, one line a cell. For every cell with a layout it writes the CDL view build/cdl/CELL.cdl for the kit's KLayout LVS, and for every cell that holds isolated wells the well table build/wells/CELL.spice.
 
 ## Well junctions in simulation
 
@@ -143,6 +143,29 @@ make ringcheck
 
 This runs `python -m ditlay.ringcheck` on every arm, switch cell, ring cell, pair, ladder and attenuator. For each arm and pair it proves that every gate lies inside one closed p+ substrate ring on VSS, and for each ladder and attenuator every resistor body. For each isolated well it proves that a closed NWell ring overlaps the nBuLay all round and carries a closed n+ and Metal1 contact ring. On both kinds of ring, no two neighbouring contacts may lie more than 1.02 um apart (three contact pitches). The ring must reach VDD through an rppd, or sit on the NW port in a ring cell. It prints a line for each arm and each ring, and ends with `ring check: PASS` or `ring check: FAIL`, which exits 1.
 
+## The kit's KLayout LVS
+
+The specification asks that every cell match its Hdl21 netlist in the kit's KLayout LVS. `signoff`'s lvs runs Magic and Netgen, so an own check stands in:
+
+```
+make klayout-lvs
+```
+
+This builds every cell and runs `python -m ditlay.klayout_lvs`, which runs the kit's run_lvs.py on every cell of signoff/primitives.toml, each GDS against its CDL view build/cdl/CELL.cdl, with as many runs at once as the machine has cores. Each run has its folder build/klayout_lvs/CELL. It prints one line a cell and ends with a count and `PASS` or `FAIL`, which exits 1. CI runs it within `make acceptance`.
+
+The build writes the CDL view from the same Hdl21 netlist as build/netlist/CELL.spice, flat, in the form that the kit's deck reads:
+
+| Change from the Hdl21 netlist | Why |
+| --- | --- |
+| Each kit device is an M, R or C line with the kit's model name, such as `Mxm D gate S pwell sg13_hv_nmos w=40u l=0.45u ng=8 m=1` | the deck makes devices of M, R, C, Q, L and D lines only, and empty circuits of Hdl21's X calls |
+| A ptap1 line, such as `Rtap1 VSS sub ptap1 A=0.6084p P=3.12u`, wherever the layout places the kit's ptap1 PCell, with its drawn area and perimeter | the PCell's marker makes the deck extract a ptap1 device from the tap's metal to the well or substrate under it |
+| Every MOS or rppd bulk on a tap's metal moves to the tap's well, such as the switch cell's MOS bulk to its p-well and each rppd's bulk to the substrate net sub | to the deck the bulk is the well, which reaches the metal only through the tap |
+| A device whose terminals lie on one net is left out, such as the ladder's dummies | the deck drops it from the layout |
+
+A cell that draws its own p+ substrate ring or tap on VSS ties the substrate to VSS. There a ptap1 on VSS lies on one net and is left out. The blocks (decoder, attenuator) run in the deck's deep mode, because its flat mode joins a subcell's labels into the top net names. In deep mode the deck drops a device only where its own cell shorts it, so the attenuator's view keeps the arrays' substrate taps, which only the ring of the block above ties to VSS.
+
+A cell matches only where the main log of its run gives the outcome `Comparison mode: PASS`, because run_lvs.py exits 0 on a mismatch. A missing layout, view or log, a crash, or a log without that outcome fails the cell. The deck compares device sizes and nets but not the finger count ng. It cannot compare a cell that holds no device, so the six ring cells are printed as not compared and stay on signoff/pending, with the ring check standing in. The view is never simulated, because the kit's ptap1 subcircuit is a 262.8 Ohm resistor.
+
 ## Sign-off
 
 | Configuration | What it signs off |
@@ -156,7 +179,7 @@ signoff/pending lists every item that is not met or not built yet, one row each.
 
 ## CI
 
-.ci/run checks the tools, installs Debian's make where it is missing, builds the venv, runs `make test`, builds every cell, runs `signoff run` on both configurations, runs `make acceptance` and prints signoff/pending. It fails when either sign-off or the acceptance fails. `make acceptance` compares the sp bench's insertion loss with the ac_check bench's at every corner, from build/signoff/trcal_switch/spec/values.csv, and fails when they differ by more than 0.05 dB or a value is missing.
+.ci/run checks the tools, installs Debian's make where it is missing, builds the venv, runs `make test`, builds every cell, runs `signoff run` on both configurations, runs `make acceptance` and prints signoff/pending. It fails when either sign-off or the acceptance fails. `make acceptance` compares the sp bench's insertion loss with the ac_check bench's at every corner, from build/signoff/trcal_switch/spec/values.csv, and fails when they differ by more than 0.05 dB or a value is missing. It then runs the kit's KLayout LVS on every cell of the library, as `make klayout-lvs` does without building, and fails when a cell with devices does not match.
 
 Step times of the last green run of .ci/run, on a clean clone of commit 1f183ec with an empty HOME on an 8-core machine (575 s in all, within the specification's 60 minutes):
 
