@@ -20,7 +20,7 @@ all: venv build signoff
 # Python of the venv, or a stop that names the need
 python:
 	@if [ -z "$(PYTHON)" ]; then \
-	    echo "$(PYTHON_NEED): neither python3.11 nor python3.12 runs here (install one, or set PYTHON)" >&2; \
+	    echo "$(PYTHON_NEED): neither python3.11 nor python3.12 runs here (install one as the README's Set-up gives it for Debian 13, or set PYTHON)" >&2; \
 	    exit 1; \
 	fi
 	@version=$$($(PYTHON) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null); \

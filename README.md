@@ -11,7 +11,27 @@ On a fresh machine, two commands do all the set-up:
 | `make` | creates the venv in .venv, builds every GDS and netlist, and runs sign-off on both configurations |
 | `make test` | runs the tests with pytest |
 
+`make` runs both sign-offs after the build, which takes several minutes (see CI for the step times). It ends with `SIGNOFF OPEN` while signoff/pending holds rows, and only `SIGNOFF PASS` means signed off.
+
 ditlay needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions, and on a plain Debian 13 machine `python3` is 3.13. `make` takes the first of python3.11 and python3.12 that runs, and stops with a message that names this need when neither does. You can name another interpreter with `make PYTHON=...`, and `make python` shows the one that the venv takes.
+
+### Python 3.11 on Debian 13
+
+Debian 13 has no package of Python 3.11 or 3.12, so you install Debian 12's python3.11 packages, fetched by address from Debian's security archive. Debian 12's python3.11-venv asks for python3.11-distutils, and Debian 13 cannot install the package that provides it, because that package conflicts with Debian 13's python3. The commands below therefore build an empty package of that name first:
+
+```
+sudo apt-get install wget
+mkdir ~/py311 && cd ~/py311
+V=3.11.2-6+deb12u9
+P=http://deb.debian.org/debian-security/pool/updates/main/p/python3.11
+for p in libpython3.11-minimal python3.11-minimal libpython3.11-stdlib python3.11 python3.11-venv; do wget "$P/${p}_${V}_amd64.deb"; done
+mkdir -p stub/DEBIAN
+printf '%s\n' 'Package: python3.11-distutils' 'Version: 0~local1' 'Architecture: all' 'Maintainer: local <root@localhost>' 'Description: empty stand-in for python3.11-distutils' ' Lets the python3.11-venv of Debian 12 install on Debian 13.' > stub/DEBIAN/control
+dpkg-deb --build --root-owner-group stub python3.11-distutils_0~local1_all.deb
+sudo apt-get install ./*.deb
+```
+
+These steps were run on a fresh Debian 13 root made with debootstrap. They gave Python 3.11.2, and `make venv` then installed every pinned package and `import ditlay` worked. The tests were not run there, because that root had no process kit. Debian does not update these packages on Debian 13, so you fetch them again when Debian 12 publishes a newer deb12 version. The straight `apt-get install ./*.deb` of Debian 12's packages without the empty package stops with "python3.11-venv : Depends: python3.11-distutils but it is not installable".
 
 Set `PDK_ROOT` to the folder that holds the kit. The Makefile sets `PDK=ihp-sg13g2`, because ditlay refuses any other kit.
 
