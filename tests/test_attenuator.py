@@ -1,6 +1,8 @@
 """Attenuator: pad values, refusals, netlist, layout and S-parameters"""
 
 import math
+import os
+import re
 from decimal import Decimal
 
 import pytest
@@ -293,3 +295,102 @@ def test_swapped_arms_are_caught(tmp_path):
     print(f"swapped arms: loss {result['loss_db']:.2f} dB, return loss {result['return_loss_db']:.1f} dB, {found}",
           flush=True)
     assert len(found) == 2
+
+
+# Command
+
+
+def printed_figures(out):
+    """Every 'name = value' line that a command printed, as signoff reads them."""
+    return {match.group(1): float(match.group(2)) for match in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+
+
+def run_command(folder, netlist=None, header=None, cell="attenuator_l19"):
+    """The command on the pad's Hdl21 netlist at tt, or on what is given."""
+    if netlist is None:
+        params = AttenuatorParams(19)
+        netlist = build.write_netlist(attenuator.netlist(params), folder / "netlist" / f"{params.name}.spice")
+    if header is None:
+        header = spice.corner_header(folder)
+    return attenuator_bench.main([cell, "--header", str(header), "--netlist", str(netlist),
+                                  "--folder", str(folder / "run")])
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """A function that puts first on PATH an ngspice that prints a given text and exits with a given code."""
+    folder = tmp_path / "fake"
+    folder.mkdir()
+
+    def install(text, code=0):
+        output = folder / "output.txt"
+        output.write_text(text)
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat '{output}'\nexit {code}\n")
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    return install
+
+
+def test_command_prints_every_figure(tmp_path, fake_ngspice, capsys):
+    fake_ngspice(run_text(19.0, 45.0, 50.0))
+    code = run_command(tmp_path)
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"printed {figures}", flush=True)
+    assert code == 0
+    assert figures == {"loss_db": 19.0, "return_loss_in_db": 45.0, "return_loss_out_db": 50.0,
+                       "return_loss_db": 45.0}
+
+
+@pytest.mark.parametrize("first, second", [(21.0, 30.0), (30.0, 21.0)])
+def test_command_prints_the_lesser_return_loss_in_either_order(tmp_path, fake_ngspice, capsys, first, second):
+    fake_ngspice(run_text(19.0, first, second))
+    assert run_command(tmp_path) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"IN {first} dB, OUT {second} dB: return_loss_db {figures['return_loss_db']}", flush=True)
+    assert figures["return_loss_db"] == 21.0
+
+
+@pytest.mark.parametrize("text, code", [
+    (run_text(), 1),
+    ("", 0),
+    (run_text().replace("return_loss_in_db = 40.0\n", ""), 0),
+    (run_text(loss=math.nan), 0),
+    (run_text().replace("loss_db = 19.0", "loss_db = low"), 0),
+    (run_text().replace("loss_db = 19.0", "loss_db = 19.0 dB"), 0),
+], ids=["ngspice fails", "nothing printed", "missing figure", "nan", "no number", "unit after the number"])
+def test_failed_or_garbled_run_fails_the_command_and_prints_no_figure(tmp_path, fake_ngspice, capsys, text, code):
+    fake_ngspice(text, code)
+    result = run_command(tmp_path)
+    captured = capsys.readouterr()
+    print(f"exit {result}: {captured.err.strip()}", flush=True)
+    assert result == 1
+    assert "FAIL" in captured.err
+    assert printed_figures(captured.out) == {}
+
+
+@pytest.mark.parametrize("missing", ["netlist", "header"])
+def test_missing_file_fails_the_command(tmp_path, capsys, missing):
+    absent = tmp_path / f"absent_{missing}.spice"
+    result = run_command(tmp_path, **{missing: absent})
+    captured = capsys.readouterr()
+    print(f"no {missing}: exit {result}, {captured.err.strip()}", flush=True)
+    assert result == 1
+    assert printed_figures(captured.out) == {}
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_command_without_signoff_environment_stops(monkeypatch, missing):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "attenuator_l19.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "run")
+    monkeypatch.delenv(missing)
+    with pytest.raises(SystemExit) as stop:
+        attenuator_bench.main(["attenuator_l19"])
+    assert stop.value.code != 0
+
+
+def test_cell_that_the_build_does_not_write_fails_the_command(tmp_path, capsys):
+    assert run_command(tmp_path, cell="attenuator_l20") == 1
+    assert "not an attenuator" in capsys.readouterr().err

@@ -3,12 +3,21 @@
 An ngspice .sp run of the pad alone between two ports of the pad's impedance,
 at one frequency, compared with the pi-pad formula. A matched pad has the
 formula's loss and no reflection at either port.
+
+| Figure | What it is |
+| --- | --- |
+| loss_db | -20 log10 abs(S21), IN to OUT |
+| return_loss_in_db | -20 log10 abs(S11), at IN |
+| return_loss_out_db | -20 log10 abs(S22), at OUT |
+| return_loss_db | the lesser of the two return losses |
 """
 
+import sys
 from pathlib import Path
 
 from .. import checks, spice
 from ..blocks import attenuator
+from . import print_figures, signoff_arguments, signoff_parser
 
 FREQUENCY = 2.45e9
 
@@ -83,11 +92,43 @@ def check_ports(netlist, cell):
                                    f"not {' '.join(attenuator.PORTS)}")
 
 
+def sizes():
+    """Parameters of every attenuator that the build writes, by cell name."""
+    return {params.name: params for params in attenuator.SIZES}
+
+
 def measure(header, netlist, cell, impedance, folder, frequency=FREQUENCY):
     """Figures of one run of the pad's subcircuit at one corner."""
+    if not Path(header).is_file():
+        raise AttenuatorBenchError(f"no corner header {header}")
     check_ports(netlist, cell)
     try:
         text = spice.run(deck(header, netlist, cell, impedance, frequency), folder, "sp")
     except spice.SpiceError as error:
         raise AttenuatorBenchError(str(error)) from None
     return figures(text)
+
+
+def main(argv=None):
+    """python -m ditlay.measure.attenuator_bench CELL: one corner, from signoff's environment or the options."""
+    parser = signoff_parser("python -m ditlay.measure.attenuator_bench")
+    parser.add_argument("cell")
+    arguments = signoff_arguments(parser, argv)
+    known = sizes()
+    if arguments.cell not in known:
+        print(f"attenuator_bench: FAIL: {arguments.cell} is not an attenuator that the build writes", file=sys.stderr)
+        return 1
+    params = known[arguments.cell]
+    print(f"measuring {params.name} between {params.impedance} Ohm ports at {FREQUENCY / 1e9:g} GHz "
+          f"(netlist {arguments.netlist})", flush=True)
+    try:
+        figures = measure(arguments.header, arguments.netlist, params.name, params.impedance, arguments.folder)
+    except AttenuatorBenchError as error:
+        print(f"attenuator_bench: FAIL: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
