@@ -1,13 +1,16 @@
 """Attenuator: pad values, refusals, netlist, layout and S-parameters"""
 
+import cmath
 import math
 import os
 import re
+import tomllib
 from decimal import Decimal
+from pathlib import Path
 
 import pytest
 
-from ditlay import build, checks, devices, spice, tech
+from ditlay import build, checks, design, devices, spice, tech
 from ditlay.blocks import attenuator
 from ditlay.blocks.attenuator import AttenuatorParams
 from ditlay.measure import attenuator_bench
@@ -17,6 +20,11 @@ from ditlay.primitives import resistor_array
 # series = 50 (K^2 - 1) / (2 K)
 HAND_SHUNT = 62.6382
 HAND_SERIES = 220.0077
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The attenuator's bench in signoff/primitives.toml
+BENCH = "attenuator_l19"
 
 
 def pad_netlist(folder, name, arms):
@@ -394,3 +402,99 @@ def test_command_without_signoff_environment_stops(monkeypatch, missing):
 def test_cell_that_the_build_does_not_write_fails_the_command(tmp_path, capsys):
     assert run_command(tmp_path, cell="attenuator_l20") == 1
     assert "not an attenuator" in capsys.readouterr().err
+
+
+# Rows of the attenuator
+
+
+def attenuator_rows():
+    """The [[spec]] rows of signoff/primitives.toml on the attenuator's bench, by name."""
+    with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    return {row["name"]: row for row in configuration["spec"] if row["figure"].startswith(f"{BENCH}.")}
+
+
+ROWS = attenuator_rows()
+
+
+def row_holds(row, figures):
+    """Whether a row's figure lies within its limits."""
+    value = figures[row["figure"].split(".", 1)[1]]
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def test_bench_and_rows_are_in_the_configuration():
+    with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    benches = {bench["name"]: bench for bench in configuration["bench"]}
+    extracted_with_resistance = {cell["name"] for cell in configuration["cell"] if cell.get("parasitics") == "rc"}
+    print(f"rows on {BENCH}: {sorted(ROWS)}", flush=True)
+    assert benches[BENCH]["cell"] == "attenuator_l19"
+    assert "ditlay.measure.attenuator_bench attenuator_l19" in benches[BENCH]["command"]
+    assert "attenuator_l19" in extracted_with_resistance
+    assert {row["figure"] for row in ROWS.values()} == {f"{BENCH}.loss_db", f"{BENCH}.return_loss_db"}
+    assert all("corners" not in row and "samples" not in row and not row.get("stretch") for row in ROWS.values())
+
+
+def test_formula_rows_hold_the_bench_limits_around_the_design_point():
+    loss = float(design.read().attenuator_db)
+    row = ROWS["attenuator_l19_loss"]
+    print(f"design point {loss} dB; loss row {row['min']} to {row['max']} dB, "
+          f"return loss row from {ROWS['attenuator_l19_return_loss']['min']} dB", flush=True)
+    assert row["min"] == pytest.approx(loss - attenuator_bench.LOSS_TOLERANCE_DB)
+    assert row["max"] == pytest.approx(loss + attenuator_bench.LOSS_TOLERANCE_DB)
+    assert ROWS["attenuator_l19_return_loss"]["min"] == attenuator_bench.LEAST_RETURN_LOSS_DB
+
+
+def worst_cal_return_loss(pad_return_loss_db, block_pf):
+    """Least return loss in dB at Cal, over every phase of the pad's reflection, behind an ideal DC block."""
+    block = 1 / (2j * math.pi * attenuator_bench.FREQUENCY * block_pf * 1e-12)
+    size = 10 ** (-pad_return_loss_db / 20)
+    worst = 0.0
+    for step in range(3600):
+        reflection = size * cmath.exp(2j * math.pi * step / 3600)
+        impedance = block + 50 * (1 + reflection) / (1 - reflection)
+        worst = max(worst, abs((impedance - 50) / (impedance + 50)))
+    return -20 * math.log10(worst)
+
+
+def test_cal_path_return_loss_row_keeps_ten_db_at_cal():
+    block_pf = float(design.read().dc_block_pf)
+    least = ROWS["attenuator_l19_return_loss_cal_path"]["min"]
+    at_limit = worst_cal_return_loss(least, block_pf)
+    under = worst_cal_return_loss(least - 0.1, block_pf)
+    print(f"{block_pf} pF DC block: pad at {least} dB gives {at_limit:.3f} dB at Cal, "
+          f"at {least - 0.1:.1f} dB {under:.3f} dB", flush=True)
+    assert at_limit >= 10
+    assert under < 10
+
+
+def limit_cases():
+    """Each bound of each row, with a figure just inside and just past it."""
+    cases = []
+    for name, row in ROWS.items():
+        for bound, outward in (("min", -1), ("max", 1)):
+            if bound in row:
+                for past in (False, True):
+                    value = round(row[bound] + outward * (0.01 if past else -0.01), 2)
+                    cases.append(pytest.param(name, value, past, id=f"{name}-{bound}-{value}"))
+    return cases
+
+
+@pytest.mark.parametrize("port", ["in", "out"])
+@pytest.mark.parametrize("name, value, past", limit_cases())
+def test_figure_just_past_each_limit_fails_its_row(tmp_path, fake_ngspice, capsys, name, value, past, port):
+    row = ROWS[name]
+    if row["figure"] == f"{BENCH}.loss_db":
+        text = run_text(value, 40.0, 40.0)
+    elif port == "in":
+        text = run_text(19.0, value, 40.0)
+    else:
+        text = run_text(19.0, 40.0, value)
+    fake_ngspice(text)
+    assert run_command(tmp_path) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    holds = row_holds(row, figures)
+    print(f"{name} ({row.get('min', '')} to {row.get('max', '')}) with {row['figure']} = {value}, "
+          f"return loss at {port.upper()}: {'holds' if holds else 'fails'}", flush=True)
+    assert holds != past
