@@ -1,4 +1,4 @@
-"""Attenuator: pad values, refusals, netlist, layout and S-parameters"""
+"""Attenuator: pad values, refusals, netlist, layout, S-parameters, bench command and rows"""
 
 import cmath
 import math
@@ -498,3 +498,90 @@ def test_figure_just_past_each_limit_fails_its_row(tmp_path, fake_ngspice, capsy
     print(f"{name} ({row.get('min', '')} to {row.get('max', '')}) with {row['figure']} = {value}, "
           f"return loss at {port.upper()}: {'holds' if holds else 'fails'}", flush=True)
     assert holds != past
+
+
+# Hand check at tt
+
+# Agreement of a run with the pi-pad formula on the drawn values. One arm at
+# twice or half its value moves the loss by 1.9 dB or more, and the mismatched
+# port's reflection to 0.25 or more.
+HAND_LOSS_DB = 0.05
+HAND_REFLECTION = 0.005
+
+
+def drawn_ohms(array):
+    """Value in Ohm of an rppd array at the kit's typical sheet resistance, unit by unit."""
+    unit = devices.rppd_resistance(array.width, array.length)
+    return unit * array.units if array.connection == "series" else unit / array.units
+
+
+def hand_figures(shunt_in, series, shunt_out, impedance=50.0):
+    """Loss, and reflection at IN and at OUT, of a pi pad between two ports, from its ABCD matrix."""
+    a = 1 + series / shunt_out
+    b = series
+    c = 1 / shunt_in + 1 / shunt_out + series / (shunt_in * shunt_out)
+    d = 1 + series / shunt_in
+    total = a + b / impedance + c * impedance + d
+    return {"loss_db": 20 * math.log10(abs(total) / 2),
+            "reflection_in": abs((a + b / impedance - c * impedance - d) / total),
+            "reflection_out": abs((-a + b / impedance - c * impedance + d) / total)}
+
+
+def hand_faults(figures, hand):
+    """Where a run's figures leave the hand figures by more than the hand check's tolerance."""
+    found = []
+    if abs(figures["loss_db"] - hand["loss_db"]) > HAND_LOSS_DB:
+        found.append(f"loss {figures['loss_db']:.4f} dB against {hand['loss_db']:.4f} dB by hand")
+    for port in ("in", "out"):
+        reflection = 10 ** (-figures[f"return_loss_{port}_db"] / 20)
+        if abs(reflection - hand[f"reflection_{port}"]) > HAND_REFLECTION:
+            found.append(f"reflection at {port.upper()} {reflection:.4f} against {hand[f'reflection_{port}']:.4f}")
+    return found
+
+
+def test_hand_figures_of_the_formula_values():
+    shunt, series = attenuator.pad_values(19, 50)
+    hand = hand_figures(shunt, series, shunt)
+    print(f"formula values: {hand}", flush=True)
+    assert hand["loss_db"] == pytest.approx(19.0, abs=1e-9)
+    assert hand["reflection_in"] < 1e-9
+    assert hand["reflection_out"] < 1e-9
+
+
+def test_drawn_pad_at_tt_agrees_with_the_hand_figures(tmp_path, capsys):
+    params = AttenuatorParams(19)
+    shunt, series = drawn_ohms(params.shunt), drawn_ohms(params.series)
+    hand = hand_figures(shunt, series, shunt)
+    assert run_command(tmp_path) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"drawn arms {shunt:.3f}, {series:.3f} and {shunt:.3f} Ohm: run {figures}, hand {hand}", flush=True)
+    assert hand_faults(figures, hand) == []
+
+    # Each arm at twice or half its value, by hand, leaves the run's figures
+    for index, role in enumerate(("shunt_in", "series", "shunt_out")):
+        for factor in (2, 0.5):
+            arms = [shunt, series, shunt]
+            arms[index] *= factor
+            found = hand_faults(figures, hand_figures(*arms))
+            print(f"{role} x{factor} by hand: {found}", flush=True)
+            assert found
+
+
+def test_hand_check_tells_the_ports_apart(tmp_path, capsys):
+    # The output shunt at half its value, as a subcircuit of the pad's name
+    params = AttenuatorParams(19)
+    arms = faulted_arms(params, "shunt_out", 0.5)
+    netlist = pad_netlist(tmp_path / "netlist", params.name, arms)
+    ohms = [drawn_ohms(arms[role]) for role in ("shunt_in", "series", "shunt_out")]
+    hand = hand_figures(*ohms)
+    assert run_command(tmp_path, netlist=netlist) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"arms {[round(value, 3) for value in ohms]} Ohm: run {figures}, hand {hand}", flush=True)
+    assert hand_faults(figures, hand) == []
+
+    # The same pad by hand with its ports swapped, and the drawn pad by hand
+    swapped = hand_figures(*reversed(ohms))
+    drawn = hand_figures(drawn_ohms(params.shunt), drawn_ohms(params.series), drawn_ohms(params.shunt))
+    print(f"swapped: {hand_faults(figures, swapped)}; drawn: {hand_faults(figures, drawn)}", flush=True)
+    assert hand_faults(figures, swapped)
+    assert hand_faults(figures, drawn)
