@@ -112,6 +112,143 @@ build``: build/netlist/trcal_switch.spice, and build/wells/trcal_switch.spice
 with its sections alone in trcal_switch.hier.spice and trcal_switch.flat.spice.
 The table holds the 12 wells of the six arms.
 
+Cal attenuator
+--------------
+
+The Cal attenuator, attenuator_l19, is a pi pad of rppd arrays. A shunt arm
+joins each of IN and OUT to VSS, and the series arm joins IN to OUT. Each
+shunt arm is two units of 2 um by 0.7 um in parallel, 62.7 Ohm at the kit's
+typical sheet resistance. The series arm is one unit of 2 um by 1.43 um,
+219.8 Ohm. The pi-pad formula on these drawn values gives 18.98 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - IN
+     - from the Cal DC block
+   * - OUT
+     - to the Cal node
+   * - VSS
+     - shunt arms and substrate ring
+
+The bench ``python -m ditlay.measure.attenuator_bench attenuator_l19`` puts
+the pad between two 50 Ohm ports in an ngspice .sp run at 2.45 GHz. signoff
+runs it at every corner on the netlist extracted with wire resistance. It
+prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - loss_db
+     - −20 log10 \|S21\|, IN to OUT
+   * - return_loss_in_db
+     - −20 log10 \|S11\|, at IN
+   * - return_loss_out_db
+     - −20 log10 \|S22\|, at OUT
+   * - return_loss_db
+     - the lesser of the two return losses
+
+The bench exits with 1 and prints no figure when ngspice fails, when a figure
+is missing, garbled or not finite, or when the netlist or the corner header is
+missing.
+
+Four rows of signoff/primitives.toml hold these figures at tt, ss_hot and
+ff_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Source of the limit
+   * - attenuator_l19_loss
+     - loss_db
+     - 18.7 to 19.3 dB
+     - the design point's 19 dB within the bench's formula tolerance of 0.3 dB
+   * - attenuator_l19_loss_cal_path
+     - loss_db
+     - 16.8 to 20.0 dB
+     - the specification's Cal loss of 18 to 22 dB, less what the rest of the Cal path adds
+   * - attenuator_l19_return_loss
+     - return_loss_db
+     - at least 20 dB
+     - the bench's least return loss against the formula
+   * - attenuator_l19_return_loss_cal_path
+     - return_loss_db
+     - at least 13.4 dB
+     - the specification's 10 dB at Cal in Cal mode, behind the DC block
+
+Any arm at twice or half its value moves the loss by 1.9 dB or more, so the
+formula tolerance of 0.3 dB catches it. The Cal path rows are wider, and
+hold what the switch needs of the pad:
+
+* The DC block, the Cal series arm and the Rx node add 1.49 dB at tt,
+  1.93 dB at ss_hot and 1.21 dB at ff_cold to the pad's own loss. These are
+  the sp bench's Cal to Rx loss on the switch's schematic less the pad's loss
+  on its own schematic, from
+  ``signoff sim signoff/trcal_switch.toml sp --corner CORNER --schematic`` and
+  ``signoff sim signoff/primitives.toml attenuator_l19 --corner CORNER --schematic``
+  on commit e8ecf28. The pad may therefore lie from 18 − 1.21 to 22 − 1.93 dB,
+  16.79 to 20.07 dB, which the row rounds inward. The switch's corners
+  ss_cold and ff_hot are not corners of the library.
+* The 6 pF DC block is −j10.8 Ohm at 2.45 GHz, and alone gives 19.4 dB of
+  return loss at Cal. With the pad's reflection at its worst phase, Cal keeps
+  10 dB while the pad's return loss is at least 13.32 dB, for an ideal
+  capacitor.
+
+Figures in dB of the run
+``signoff run signoff/primitives.toml --only drc,lvs,pex,spec -j 2 -v`` on
+commit 964a056, on the netlist extracted with wire resistance, and of
+``signoff sim signoff/primitives.toml attenuator_l19 --corner CORNER --schematic``
+on the same commit, on the Hdl21 netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Loss, extracted
+     - 19.045
+     - 19.212
+     - 18.908
+   * - Return loss at IN, extracted
+     - 39.78
+     - 27.33
+     - 32.71
+   * - Return loss at OUT, extracted
+     - 39.78
+     - 27.33
+     - 32.71
+   * - Loss, schematic
+     - 18.983
+     - 19.159
+     - 18.839
+   * - Return loss at IN and at OUT, schematic
+     - 65.17
+     - 29.76
+     - 29.81
+
+Every row was met at every corner, and attenuator_l19 passed drc, lvs and
+pex in the same run, with 8.67 fF of wiring in 121 resistors.
+
+``tests/test_attenuator.py::test_drawn_pad_at_tt_agrees_with_the_hand_figures``
+runs the bench on the Hdl21 netlist at tt and compares its figures with the
+pi pad's ABCD matrix on the drawn values. On commit 964a056 it found
+18.9832 dB against 18.9832 dB by hand, and a reflection of 0.00055 at each
+port against 0.00049 by hand (65.2 dB against 66.1 dB). The test allows
+0.05 dB of loss and 0.005 of reflection. Each arm at twice or half its value
+by hand lies 1.9 dB or more from the run's loss. On the same commit,
+``test_hand_check_tells_the_ports_apart`` halved the OUT shunt arm and found
+21.90 dB, 50.1 dB at IN and 10.9 dB at OUT, as by hand, while the same pad by
+hand with its ports swapped lay 0.28 from the run's reflection at each port.
+
 Benches
 -------
 

@@ -147,7 +147,7 @@ This runs `python -m ditlay.ringcheck` on every arm, switch cell, ring cell, pai
 
 | Configuration | What it signs off |
 | --- | --- |
-| signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive and of the decoder, Ron and Coff of the switch cells and arms, the pairs' offset and the ladders' linearity, extracted with wire resistance, and the truth tables, levels and delays of the logic cells and the decoder |
+| signoff/primitives.toml | DRC, LVS and extraction of every size of every primitive and of the decoder, Ron and Coff of the switch cells and arms, the pairs' offset, the ladders' linearity and the Cal attenuator's loss and return loss, extracted with wire resistance, and the truth tables, levels and delays of the logic cells and the decoder |
 | signoff/trcal_switch.toml | the switch against the specification's rows at its five corners, with its sp and ac_check benches, a goal on wells_attached and four planted faults; while the switch has no layout, on its schematic |
 
 Both include the specification's locked limits, which `make lock` copies into signoff/. You never edit those copies.
@@ -175,5 +175,5 @@ Step times of the last green run of .ci/run, on a clean clone of commit 1f183ec 
 | --- | --- |
 | doc/primitives.rst | the switch cell's layout, its Ron and Coff after extraction at every corner, the layout variants that were tried, and the pairs' offset and the ladders' linearity |
 | doc/decoder.rst | the mode decoder: truth table, ports, loads and measured figures |
-| doc/trcal_switch.rst | the switch: ports, modes, design point, benches, results on the schematic at every corner and known limits |
+| doc/trcal_switch.rst | the switch: ports, modes, design point, the Cal attenuator's extracted figures, benches, results on the schematic at every corner and known limits |
 | doc/design_review.rst | each finding of the plan's design review, with the test or run that covers it |
