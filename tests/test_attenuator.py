@@ -1,11 +1,16 @@
-"""Attenuator: pad values, refusals, netlist, layout and S-parameters"""
+"""Attenuator: pad values, refusals, netlist, layout, S-parameters, bench command and rows"""
 
+import cmath
 import math
+import os
+import re
+import tomllib
 from decimal import Decimal
+from pathlib import Path
 
 import pytest
 
-from ditlay import build, checks, devices, spice, tech
+from ditlay import build, checks, design, devices, spice, tech
 from ditlay.blocks import attenuator
 from ditlay.blocks.attenuator import AttenuatorParams
 from ditlay.measure import attenuator_bench
@@ -15,6 +20,11 @@ from ditlay.primitives import resistor_array
 # series = 50 (K^2 - 1) / (2 K)
 HAND_SHUNT = 62.6382
 HAND_SERIES = 220.0077
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The attenuator's bench in signoff/primitives.toml
+BENCH = "attenuator_l19"
 
 
 def pad_netlist(folder, name, arms):
@@ -293,3 +303,285 @@ def test_swapped_arms_are_caught(tmp_path):
     print(f"swapped arms: loss {result['loss_db']:.2f} dB, return loss {result['return_loss_db']:.1f} dB, {found}",
           flush=True)
     assert len(found) == 2
+
+
+# Command
+
+
+def printed_figures(out):
+    """Every 'name = value' line that a command printed, as signoff reads them."""
+    return {match.group(1): float(match.group(2)) for match in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+
+
+def run_command(folder, netlist=None, header=None, cell="attenuator_l19"):
+    """The command on the pad's Hdl21 netlist at tt, or on what is given."""
+    if netlist is None:
+        params = AttenuatorParams(19)
+        netlist = build.write_netlist(attenuator.netlist(params), folder / "netlist" / f"{params.name}.spice")
+    if header is None:
+        header = spice.corner_header(folder)
+    return attenuator_bench.main([cell, "--header", str(header), "--netlist", str(netlist),
+                                  "--folder", str(folder / "run")])
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """A function that puts first on PATH an ngspice that prints a given text and exits with a given code."""
+    folder = tmp_path / "fake"
+    folder.mkdir()
+
+    def install(text, code=0):
+        output = folder / "output.txt"
+        output.write_text(text)
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat '{output}'\nexit {code}\n")
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    return install
+
+
+def test_command_prints_every_figure(tmp_path, fake_ngspice, capsys):
+    fake_ngspice(run_text(19.0, 45.0, 50.0))
+    code = run_command(tmp_path)
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"printed {figures}", flush=True)
+    assert code == 0
+    assert figures == {"loss_db": 19.0, "return_loss_in_db": 45.0, "return_loss_out_db": 50.0,
+                       "return_loss_db": 45.0}
+
+
+@pytest.mark.parametrize("first, second", [(21.0, 30.0), (30.0, 21.0)])
+def test_command_prints_the_lesser_return_loss_in_either_order(tmp_path, fake_ngspice, capsys, first, second):
+    fake_ngspice(run_text(19.0, first, second))
+    assert run_command(tmp_path) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"IN {first} dB, OUT {second} dB: return_loss_db {figures['return_loss_db']}", flush=True)
+    assert figures["return_loss_db"] == 21.0
+
+
+@pytest.mark.parametrize("text, code", [
+    (run_text(), 1),
+    ("", 0),
+    (run_text().replace("return_loss_in_db = 40.0\n", ""), 0),
+    (run_text(loss=math.nan), 0),
+    (run_text().replace("loss_db = 19.0", "loss_db = low"), 0),
+    (run_text().replace("loss_db = 19.0", "loss_db = 19.0 dB"), 0),
+], ids=["ngspice fails", "nothing printed", "missing figure", "nan", "no number", "unit after the number"])
+def test_failed_or_garbled_run_fails_the_command_and_prints_no_figure(tmp_path, fake_ngspice, capsys, text, code):
+    fake_ngspice(text, code)
+    result = run_command(tmp_path)
+    captured = capsys.readouterr()
+    print(f"exit {result}: {captured.err.strip()}", flush=True)
+    assert result == 1
+    assert "FAIL" in captured.err
+    assert printed_figures(captured.out) == {}
+
+
+@pytest.mark.parametrize("missing", ["netlist", "header"])
+def test_missing_file_fails_the_command(tmp_path, capsys, missing):
+    absent = tmp_path / f"absent_{missing}.spice"
+    result = run_command(tmp_path, **{missing: absent})
+    captured = capsys.readouterr()
+    print(f"no {missing}: exit {result}, {captured.err.strip()}", flush=True)
+    assert result == 1
+    assert printed_figures(captured.out) == {}
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_command_without_signoff_environment_stops(monkeypatch, missing):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "attenuator_l19.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "run")
+    monkeypatch.delenv(missing)
+    with pytest.raises(SystemExit) as stop:
+        attenuator_bench.main(["attenuator_l19"])
+    assert stop.value.code != 0
+
+
+def test_cell_that_the_build_does_not_write_fails_the_command(tmp_path, capsys):
+    assert run_command(tmp_path, cell="attenuator_l20") == 1
+    assert "not an attenuator" in capsys.readouterr().err
+
+
+# Rows of the attenuator
+
+
+def attenuator_rows():
+    """The [[spec]] rows of signoff/primitives.toml on the attenuator's bench, by name."""
+    with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    return {row["name"]: row for row in configuration["spec"] if row["figure"].startswith(f"{BENCH}.")}
+
+
+ROWS = attenuator_rows()
+
+
+def row_holds(row, figures):
+    """Whether a row's figure lies within its limits."""
+    value = figures[row["figure"].split(".", 1)[1]]
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def test_bench_and_rows_are_in_the_configuration():
+    with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    benches = {bench["name"]: bench for bench in configuration["bench"]}
+    extracted_with_resistance = {cell["name"] for cell in configuration["cell"] if cell.get("parasitics") == "rc"}
+    print(f"rows on {BENCH}: {sorted(ROWS)}", flush=True)
+    assert benches[BENCH]["cell"] == "attenuator_l19"
+    assert "ditlay.measure.attenuator_bench attenuator_l19" in benches[BENCH]["command"]
+    assert "attenuator_l19" in extracted_with_resistance
+    assert {row["figure"] for row in ROWS.values()} == {f"{BENCH}.loss_db", f"{BENCH}.return_loss_db"}
+    assert all("corners" not in row and "samples" not in row and not row.get("stretch") for row in ROWS.values())
+
+
+def test_formula_rows_hold_the_bench_limits_around_the_design_point():
+    loss = float(design.read().attenuator_db)
+    row = ROWS["attenuator_l19_loss"]
+    print(f"design point {loss} dB; loss row {row['min']} to {row['max']} dB, "
+          f"return loss row from {ROWS['attenuator_l19_return_loss']['min']} dB", flush=True)
+    assert row["min"] == pytest.approx(loss - attenuator_bench.LOSS_TOLERANCE_DB)
+    assert row["max"] == pytest.approx(loss + attenuator_bench.LOSS_TOLERANCE_DB)
+    assert ROWS["attenuator_l19_return_loss"]["min"] == attenuator_bench.LEAST_RETURN_LOSS_DB
+
+
+def worst_cal_return_loss(pad_return_loss_db, block_pf):
+    """Least return loss in dB at Cal, over every phase of the pad's reflection, behind an ideal DC block."""
+    block = 1 / (2j * math.pi * attenuator_bench.FREQUENCY * block_pf * 1e-12)
+    size = 10 ** (-pad_return_loss_db / 20)
+    worst = 0.0
+    for step in range(3600):
+        reflection = size * cmath.exp(2j * math.pi * step / 3600)
+        impedance = block + 50 * (1 + reflection) / (1 - reflection)
+        worst = max(worst, abs((impedance - 50) / (impedance + 50)))
+    return -20 * math.log10(worst)
+
+
+def test_cal_path_return_loss_row_keeps_ten_db_at_cal():
+    block_pf = float(design.read().dc_block_pf)
+    least = ROWS["attenuator_l19_return_loss_cal_path"]["min"]
+    at_limit = worst_cal_return_loss(least, block_pf)
+    under = worst_cal_return_loss(least - 0.1, block_pf)
+    print(f"{block_pf} pF DC block: pad at {least} dB gives {at_limit:.3f} dB at Cal, "
+          f"at {least - 0.1:.1f} dB {under:.3f} dB", flush=True)
+    assert at_limit >= 10
+    assert under < 10
+
+
+def limit_cases():
+    """Each bound of each row, with a figure just inside and just past it."""
+    cases = []
+    for name, row in ROWS.items():
+        for bound, outward in (("min", -1), ("max", 1)):
+            if bound in row:
+                for past in (False, True):
+                    value = round(row[bound] + outward * (0.01 if past else -0.01), 2)
+                    cases.append(pytest.param(name, value, past, id=f"{name}-{bound}-{value}"))
+    return cases
+
+
+@pytest.mark.parametrize("port", ["in", "out"])
+@pytest.mark.parametrize("name, value, past", limit_cases())
+def test_figure_just_past_each_limit_fails_its_row(tmp_path, fake_ngspice, capsys, name, value, past, port):
+    row = ROWS[name]
+    if row["figure"] == f"{BENCH}.loss_db":
+        text = run_text(value, 40.0, 40.0)
+    elif port == "in":
+        text = run_text(19.0, value, 40.0)
+    else:
+        text = run_text(19.0, 40.0, value)
+    fake_ngspice(text)
+    assert run_command(tmp_path) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    holds = row_holds(row, figures)
+    print(f"{name} ({row.get('min', '')} to {row.get('max', '')}) with {row['figure']} = {value}, "
+          f"return loss at {port.upper()}: {'holds' if holds else 'fails'}", flush=True)
+    assert holds != past
+
+
+# Hand check at tt
+
+# Agreement of a run with the pi-pad formula on the drawn values. One arm at
+# twice or half its value moves the loss by 1.9 dB or more, and the mismatched
+# port's reflection to 0.25 or more.
+HAND_LOSS_DB = 0.05
+HAND_REFLECTION = 0.005
+
+
+def drawn_ohms(array):
+    """Value in Ohm of an rppd array at the kit's typical sheet resistance, unit by unit."""
+    unit = devices.rppd_resistance(array.width, array.length)
+    return unit * array.units if array.connection == "series" else unit / array.units
+
+
+def hand_figures(shunt_in, series, shunt_out, impedance=50.0):
+    """Loss, and reflection at IN and at OUT, of a pi pad between two ports, from its ABCD matrix."""
+    a = 1 + series / shunt_out
+    b = series
+    c = 1 / shunt_in + 1 / shunt_out + series / (shunt_in * shunt_out)
+    d = 1 + series / shunt_in
+    total = a + b / impedance + c * impedance + d
+    return {"loss_db": 20 * math.log10(abs(total) / 2),
+            "reflection_in": abs((a + b / impedance - c * impedance - d) / total),
+            "reflection_out": abs((-a + b / impedance - c * impedance + d) / total)}
+
+
+def hand_faults(figures, hand):
+    """Where a run's figures leave the hand figures by more than the hand check's tolerance."""
+    found = []
+    if abs(figures["loss_db"] - hand["loss_db"]) > HAND_LOSS_DB:
+        found.append(f"loss {figures['loss_db']:.4f} dB against {hand['loss_db']:.4f} dB by hand")
+    for port in ("in", "out"):
+        reflection = 10 ** (-figures[f"return_loss_{port}_db"] / 20)
+        if abs(reflection - hand[f"reflection_{port}"]) > HAND_REFLECTION:
+            found.append(f"reflection at {port.upper()} {reflection:.4f} against {hand[f'reflection_{port}']:.4f}")
+    return found
+
+
+def test_hand_figures_of_the_formula_values():
+    shunt, series = attenuator.pad_values(19, 50)
+    hand = hand_figures(shunt, series, shunt)
+    print(f"formula values: {hand}", flush=True)
+    assert hand["loss_db"] == pytest.approx(19.0, abs=1e-9)
+    assert hand["reflection_in"] < 1e-9
+    assert hand["reflection_out"] < 1e-9
+
+
+def test_drawn_pad_at_tt_agrees_with_the_hand_figures(tmp_path, capsys):
+    params = AttenuatorParams(19)
+    shunt, series = drawn_ohms(params.shunt), drawn_ohms(params.series)
+    hand = hand_figures(shunt, series, shunt)
+    assert run_command(tmp_path) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"drawn arms {shunt:.3f}, {series:.3f} and {shunt:.3f} Ohm: run {figures}, hand {hand}", flush=True)
+    assert hand_faults(figures, hand) == []
+
+    # Each arm at twice or half its value, by hand, leaves the run's figures
+    for index, role in enumerate(("shunt_in", "series", "shunt_out")):
+        for factor in (2, 0.5):
+            arms = [shunt, series, shunt]
+            arms[index] *= factor
+            found = hand_faults(figures, hand_figures(*arms))
+            print(f"{role} x{factor} by hand: {found}", flush=True)
+            assert found
+
+
+def test_hand_check_tells_the_ports_apart(tmp_path, capsys):
+    # The output shunt at half its value, as a subcircuit of the pad's name
+    params = AttenuatorParams(19)
+    arms = faulted_arms(params, "shunt_out", 0.5)
+    netlist = pad_netlist(tmp_path / "netlist", params.name, arms)
+    ohms = [drawn_ohms(arms[role]) for role in ("shunt_in", "series", "shunt_out")]
+    hand = hand_figures(*ohms)
+    assert run_command(tmp_path, netlist=netlist) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"arms {[round(value, 3) for value in ohms]} Ohm: run {figures}, hand {hand}", flush=True)
+    assert hand_faults(figures, hand) == []
+
+    # The same pad by hand with its ports swapped, and the drawn pad by hand
+    swapped = hand_figures(*reversed(ohms))
+    drawn = hand_figures(drawn_ohms(params.shunt), drawn_ohms(params.series), drawn_ohms(params.shunt))
+    print(f"swapped: {hand_faults(figures, swapped)}; drawn: {hand_faults(figures, drawn)}", flush=True)
+    assert hand_faults(figures, swapped)
+    assert hand_faults(figures, drawn)
