@@ -280,6 +280,58 @@ def test_units_sit_at_the_least_pitch_of_the_spacing_rules():
         assert pitch == pytest.approx(salblock + float(rules.rule("Sal_b")), abs=1e-9)
 
 
+# Port landings
+
+# Arrays whose port landing is wider than the unit's head metal: the parallel
+# array that a review drew, and both ends of series and parallel arrays at the
+# kit's least rppd width
+LANDING_CASES = [
+    ResistorArrayParams(width="0.7", length="1.57", units=13, connection="parallel"),
+    ResistorArrayParams(width="0.5", length="1.57", units=2, connection="parallel"),
+    ResistorArrayParams(width="0.5", length=10, units=2, connection="series"),
+    ResistorArrayParams(width="0.5", length=10, units=3, connection="series"),
+]
+
+
+def _port_boxes(canvas, layer):
+    """Pin box of each labelled port of the top cell on one metal, in dbu."""
+    top = canvas.top
+    pins = [shape.box for shape in top.shapes(canvas.index(f"{layer}.pin")).each() if shape.is_box()]
+    boxes = {}
+    for shape in top.shapes(canvas.index(f"{layer}.pin")).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            boxes[shape.text.string] = next(box for box in pins if box.contains(db.Point(point.x, point.y)))
+    return boxes
+
+
+@pytest.mark.parametrize("params", LANDING_CASES, ids=lambda params: params.name)
+def test_port_landing_is_joined_to_its_head_across_its_width(params):
+    canvas = resistor_array.layout(params)
+    metal = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal1"))).merged()
+    rules = canvas.kit
+    landings = _port_boxes(canvas, "Metal2")
+    gap = round(resistor_array.LANDING_GAP / 1e-3)
+
+    # The band between each landing and its head must be Metal1 all across
+    for port in ("A", "B"):
+        landing = landings[port]
+        above = db.Box(landing.left, landing.top, landing.right, landing.top + gap)
+        below = db.Box(landing.left, landing.bottom - gap, landing.right, landing.bottom)
+        bands = [band for band in (above, below) if not (db.Region(band) & metal).is_empty()]
+        uncovered = [db.Region(band) - metal for band in bands]
+        print(f"{params.name} {port}: landing {landing}, bands {bands}, "
+              f"uncovered {[str(region) for region in uncovered]}")
+        assert len(bands) == 1
+        assert uncovered[0].is_empty()
+
+    # No notch or gap on Metal1 under the kit's least space
+    least = round(float(rules.rule("M1_b")) / 1e-3)
+    faults = metal.space_check(least)
+    print(f"{params.name}: {faults.count()} Metal1 spaces under {least} nm: {[str(edge) for edge in faults.each()][:4]}")
+    assert faults.is_empty()
+
+
 # Extraction
 
 

@@ -174,7 +174,12 @@ def layout(params):
             landing = (centre - LANDING / 2, pad[1] - LANDING_GAP - LANDING, centre + LANDING / 2, pad[1] - LANDING_GAP)
         else:
             landing = (centre - LANDING / 2, pad[3] + LANDING_GAP, centre + LANDING / 2, pad[3] + LANDING_GAP + LANDING)
-        canvas.box("Metal1", pad[0], min(pad[1], landing[1]), pad[2], max(pad[3], landing[3]))
+
+        # Head metal out to the landing. Draw it as wide as the wider of the
+        # two, because on a unit narrower than the landing head-wide metal
+        # leaves a notch under the Metal1 space (rule M1.b).
+        canvas.box("Metal1", min(pad[0], landing[0]), min(pad[1], landing[1]),
+                   max(pad[2], landing[2]), max(pad[3], landing[3]))
         canvas.via_stack("Metal1", "Metal2", *landing)
         canvas.port("Metal2", port, *landing)
         landings[port] = landing
