@@ -176,8 +176,11 @@ def test_width_that_is_no_number_is_refused():
 def test_names_carry_size_and_form():
     names = [params.name for params in resistor_array.SIZES]
     print(f"sizes: {names}")
-    assert names == ["resistor_array_s2_w2_l1", "resistor_array_p4_w2_l2", "resistor_array_s8_w0p5_l10"]
+    assert names == ["resistor_array_s2_w2_l1", "resistor_array_p4_w2_l2", "resistor_array_s8_w0p5_l10",
+                     "resistor_array_p4_w0p5_l2"]
     assert len({params.units for params in resistor_array.SIZES}) == 3
+    assert min(params.width for params in resistor_array.SIZES if params.connection == "parallel") \
+        == tech.kit().rule("Rppd_a")
     assert {params.connection for params in resistor_array.SIZES} == {"series", "parallel"}
 
 

@@ -97,13 +97,16 @@ class ResistorArrayParams:
         return f"resistor_array_{form}{self.units}_w{size_name(self.width)}_l{size_name(self.length)}"
 
 
-# The three sizes that the build writes: an attenuator series arm of about
-# 330 Ohm, an attenuator shunt arm of about 74 Ohm and a bias bleed of about
-# 42 kOhm, at the kit's typical sheet resistance
+# The sizes that the build writes: an attenuator series arm of about 330 Ohm,
+# an attenuator shunt arm of about 74 Ohm and a bias bleed of about 42 kOhm,
+# at the kit's typical sheet resistance. The fourth is the parallel form at the
+# kit's least rppd width, whose port landings are wider than the unit's heads,
+# so that sign-off judges the narrowest drawing on every run.
 SIZES = (
     ResistorArrayParams(width=2, length=1, units=2, connection="series"),
     ResistorArrayParams(width=2, length=2, units=4, connection="parallel"),
     ResistorArrayParams(width="0.5", length=10, units=8, connection="series"),
+    ResistorArrayParams(width="0.5", length=2, units=4, connection="parallel"),
 )
 
 

@@ -28,7 +28,7 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | Substrate ring | ditlay/primitives/guard_ring.py | substrate_ring_20x10, substrate_ring_100x50, substrate_ring_110x110 | VSS |
 | N-well ring | ditlay/primitives/guard_ring.py | nwell_ring_10x6, nwell_ring_40x10, nwell_ring_80x20 | NW |
 | DC block | ditlay/primitives/dc_block.py | dc_block_c2p, dc_block_c6p, dc_block_c15p | A, B |
-| rppd array | ditlay/primitives/resistor_array.py | resistor_array_s2_w2_l1, resistor_array_p4_w2_l2, resistor_array_s8_w0p5_l10 | A, B, VSS |
+| rppd array | ditlay/primitives/resistor_array.py | resistor_array_s2_w2_l1, resistor_array_p4_w2_l2, resistor_array_s8_w0p5_l10, resistor_array_p4_w0p5_l2 | A, B, VSS |
 | Common-centroid pair | ditlay/primitives/pair.py | pair_nmos_w4_f1_l0p45, pair_nmos_w8_f2_l1, pair_nmos_w32_f4_l1, pair_pmos_w4_f1_l0p4, pair_pmos_w8_f2_l1, pair_pmos_w32_f4_l1 | DA, DB, GA, GB, S, VSS, and VDD on pmos |
 | rppd ladder segment | ditlay/primitives/ladder.py | ladder_n4_w1_l4, ladder_n8_w1_l4, ladder_n16_w1_l4 | T0 to TN, VSS |
 | 3.3 V logic | ditlay/primitives/logic.py | logic_inv_x1, _x2, _x4, logic_nand2_x1, _x2, _x4, logic_nor2_x1, _x2, _x4 | A, B (nand2 and nor2), Y, VDD, VSS |
@@ -59,6 +59,8 @@ An arm stacks N switch cells in series from A to Z inside one substrate ring on 
 A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with A on the top plates (TopMetal1) and B on the bottom plates (Metal5). You give the capacitance in pF. A value over one plate's limit (the kit's 8 pF for one cmim, or 5625 um² by rule MIM.g) is split into more plates.
 
 An rppd array joins straight rppd units of one width and length in series or in parallel from A to B. Each unit's substrate terminal and one substrate tap are on VSS. The cell name gives the form and unit count (s2, p4), then the unit width and length in um (w0p5 is 0.5 um). Magic names the inner nodes of a series array from their coordinates, so a bench cannot probe them by their schematic names on the extracted netlist.
+
+Each port lands on Metal2 through a 0.7 um square beyond a unit's head, and the head metal reaches out to it as wide as the wider of the two. A unit under 0.74 um wide has heads narrower than the landing. The build writes resistor_array_p4_w0p5_l2 at the kit's least rppd width of 0.5 um, so that every sign-off run judges a parallel array of such units.
 
 A common-centroid pair holds two matched sg13_hv_nmos or sg13_hv_pmos devices A and B, each of a multiple of 4 unit fingers, in two rows. The lower row runs ABBA ABBA and the upper row is the lower one turned by 180 degrees with A and B exchanged, so the centroids coincide and A's wiring is B's turned round. A dummy unit ends each row with its gate, drain and source on the bulk rail. Its name gives the flavour, each device's total width, the finger width and the length, as in pair_nmos_w32_f4_l1. An nmos pair sits in a substrate ring on VSS. A pmos pair sits in an n-well whose tap ring is its bulk on VDD, inside a substrate ring on VSS.
 
