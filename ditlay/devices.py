@@ -60,14 +60,16 @@ def rppd_length(resistance, width):
     body = resistance - 2 * head
     length = body * (float(width) + widening) / sheet
 
-    # Round up to 10 nm, the PCell's length grid
-    length = Decimal(math.ceil(length * 100 - 1e-9)) / 100
+    # Compare the length before rounding, because rounding up would draw a
+    # value just under the least at the least length, up to 1 % high
     least = rppd_minimum_length()
-    if length < least:
-        raise ValueError(f"{resistance:g} Ohm needs a {max(length, Decimal(0))} um body on a {width} um rppd, "
+    if length * 100 < float(least) * 100 - 1e-9:
+        raise ValueError(f"{resistance:g} Ohm needs a {max(length, 0.0):.3f} um body on a {width} um rppd, "
                          f"under the kit's rppd minimum length of {least} um "
                          f"(at least {rppd_resistance(width, least):.1f} Ohm at this width)")
-    return length
+
+    # Round up to 10 nm, the PCell's length grid
+    return Decimal(math.ceil(length * 100 - 1e-9)) / 100
 
 
 def rppd_resistance(width, length):

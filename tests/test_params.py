@@ -105,6 +105,24 @@ def test_resistor_at_the_minimum_length_is_taken(width):
     assert params.resistor_lengths()["rg"] == devices.rppd_minimum_length()
 
 
+@pytest.mark.parametrize("ohms", [390, 393])
+def test_value_that_rounds_up_to_the_minimum_length_is_refused(ohms):
+    least = devices.rppd_resistance("0.5", devices.rppd_minimum_length())
+    print(f"{ohms} Ohm on a 0.5 um rppd, under the least {least:.2f} Ohm", flush=True)
+    with pytest.raises(ValueError, match="under the kit's rppd minimum length"):
+        devices.rppd_length(ohms, "0.5")
+    with pytest.raises(ValueError, match="Rg: .* under the kit's rppd minimum length"):
+        switch_cell.SwitchCellParams(5, 8, rg=ohms)
+
+
+def test_least_value_of_the_readme_is_taken():
+    length = devices.rppd_length(394, "0.5")
+    drawn = devices.rppd_resistance("0.5", length)
+    print(f"394 Ohm on a 0.5 um rppd takes {length} um, {drawn:.2f} Ohm", flush=True)
+    assert length >= devices.rppd_minimum_length()
+    assert switch_cell.SwitchCellParams(5, 8, rg=394).resistor_lengths()["rg"] == length
+
+
 def test_rppd_resistance_inverts_rppd_length():
     for ohms in (400.0, 12e3, 50e3):
         length = devices.rppd_length(ohms, "0.5")
