@@ -56,6 +56,12 @@ def test_arm_of_fewer_than_one_cell_is_refused(cells):
         arm.ArmParams(cells)
 
 
+@pytest.mark.parametrize("cells", [True, False, 2.0, "2"])
+def test_arm_of_no_whole_number_of_cells_is_refused(cells):
+    with pytest.raises(ValueError, match="whole number of cells"):
+        arm.ArmParams(cells)
+
+
 def test_arm_of_one_cell_is_taken():
     assert arm.ArmParams(1).name == "arm_n1_w200_f5"
 

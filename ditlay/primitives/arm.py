@@ -42,7 +42,9 @@ class ArmParams:
     cell: switch_cell.SwitchCellParams = field(default_factory=lambda: switch_cell.SwitchCellParams(5, 40))
 
     def __post_init__(self):
-        if not isinstance(self.cells, int) or self.cells < 1:
+        if isinstance(self.cells, bool) or not isinstance(self.cells, int):
+            raise ValueError(f"an arm needs a whole number of cells, not {self.cells!r}")
+        if self.cells < 1:
             raise ValueError(f"an arm needs at least one cell, not {self.cells}")
 
     @property
