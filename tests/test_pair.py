@@ -92,6 +92,12 @@ def test_size_off_the_grid_or_no_number_is_refused(value):
         pair.PairParams("nmos", value, 1, 4)
 
 
+@pytest.mark.parametrize("flavour", ["nmos", "pmos"])
+def test_length_off_the_10nm_grid_is_refused(flavour):
+    with pytest.raises(ValueError, match="length 0.455 um is not on the 10 nm grid"):
+        pair.PairParams(flavour, 1, "0.455", 4)
+
+
 def test_unknown_flavour_is_refused():
     with pytest.raises(ValueError, match="flavour"):
         pair.PairParams("npn", 1, 1, 4)

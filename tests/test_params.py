@@ -18,6 +18,18 @@ def test_finger_width_on_the_grid_is_taken():
     assert params.width == params.finger_width * 8
 
 
+@pytest.mark.parametrize("field, value", [("length", "0.455"), ("resistor_width", "0.505")])
+def test_length_or_resistor_width_off_the_10nm_grid_is_refused(field, value):
+    with pytest.raises(ValueError, match=f"{value} um is not on the 10 nm grid"):
+        switch_cell.SwitchCellParams(finger_width=5, fingers=8, **{field: value})
+
+
+@pytest.mark.parametrize("field, value", [("length", "0.46"), ("resistor_width", "0.51")])
+def test_length_or_resistor_width_on_the_grid_is_taken(field, value):
+    params = switch_cell.SwitchCellParams(finger_width=5, fingers=8, **{field: value})
+    assert getattr(params, field) == Decimal(value)
+
+
 def test_finger_width_under_the_kit_minimum_is_refused():
     with pytest.raises(ValueError, match="outside the kit"):
         switch_cell.SwitchCellParams(finger_width="0.29", fingers=8)

@@ -102,8 +102,10 @@ class SwitchCellParams:
             raise ValueError(f"a switch cell needs at least one finger, not {self.fingers}")
         if self.group_fingers < 1:
             raise ValueError(f"group_fingers must be at least 1, not {self.group_fingers}")
-        if (self.finger_width * 100) % 1 != 0:
-            raise ValueError(f"finger width {self.finger_width} um is not on the 10 nm grid")
+        for name, value in (("finger width", self.finger_width), ("length", self.length),
+                            ("rppd width", self.resistor_width)):
+            if (value * 100) % 1 != 0:
+                raise ValueError(f"{name} {value} um is not on the 10 nm grid")
         least = rules.rule("nmosHV_minW")
         most = rules.rule("nmosHV_maxW")
         if not least <= self.finger_width <= most:
