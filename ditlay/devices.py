@@ -83,6 +83,16 @@ def rppd_minimum_length():
     return kit().rule("rppd_minL")
 
 
+def rppd_maximum_length():
+    """The kit's greatest rppd body length in um."""
+    return kit().length("rppd_maxL")
+
+
+def rppd_maximum_width():
+    """The kit's greatest rppd width in um."""
+    return kit().length("rppd_maxW")
+
+
 def _rppd_figures(width):
     """Sheet resistance in Ohm, head resistance in Ohm and width gain in um of an rppd of a width in um."""
     rules = kit().rules

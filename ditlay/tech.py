@@ -72,6 +72,13 @@ class Kit:
         except InvalidOperation:
             raise KitError(f"kit value {name} = {text!r} is not a number") from None
 
+    def length(self, name):
+        """One kit length in um, as a Decimal; a bare 0.42 and '10u' are in um, '1m' is 1000 um."""
+        text = str(self.rules[name]).strip()
+        if text[-1:] not in SI_PREFIXES:
+            return self.rule(name)
+        return Decimal(f"{(self.quantity(name) / Decimal('1e-6')).normalize():f}")
+
     @functools.cached_property
     def layers(self):
         """GDS layer and datatype of every named layer, as {'Activ.drawing': (1, 0)}."""

@@ -63,6 +63,15 @@ def test_quantity_reads_si_prefixes():
     assert kit.quantity("Rppd_a") == tech.Decimal("0.5")
 
 
+def test_length_reads_um_with_or_without_a_prefix():
+    kit = tech.Kit()
+    for name in ("rppd_maxL", "nmosHV_maxL", "TV1_a"):
+        print(f"{name} = {kit.rules[name]!r} is {kit.length(name)} um")
+    assert kit.length("rppd_maxL") == kit.quantity("rppd_maxL") * 10 ** 6
+    assert kit.length("nmosHV_maxL") == kit.rule("nmosHV_maxL")
+    assert kit.length("TV1_a") == kit.rule("TV1_a")
+
+
 def test_garbled_quantity_is_refused():
     kit = tech.Kit()
     kit.rules["garbled_value"] = "1.5q"

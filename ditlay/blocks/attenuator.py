@@ -13,7 +13,6 @@ import klayout.db as db
 from .. import devices
 from ..layout import Canvas, size_name, um
 from ..primitives import guard_ring, resistor_array
-from ..tech import kit
 
 PORTS = ("IN", "OUT", "VSS")
 
@@ -102,7 +101,7 @@ class AttenuatorParams:
             length = unit_length(unit)
         except ValueError as error:
             raise ValueError(f"{where}, and {error}") from None
-        longest = (kit().quantity("rppd_maxL") / Decimal("1e-6")).normalize()
+        longest = devices.rppd_maximum_length()
         if length > longest:
             raise ValueError(f"{where}, whose {unit:.1f} Ohm unit needs a {length} um body on a {WIDTH} um rppd, "
                              f"over the kit's rppd maximum length of {longest:f} um")
