@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ditlay import build, checks, ringcheck
+from ditlay import build, checks, ringcheck, tech
 from ditlay.primitives import pair
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,6 +96,22 @@ def test_size_off_the_grid_or_no_number_is_refused(value):
 def test_length_off_the_10nm_grid_is_refused(flavour):
     with pytest.raises(ValueError, match="length 0.455 um is not on the 10 nm grid"):
         pair.PairParams(flavour, 1, "0.455", 4)
+
+
+@pytest.mark.parametrize("flavour", ["nmos", "pmos"])
+@pytest.mark.parametrize("offset", ["-0.01", "0"])
+def test_length_up_to_the_kit_maximum_is_taken(flavour, offset):
+    length = tech.kit().rule(f"{pair.FLAVOURS[flavour]}_maxL") + Decimal(offset)
+    print(f"{flavour} pair of length {length} um", flush=True)
+    assert pair.PairParams(flavour, 1, length, 4).length == length
+
+
+@pytest.mark.parametrize("flavour", ["nmos", "pmos"])
+def test_length_over_the_kit_maximum_is_refused(flavour):
+    longest = tech.kit().rule(f"{pair.FLAVOURS[flavour]}_maxL")
+    over = longest + Decimal("0.01")
+    with pytest.raises(ValueError, match=f"length {over} um is over the kit's {longest} um"):
+        pair.PairParams(flavour, 1, over, 4)
 
 
 def test_unknown_flavour_is_refused():

@@ -4,7 +4,7 @@ from decimal import Decimal
 
 import pytest
 
-from ditlay import devices
+from ditlay import devices, tech
 from ditlay.primitives import arm, resistor_array, switch_cell
 
 
@@ -152,6 +152,68 @@ def test_rppd_resistance_inverts_rppd_length():
 def test_resistor_array_unit_under_the_minimum_length_is_refused():
     with pytest.raises(ValueError, match="rppd minimum"):
         resistor_array.ResistorArrayParams(width=2, length="0.49", units=2)
+
+
+# Upper limits of the kit
+
+STEP = Decimal("0.01")
+
+
+def _longest_rppd():
+    """The kit's longest rppd body in um."""
+    return tech.kit().quantity("rppd_maxL") / Decimal("1e-6")
+
+
+@pytest.mark.parametrize("offset", [-STEP, 0])
+def test_switch_cell_length_up_to_the_kit_maximum_is_taken(offset):
+    length = tech.kit().rule("nmosHV_maxL") + offset
+    print(f"switch cell of length {length} um", flush=True)
+    assert switch_cell.SwitchCellParams(5, 8, length=length).length == length
+
+
+def test_switch_cell_length_over_the_kit_maximum_is_refused():
+    longest = tech.kit().rule("nmosHV_maxL")
+    with pytest.raises(ValueError, match=f"length {longest + STEP} um is over the kit's {longest} um"):
+        switch_cell.SwitchCellParams(5, 8, length=longest + STEP)
+
+
+@pytest.mark.parametrize("resistor", ["rg", "rb", "rnw"])
+@pytest.mark.parametrize("offset", [-STEP, 0])
+def test_switch_cell_resistor_up_to_the_kit_maximum_length_is_taken(resistor, offset):
+    body = _longest_rppd() + offset
+    ohms = devices.rppd_resistance("0.5", body)
+    params = switch_cell.SwitchCellParams(5, 8, **{resistor: ohms})
+    print(f"{resistor} of {ohms:.1f} Ohm takes {params.resistor_lengths()[resistor]} um", flush=True)
+    assert params.resistor_lengths()[resistor] == body
+
+
+@pytest.mark.parametrize("resistor, label", [("rg", "Rg"), ("rb", "Rb"), ("rnw", "Rnw")])
+def test_switch_cell_resistor_over_the_kit_maximum_length_is_refused(resistor, label):
+    ohms = devices.rppd_resistance("0.5", _longest_rppd() + STEP)
+    print(f"{resistor} of {ohms:.1f} Ohm on a 0.5 um rppd", flush=True)
+    with pytest.raises(ValueError, match=f"{label}: .* over the kit's rppd maximum length"):
+        switch_cell.SwitchCellParams(5, 8, **{resistor: ohms})
+
+
+def test_switch_cell_gate_resistor_of_3_megohm_is_refused():
+    with pytest.raises(ValueError, match="Rg: .* over the kit's rppd maximum length"):
+        switch_cell.SwitchCellParams(5, 8, rg=3e6)
+
+
+@pytest.mark.parametrize("offset", [-STEP, 0])
+def test_switch_cell_rppd_width_up_to_the_kit_maximum_is_taken(offset):
+    width = tech.kit().quantity("rppd_maxW") / Decimal("1e-6") + offset
+    ohms = devices.rppd_resistance(width, 100)
+    params = switch_cell.SwitchCellParams(5, 8, resistor_width=width, rg=ohms, rb=ohms, rnw=ohms)
+    print(f"rppd width {width} um, {ohms:.2f} Ohm each, {params.resistor_lengths()}", flush=True)
+    assert params.resistor_width == width
+
+
+def test_switch_cell_rppd_width_over_the_kit_maximum_is_refused():
+    width = tech.kit().quantity("rppd_maxW") / Decimal("1e-6") + STEP
+    ohms = devices.rppd_resistance(width, 100)
+    with pytest.raises(ValueError, match=f"rppd width {width} um is over the kit's"):
+        switch_cell.SwitchCellParams(5, 8, resistor_width=width, rg=ohms, rb=ohms, rnw=ohms)
 
 
 # Cell names

@@ -100,6 +100,8 @@ class PairParams:
             raise ValueError(f"finger width {self.finger_width} um is outside the kit's {least} to {most} um")
         if self.length < rules.rule(f"{device}_minL"):
             raise ValueError(f"length {self.length} um is under the kit's {rules.rule(f'{device}_minL')} um")
+        if self.length > rules.rule(f"{device}_maxL"):
+            raise ValueError(f"length {self.length} um is over the kit's {rules.rule(f'{device}_maxL')} um")
 
     @property
     def width(self):

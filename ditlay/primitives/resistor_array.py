@@ -87,9 +87,15 @@ class ResistorArrayParams:
         least_width = rules.rule("Rppd_a")
         if self.width < least_width:
             raise ValueError(f"unit width {self.width} um is under the kit's rppd minimum of {least_width} um")
+        if self.width > devices.rppd_maximum_width():
+            raise ValueError(f"unit width {self.width} um is over the kit's rppd maximum of "
+                             f"{devices.rppd_maximum_width()} um")
         least_length = rules.rule("rppd_minL")
         if self.length < least_length:
             raise ValueError(f"unit length {self.length} um is under the kit's rppd minimum of {least_length} um")
+        if self.length > devices.rppd_maximum_length():
+            raise ValueError(f"unit length {self.length} um is over the kit's rppd maximum of "
+                             f"{devices.rppd_maximum_length()} um")
 
     @property
     def name(self):

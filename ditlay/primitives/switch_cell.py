@@ -112,13 +112,25 @@ class SwitchCellParams:
             raise ValueError(f"finger width {self.finger_width} um is outside the kit's {least} to {most} um")
         if self.length < rules.rule("nmosHV_minL"):
             raise ValueError(f"length {self.length} um is under the kit's {rules.rule('nmosHV_minL')} um")
+        if self.length > rules.rule("nmosHV_maxL"):
+            raise ValueError(f"length {self.length} um is over the kit's {rules.rule('nmosHV_maxL')} um")
         if self.resistor_width < rules.rule("Rppd_a"):
             raise ValueError(f"rppd width {self.resistor_width} um is under the kit's {rules.rule('Rppd_a')} um")
+        if self.resistor_width > devices.rppd_maximum_width():
+            raise ValueError(f"rppd width {self.resistor_width} um is over the kit's {devices.rppd_maximum_width()} um")
+
+        # Resistor bodies within the kit's rppd lengths
+        longest = devices.rppd_maximum_length()
         for name, value in (("Rg", self.rg), ("Rb", self.rb), ("Rnw", self.rnw)):
             try:
-                devices.rppd_length(value, self.resistor_width)
+                length = devices.rppd_length(value, self.resistor_width)
             except ValueError as error:
                 raise ValueError(f"{name}: {error}") from None
+            if length > longest:
+                most = devices.rppd_resistance(self.resistor_width, longest)
+                raise ValueError(f"{name}: {value:g} Ohm needs a {length} um body on a {self.resistor_width} um rppd, "
+                                 f"over the kit's rppd maximum length of {longest} um "
+                                 f"(at most {most:.0f} Ohm at this width)")
 
     @property
     def width(self):
