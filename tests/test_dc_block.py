@@ -72,9 +72,9 @@ def test_plate_area_limit_at_and_just_past_75_um():
 
 
 def test_least_plate_at_and_just_under_the_kit_minimum():
-    taken = dc_block.DcBlockParams("0.0022")
-    print(f"0.0022 pF: {taken.count} plate of {taken.side} um")
-    assert taken.count == 1
+    # 0.0022 pF fits the kit's least plate, but its one via column is refused (TM1.a)
+    with pytest.raises(ValueError, match="TM1.a"):
+        dc_block.DcBlockParams("0.0022")
     with pytest.raises(ValueError, match="under the kit's"):
         dc_block.DcBlockParams("0.002")
 
@@ -185,11 +185,42 @@ def test_layout_draws_each_plate_within_the_area_rule(tmp_path, params):
     assert checks.port_faults(spice, gds, params.name) == []
 
 
-def test_plate_of_one_via_column_is_refused_by_the_layout():
-    params = dc_block.DcBlockParams("0.0089")
-    print(f"{params.name}: plate of {params.side} um")
-    with pytest.raises(ValueError, match="TM1.a"):
-        dc_block.layout(params)
+def _unchecked(capacitance):
+    """DC block parameters that skip their own checks, to reach the layout's."""
+    params = object.__new__(dc_block.DcBlockParams)
+    object.__setattr__(params, "capacitance", Decimal(capacitance))
+    object.__setattr__(params, "plates", None)
+    return params
+
+
+def test_plate_of_one_via_column_is_refused_by_the_layout_as_by_the_params():
+    with pytest.raises(ValueError, match="TM1.a") as refused:
+        dc_block.DcBlockParams("0.0089")
+    with pytest.raises(ValueError, match="TM1.a") as drawn:
+        dc_block.layout(_unchecked("0.0089"))
+    print(f"params: {refused.value}\nlayout: {drawn.value}")
+    assert str(refused.value) == str(drawn.value)
+
+
+# One plate ends a little above the kit's least plate (MIM.f) and a little
+# under the first plate of two via columns
+@pytest.mark.parametrize("capacitance, side", [("0.00217", "1.15"), ("0.00902", "2.39")])
+def test_plate_of_one_via_column_is_refused(capacitance, side):
+    rules = _rules()
+    print(f"{capacitance} pF: plate of {rules.side(Decimal(capacitance))} um")
+    assert rules.side(Decimal(capacitance)) == Decimal(side)
+    with pytest.raises(ValueError, match=f"TopMetal1 .* um wide on a {side} um plate, under the kit's .* \\(TM1.a\\)"):
+        dc_block.DcBlockParams(capacitance)
+
+
+def test_plate_just_under_the_one_column_range_is_refused_by_its_area():
+    with pytest.raises(ValueError, match="MIM.f"):
+        dc_block.DcBlockParams("0.00216")
+
+
+def test_given_plates_of_one_via_column_are_refused():
+    with pytest.raises(ValueError, match=r"dc_block_c0p01_x2: .* \(TM1.a\)"):
+        dc_block.DcBlockParams("0.01", plates=2)
 
 
 def test_plate_of_two_via_columns_is_drawn():

@@ -20,6 +20,7 @@ port B a Metal5 tab below the bottom-left plate.
 | B | bottom | Metal5 |
 """
 
+import functools
 import math
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation, ROUND_FLOOR
@@ -115,6 +116,28 @@ class MimRules:
         return plates
 
 
+@functools.lru_cache(maxsize=None)
+def top_metal_width(side):
+    """Width in um of the TopMetal1 that the kit's cmim PCell draws on a square plate of a side in um.
+
+    The PCell sizes its TopMetal1 by the via columns that fit the plate, at
+    a via space of its own that is not among the kit's rules, so draw it
+    once instead of predicting it.
+    """
+    canvas = Canvas("cmim_top_metal")
+    plate = canvas.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
+    return min(box.width() for box in canvas.shapes_of(plate, "TopMetal1")) * 1e-3
+
+
+def top_metal_fault(name, side, width):
+    """Why a plate's TopMetal1 of a width in um breaks rule TM1.a, or None when it does not."""
+    least = kit().rule("TM1_a")
+    if width >= float(least):
+        return None
+    return (f"{name}: the kit's cmim PCell draws TopMetal1 {width:.2f} um wide "
+            f"on a {side} um plate, under the kit's {least} um (TM1.a)")
+
+
 def _capacitance(value):
     """A capacitance in pF as a positive finite Decimal, or a clear error."""
     if isinstance(value, bool) or value is None:
@@ -143,6 +166,11 @@ class DcBlockParams:
             if isinstance(self.plates, bool) or not isinstance(self.plates, int) or self.plates < 1:
                 raise ValueError(f"plates must be a whole number of at least 1, not {self.plates!r}")
         MimRules.from_kit().count(self.capacitance, self.plates)
+
+        # The PCell's TopMetal1 on a plate of one via column
+        fault = top_metal_fault(self.name, self.side, top_metal_width(self.side))
+        if fault:
+            raise ValueError(fault)
 
     @property
     def count(self):
@@ -210,10 +238,9 @@ def layout(params):
     inset = top.left * 1e-3
 
     # The kit's cmim PCell draws TopMetal1 under rule TM1.a on plates of one via column, so refuse them
-    least = canvas.kit.rule("TM1_a")
-    if top.width() * 1e-3 < float(least):
-        raise ValueError(f"{params.name}: the kit's cmim PCell draws TopMetal1 {top.width() * 1e-3:.2f} um wide "
-                         f"on a {params.side} um plate, under the kit's {least} um (TM1.a)")
+    fault = top_metal_fault(params.name, params.side, top.width() * 1e-3)
+    if fault:
+        raise ValueError(fault)
 
     # Neighbours joined on Metal5 and TopMetal1
     taken = set(places)

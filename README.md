@@ -56,7 +56,7 @@ For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in g
 
 An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. Its name is arm_nN followed by its cell's name without switch_cell, as in arm_n2_w200_f5. Each cell's drain bus joins the source bus of the cell above in Metal4 bars of at most 10 um, because the kit asks for slits in wider metal.
 
-A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with A on the top plates (TopMetal1) and B on the bottom plates (Metal5). You give the capacitance in pF. A value over one plate's limit (the kit's 8 pF for one cmim, or 5625 um² by rule MIM.g) is split into more plates.
+A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with A on the top plates (TopMetal1) and B on the bottom plates (Metal5). You give the capacitance in pF. A value over one plate's limit (the kit's 8 pF for one cmim, or 5625 um² by rule MIM.g) is split into more plates. A plate side from 1.15 to 2.39 um, about 0.0022 to 0.0090 pF on one plate, is refused. The kit's cmim PCell puts one via column on such a plate and draws its TopMetal1 1.26 um wide, under the 1.64 um of rule TM1.a. The parameters draw the PCell once to find this, and give the layout's own message.
 
 An rppd array joins straight rppd units of one width and length in series or in parallel from A to B. Each unit's substrate terminal and one substrate tap are on VSS. The cell name gives the form and unit count (s2, p4), then the unit width and length in um (w0p5 is 0.5 um). Magic names the inner nodes of a series array from their coordinates, so a bench cannot probe them by their schematic names on the extracted netlist.
 
