@@ -41,7 +41,7 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default. Over the fingers the source and drain stripes are the device's own Metal1 only. Each stripe reaches its 9 um bus on Metal2 to Metal4 through vias at the finger's end, so that little wiring capacitance lies between D and S. doc/primitives.rst describes the drawing and its measured Ron and Coff.
 
-The generator draws every finger width from the kit's least 0.30 um up, on the 10 nm grid. Besides the three sizes of the design, the build writes switch cells at that least width with 1, 3 and 21 fingers (one group, and two groups), so that every sign-off run judges the narrowest drawing.
+The generator draws every finger width from the kit's least 0.30 um up, on the 10 nm grid. The gate length runs from the kit's least 0.45 um to its greatest 10 um, and the gate length and the rppd width lie on the 10 nm grid too. Besides the three sizes of the design, the build writes switch cells at that least width with 1, 3 and 21 fingers (one group, and two groups), so that every sign-off run judges the narrowest drawing.
 
 A switch cell's name gives its total gate width and its finger width in um, as in switch_cell_w200_f5. Every other parameter that differs from its default follows with its tag, so that two cells of different parameters never share a name:
 
@@ -52,19 +52,19 @@ A switch cell's name gives its total gate width and its finger width in um, as i
 | rg, rb, rnw | resistor value in Ohm | 12000, 12000, 50000 |
 | rw | rppd width in um | 0.5 |
 
-For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in groups of 33 and an Rg of 2.2 kOhm. A resistor whose rppd body would be shorter than the kit's least rppd length (rppd_minL, 0.5 um) is refused, because the kit's PCell draws no shorter body. The least value at typical sheet resistance, from ditlay.devices.rppd_resistance, is 394 Ohm at a width of 0.5 um and 100 Ohm at 2 um. The three resistors lie in rows below the well, 2 um apart at any rppd width. Each row starts further right where its outer head would come within a via pad and the metal space of a head below, because that head's port line drops across the rows below on Metal2.
+For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in groups of 33 and an Rg of 2.2 kOhm. A resistor whose rppd body would be shorter than the kit's least rppd length (rppd_minL, 0.5 um) is refused, because the kit's PCell draws no shorter body. The least value at typical sheet resistance, from ditlay.devices.rppd_resistance, is 394 Ohm at a width of 0.5 um and 100 Ohm at 2 um. A resistor whose body would be longer than the kit's greatest rppd length (rppd_maxL, 1000 um) is refused too, which holds it to at most 508 kOhm at 0.5 um and 129 kOhm at 2 um. The three resistors lie in rows below the well, 2 um apart at any rppd width. Each row starts further right where its outer head would come within a via pad and the metal space of a head below, because that head's port line drops across the rows below on Metal2.
 
 An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. Its name is arm_nN followed by its cell's name without switch_cell, as in arm_n2_w200_f5. Each cell's drain bus joins the source bus of the cell above in Metal4 bars of at most 10 um, because the kit asks for slits in wider metal.
 
 A DC block is a cap_cmim capacitor of equal square MIM plates in parallel, with A on the top plates (TopMetal1) and B on the bottom plates (Metal5). You give the capacitance in pF. A value over one plate's limit (the kit's 8 pF for one cmim, or 5625 um² by rule MIM.g) is split into more plates. A plate side from 1.15 to 2.39 um, about 0.0022 to 0.0090 pF on one plate, is refused. The kit's cmim PCell puts one via column on such a plate and draws its TopMetal1 1.26 um wide, under the 1.64 um of rule TM1.a. The parameters draw the PCell once to find this, and give the layout's own message.
 
-An rppd array joins straight rppd units of one width and length in series or in parallel from A to B. Each unit's substrate terminal and one substrate tap are on VSS. The cell name gives the form and unit count (s2, p4), then the unit width and length in um (w0p5 is 0.5 um). Magic names the inner nodes of a series array from their coordinates, so a bench cannot probe them by their schematic names on the extracted netlist.
+An rppd array joins straight rppd units of one width and length in series or in parallel from A to B. Each unit's substrate terminal and one substrate tap are on VSS. The cell name gives the form and unit count (s2, p4), then the unit width and length in um (w0p5 is 0.5 um). Both lie on the 10 nm grid, from the kit's least rppd size of 0.5 um to its greatest of 1000 um. Magic names the inner nodes of a series array from their coordinates, so a bench cannot probe them by their schematic names on the extracted netlist.
 
 Each port lands on Metal2 through a 0.7 um square beyond a unit's head, and the head metal reaches out to it as wide as the wider of the two. A unit under 0.74 um wide has heads narrower than the landing. The build writes resistor_array_p4_w0p5_l2 at the kit's least rppd width of 0.5 um, so that every sign-off run judges a parallel array of such units.
 
-A common-centroid pair holds two matched sg13_hv_nmos or sg13_hv_pmos devices A and B, each of a multiple of 4 unit fingers, in two rows. The lower row runs ABBA ABBA and the upper row is the lower one turned by 180 degrees with A and B exchanged, so the centroids coincide and A's wiring is B's turned round. A dummy unit ends each row with its gate, drain and source on the bulk rail. Its name gives the flavour, each device's total width, the finger width and the length, as in pair_nmos_w32_f4_l1. An nmos pair sits in a substrate ring on VSS. A pmos pair sits in an n-well whose tap ring is its bulk on VDD, inside a substrate ring on VSS.
+A common-centroid pair holds two matched sg13_hv_nmos or sg13_hv_pmos devices A and B, each of a multiple of 4 unit fingers, in two rows. The lower row runs ABBA ABBA and the upper row is the lower one turned by 180 degrees with A and B exchanged, so the centroids coincide and A's wiring is B's turned round. A dummy unit ends each row with its gate, drain and source on the bulk rail. Its name gives the flavour, each device's total width, the finger width and the length, as in pair_nmos_w32_f4_l1. The length runs from the kit's least of each flavour (0.45 um for nmos, 0.40 um for pmos) to its greatest of 10 um, on the 10 nm grid. An nmos pair sits in a substrate ring on VSS. A pmos pair sits in an n-well whose tap ring is its bulk on VDD, inside a substrate ring on VSS.
 
-An rppd ladder segment joins N equal rppd units in series from T0 to TN, with every joint brought out as a tap. A dummy unit on VSS ends the row on each side, and a substrate ring on VSS encloses it. Its name gives N and the unit's width and length, as in ladder_n16_w1_l4.
+An rppd ladder segment joins N equal rppd units in series from T0 to TN, with every joint brought out as a tap. A dummy unit on VSS ends the row on each side, and a substrate ring on VSS encloses it. Its name gives N and the unit's width and length, as in ladder_n16_w1_l4. The unit takes the rppd array's limits.
 
 The logic cells are static 3.3 V gates of sg13_hv_nmos and sg13_hv_pmos at the kit's least length of each, on one row height of 8.5 um, with the VDD rail on Metal1 along the top and VSS along the bottom. The pmos sit in an n-well tapped to VDD and the nmos beside substrate taps on VSS, under thick oxide. Inputs and output are ports on Metal2. Cells abut side by side in a row. Fingers are 1 um for nmos and 2 um for pmos, and d is the drive:
 
