@@ -202,8 +202,8 @@ def test_plate_of_one_via_column_is_refused_by_the_layout_as_by_the_params():
     assert str(refused.value) == str(drawn.value)
 
 
-# One plate ends a little above the kit's least plate (MIM.f) and a little
-# under the first plate of two via columns
+# Both ends of the one-column plates: just over the kit's least plate area
+# (MIM.f) and just under a plate of two via columns
 @pytest.mark.parametrize("capacitance, side", [("0.00217", "1.15"), ("0.00902", "2.39")])
 def test_plate_of_one_via_column_is_refused(capacitance, side):
     rules = _rules()

@@ -316,9 +316,9 @@ def test_units_sit_at_the_least_pitch_of_the_spacing_rules():
 
 # Port landings
 
-# Arrays whose port landing is wider than the unit's head metal: the parallel
-# array that a review drew, and both ends of series and parallel arrays at the
-# kit's least rppd width
+# Arrays whose port landing is wider than the unit's head metal: 13 parallel
+# units of 0.7 um, which broke rule M1.b twice with head-wide metal, and both
+# ends of series and parallel arrays at the kit's least rppd width
 LANDING_CASES = [
     ResistorArrayParams(width="0.7", length="1.57", units=13, connection="parallel"),
     ResistorArrayParams(width="0.5", length="1.57", units=2, connection="parallel"),
@@ -362,7 +362,8 @@ def test_port_landing_is_joined_to_its_head_across_its_width(params):
     # No notch or gap on Metal1 under the kit's least space
     least = round(float(rules.rule("M1_b")) / 1e-3)
     faults = metal.space_check(least)
-    print(f"{params.name}: {faults.count()} Metal1 spaces under {least} nm: {[str(edge) for edge in faults.each()][:4]}")
+    shown = [str(pair) for pair in faults.each()][:4]
+    print(f"{params.name}: {faults.count()} Metal1 spaces under {least} nm: {shown}")
     assert faults.is_empty()
 
 
