@@ -4,7 +4,7 @@ from decimal import Decimal
 
 import pytest
 
-from ditlay import devices
+from ditlay import devices, tech
 from ditlay.primitives import arm, resistor_array, switch_cell
 
 
@@ -16,6 +16,18 @@ def test_finger_width_off_the_10nm_grid_is_refused():
 def test_finger_width_on_the_grid_is_taken():
     params = switch_cell.SwitchCellParams(finger_width="5.01", fingers=8)
     assert params.width == params.finger_width * 8
+
+
+@pytest.mark.parametrize("field, value", [("length", "0.455"), ("resistor_width", "0.505")])
+def test_length_or_resistor_width_off_the_10nm_grid_is_refused(field, value):
+    with pytest.raises(ValueError, match=f"{value} um is not on the 10 nm grid"):
+        switch_cell.SwitchCellParams(finger_width=5, fingers=8, **{field: value})
+
+
+@pytest.mark.parametrize("field, value", [("length", "0.46"), ("resistor_width", "0.51")])
+def test_length_or_resistor_width_on_the_grid_is_taken(field, value):
+    params = switch_cell.SwitchCellParams(finger_width=5, fingers=8, **{field: value})
+    assert getattr(params, field) == Decimal(value)
 
 
 def test_finger_width_under_the_kit_minimum_is_refused():
@@ -53,6 +65,12 @@ def test_length_under_the_kit_minimum_is_refused():
 @pytest.mark.parametrize("cells", [0, -1])
 def test_arm_of_fewer_than_one_cell_is_refused(cells):
     with pytest.raises(ValueError, match="at least one cell"):
+        arm.ArmParams(cells)
+
+
+@pytest.mark.parametrize("cells", [True, False, 2.0, "2"])
+def test_arm_of_no_whole_number_of_cells_is_refused(cells):
+    with pytest.raises(ValueError, match="whole number of cells"):
         arm.ArmParams(cells)
 
 
@@ -105,6 +123,24 @@ def test_resistor_at_the_minimum_length_is_taken(width):
     assert params.resistor_lengths()["rg"] == devices.rppd_minimum_length()
 
 
+@pytest.mark.parametrize("ohms", [390, 393])
+def test_value_that_rounds_up_to_the_minimum_length_is_refused(ohms):
+    least = devices.rppd_resistance("0.5", devices.rppd_minimum_length())
+    print(f"{ohms} Ohm on a 0.5 um rppd, under the least {least:.2f} Ohm", flush=True)
+    with pytest.raises(ValueError, match="under the kit's rppd minimum length"):
+        devices.rppd_length(ohms, "0.5")
+    with pytest.raises(ValueError, match="Rg: .* under the kit's rppd minimum length"):
+        switch_cell.SwitchCellParams(5, 8, rg=ohms)
+
+
+def test_least_value_of_the_readme_is_taken():
+    length = devices.rppd_length(394, "0.5")
+    drawn = devices.rppd_resistance("0.5", length)
+    print(f"394 Ohm on a 0.5 um rppd takes {length} um, {drawn:.2f} Ohm", flush=True)
+    assert length >= devices.rppd_minimum_length()
+    assert switch_cell.SwitchCellParams(5, 8, rg=394).resistor_lengths()["rg"] == length
+
+
 def test_rppd_resistance_inverts_rppd_length():
     for ohms in (400.0, 12e3, 50e3):
         length = devices.rppd_length(ohms, "0.5")
@@ -116,6 +152,68 @@ def test_rppd_resistance_inverts_rppd_length():
 def test_resistor_array_unit_under_the_minimum_length_is_refused():
     with pytest.raises(ValueError, match="rppd minimum"):
         resistor_array.ResistorArrayParams(width=2, length="0.49", units=2)
+
+
+# Upper limits of the kit
+
+STEP = Decimal("0.01")
+
+
+def _longest_rppd():
+    """The kit's longest rppd body in um."""
+    return tech.kit().quantity("rppd_maxL") / Decimal("1e-6")
+
+
+@pytest.mark.parametrize("offset", [-STEP, 0])
+def test_switch_cell_length_up_to_the_kit_maximum_is_taken(offset):
+    length = tech.kit().rule("nmosHV_maxL") + offset
+    print(f"switch cell of length {length} um", flush=True)
+    assert switch_cell.SwitchCellParams(5, 8, length=length).length == length
+
+
+def test_switch_cell_length_over_the_kit_maximum_is_refused():
+    longest = tech.kit().rule("nmosHV_maxL")
+    with pytest.raises(ValueError, match=f"length {longest + STEP} um is over the kit's {longest} um"):
+        switch_cell.SwitchCellParams(5, 8, length=longest + STEP)
+
+
+@pytest.mark.parametrize("resistor", ["rg", "rb", "rnw"])
+@pytest.mark.parametrize("offset", [-STEP, 0])
+def test_switch_cell_resistor_up_to_the_kit_maximum_length_is_taken(resistor, offset):
+    body = _longest_rppd() + offset
+    ohms = devices.rppd_resistance("0.5", body)
+    params = switch_cell.SwitchCellParams(5, 8, **{resistor: ohms})
+    print(f"{resistor} of {ohms:.1f} Ohm takes {params.resistor_lengths()[resistor]} um", flush=True)
+    assert params.resistor_lengths()[resistor] == body
+
+
+@pytest.mark.parametrize("resistor, label", [("rg", "Rg"), ("rb", "Rb"), ("rnw", "Rnw")])
+def test_switch_cell_resistor_over_the_kit_maximum_length_is_refused(resistor, label):
+    ohms = devices.rppd_resistance("0.5", _longest_rppd() + STEP)
+    print(f"{resistor} of {ohms:.1f} Ohm on a 0.5 um rppd", flush=True)
+    with pytest.raises(ValueError, match=f"{label}: .* over the kit's rppd maximum length"):
+        switch_cell.SwitchCellParams(5, 8, **{resistor: ohms})
+
+
+def test_switch_cell_gate_resistor_of_3_megohm_is_refused():
+    with pytest.raises(ValueError, match="Rg: .* over the kit's rppd maximum length"):
+        switch_cell.SwitchCellParams(5, 8, rg=3e6)
+
+
+@pytest.mark.parametrize("offset", [-STEP, 0])
+def test_switch_cell_rppd_width_up_to_the_kit_maximum_is_taken(offset):
+    width = tech.kit().quantity("rppd_maxW") / Decimal("1e-6") + offset
+    ohms = devices.rppd_resistance(width, 100)
+    params = switch_cell.SwitchCellParams(5, 8, resistor_width=width, rg=ohms, rb=ohms, rnw=ohms)
+    print(f"rppd width {width} um, {ohms:.2f} Ohm each, {params.resistor_lengths()}", flush=True)
+    assert params.resistor_width == width
+
+
+def test_switch_cell_rppd_width_over_the_kit_maximum_is_refused():
+    width = tech.kit().quantity("rppd_maxW") / Decimal("1e-6") + STEP
+    ohms = devices.rppd_resistance(width, 100)
+    with pytest.raises(ValueError, match=f"rppd width {width} um is over the kit's"):
+        switch_cell.SwitchCellParams(5, 8, resistor_width=width, rg=ohms, rb=ohms, rnw=ohms)
 
 
 # Cell names

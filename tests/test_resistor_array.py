@@ -168,6 +168,37 @@ def test_length_at_the_kit_minimum_is_taken():
     ResistorArrayParams(width="0.5", length=tech.kit().rule("rppd_minL"), units=2)
 
 
+def _longest(name):
+    """A kit rppd limit in um."""
+    return tech.kit().quantity(name) / Decimal("1e-6")
+
+
+@pytest.mark.parametrize("offset", ["-0.01", "0"])
+def test_length_up_to_the_kit_maximum_is_taken(offset):
+    width, length = Decimal("0.5"), _longest("rppd_maxL") + Decimal(offset)
+    print(f"unit length {length} um", flush=True)
+    assert ResistorArrayParams(width=width, length=length, units=2).length == length
+
+
+def test_length_over_the_kit_maximum_is_refused():
+    width, length = Decimal("0.5"), _longest("rppd_maxL") + Decimal("0.01")
+    with pytest.raises(ValueError, match=f"length {length} um is over the kit's rppd maximum"):
+        ResistorArrayParams(width=width, length=length, units=2)
+
+
+@pytest.mark.parametrize("offset", ["-0.01", "0"])
+def test_width_up_to_the_kit_maximum_is_taken(offset):
+    width, length = _longest("rppd_maxW") + Decimal(offset), Decimal(10)
+    print(f"unit width {width} um", flush=True)
+    assert ResistorArrayParams(width=width, length=length, units=2).width == width
+
+
+def test_width_over_the_kit_maximum_is_refused():
+    width, length = _longest("rppd_maxW") + Decimal("0.01"), Decimal(10)
+    with pytest.raises(ValueError, match=f"width {width} um is over the kit's rppd maximum"):
+        ResistorArrayParams(width=width, length=length, units=2)
+
+
 def test_width_that_is_no_number_is_refused():
     with pytest.raises(ValueError, match="not a number"):
         ResistorArrayParams(width="wide", length=10, units=2)
@@ -176,8 +207,11 @@ def test_width_that_is_no_number_is_refused():
 def test_names_carry_size_and_form():
     names = [params.name for params in resistor_array.SIZES]
     print(f"sizes: {names}")
-    assert names == ["resistor_array_s2_w2_l1", "resistor_array_p4_w2_l2", "resistor_array_s8_w0p5_l10"]
+    assert names == ["resistor_array_s2_w2_l1", "resistor_array_p4_w2_l2", "resistor_array_s8_w0p5_l10",
+                     "resistor_array_p4_w0p5_l2"]
     assert len({params.units for params in resistor_array.SIZES}) == 3
+    assert min(params.width for params in resistor_array.SIZES if params.connection == "parallel") \
+        == tech.kit().rule("Rppd_a")
     assert {params.connection for params in resistor_array.SIZES} == {"series", "parallel"}
 
 
@@ -278,6 +312,59 @@ def test_units_sit_at_the_least_pitch_of_the_spacing_rules():
         pitch = resistor_array.unit_pitch(canvas, unit)
         print(f"w = {width} um: SalBlock {salblock} um wide, pitch {pitch} um")
         assert pitch == pytest.approx(salblock + float(rules.rule("Sal_b")), abs=1e-9)
+
+
+# Port landings
+
+# Arrays whose port landing is wider than the unit's head metal: 13 parallel
+# units of 0.7 um, which broke rule M1.b twice with head-wide metal, and both
+# ends of series and parallel arrays at the kit's least rppd width
+LANDING_CASES = [
+    ResistorArrayParams(width="0.7", length="1.57", units=13, connection="parallel"),
+    ResistorArrayParams(width="0.5", length="1.57", units=2, connection="parallel"),
+    ResistorArrayParams(width="0.5", length=10, units=2, connection="series"),
+    ResistorArrayParams(width="0.5", length=10, units=3, connection="series"),
+]
+
+
+def _port_boxes(canvas, layer):
+    """Pin box of each labelled port of the top cell on one metal, in dbu."""
+    top = canvas.top
+    pins = [shape.box for shape in top.shapes(canvas.index(f"{layer}.pin")).each() if shape.is_box()]
+    boxes = {}
+    for shape in top.shapes(canvas.index(f"{layer}.pin")).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            boxes[shape.text.string] = next(box for box in pins if box.contains(db.Point(point.x, point.y)))
+    return boxes
+
+
+@pytest.mark.parametrize("params", LANDING_CASES, ids=lambda params: params.name)
+def test_port_landing_is_joined_to_its_head_across_its_width(params):
+    canvas = resistor_array.layout(params)
+    metal = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal1"))).merged()
+    rules = canvas.kit
+    landings = _port_boxes(canvas, "Metal2")
+    gap = round(resistor_array.LANDING_GAP / 1e-3)
+
+    # The band between each landing and its head must be Metal1 all across
+    for port in ("A", "B"):
+        landing = landings[port]
+        above = db.Box(landing.left, landing.top, landing.right, landing.top + gap)
+        below = db.Box(landing.left, landing.bottom - gap, landing.right, landing.bottom)
+        bands = [band for band in (above, below) if not (db.Region(band) & metal).is_empty()]
+        uncovered = [db.Region(band) - metal for band in bands]
+        print(f"{params.name} {port}: landing {landing}, bands {bands}, "
+              f"uncovered {[str(region) for region in uncovered]}")
+        assert len(bands) == 1
+        assert uncovered[0].is_empty()
+
+    # No notch or gap on Metal1 under the kit's least space
+    least = round(float(rules.rule("M1_b")) / 1e-3)
+    faults = metal.space_check(least)
+    shown = [str(pair) for pair in faults.each()][:4]
+    print(f"{params.name}: {faults.count()} Metal1 spaces under {least} nm: {shown}")
+    assert faults.is_empty()
 
 
 # Extraction

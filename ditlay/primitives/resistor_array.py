@@ -87,9 +87,15 @@ class ResistorArrayParams:
         least_width = rules.rule("Rppd_a")
         if self.width < least_width:
             raise ValueError(f"unit width {self.width} um is under the kit's rppd minimum of {least_width} um")
+        if self.width > devices.rppd_maximum_width():
+            raise ValueError(f"unit width {self.width} um is over the kit's rppd maximum of "
+                             f"{devices.rppd_maximum_width()} um")
         least_length = rules.rule("rppd_minL")
         if self.length < least_length:
             raise ValueError(f"unit length {self.length} um is under the kit's rppd minimum of {least_length} um")
+        if self.length > devices.rppd_maximum_length():
+            raise ValueError(f"unit length {self.length} um is over the kit's rppd maximum of "
+                             f"{devices.rppd_maximum_length()} um")
 
     @property
     def name(self):
@@ -97,13 +103,16 @@ class ResistorArrayParams:
         return f"resistor_array_{form}{self.units}_w{size_name(self.width)}_l{size_name(self.length)}"
 
 
-# The three sizes that the build writes: an attenuator series arm of about
-# 330 Ohm, an attenuator shunt arm of about 74 Ohm and a bias bleed of about
-# 42 kOhm, at the kit's typical sheet resistance
+# The sizes that the build writes: an attenuator series arm of about 330 Ohm,
+# an attenuator shunt arm of about 74 Ohm and a bias bleed of about 42 kOhm,
+# at the kit's typical sheet resistance. The fourth is the parallel form at the
+# kit's least rppd width, whose port landings are wider than the unit's heads,
+# so that sign-off judges the narrowest drawing on every run.
 SIZES = (
     ResistorArrayParams(width=2, length=1, units=2, connection="series"),
     ResistorArrayParams(width=2, length=2, units=4, connection="parallel"),
     ResistorArrayParams(width="0.5", length=10, units=8, connection="series"),
+    ResistorArrayParams(width="0.5", length=2, units=4, connection="parallel"),
 )
 
 
@@ -174,7 +183,12 @@ def layout(params):
             landing = (centre - LANDING / 2, pad[1] - LANDING_GAP - LANDING, centre + LANDING / 2, pad[1] - LANDING_GAP)
         else:
             landing = (centre - LANDING / 2, pad[3] + LANDING_GAP, centre + LANDING / 2, pad[3] + LANDING_GAP + LANDING)
-        canvas.box("Metal1", pad[0], min(pad[1], landing[1]), pad[2], max(pad[3], landing[3]))
+
+        # Head metal out to the landing. Draw it as wide as the wider of the
+        # two, because on a unit narrower than the landing head-wide metal
+        # leaves a notch under the Metal1 space (rule M1.b).
+        canvas.box("Metal1", min(pad[0], landing[0]), min(pad[1], landing[1]),
+                   max(pad[2], landing[2]), max(pad[3], landing[3]))
         canvas.via_stack("Metal1", "Metal2", *landing)
         canvas.port("Metal2", port, *landing)
         landings[port] = landing
