@@ -57,6 +57,26 @@ def test_no_fingers_is_refused():
         switch_cell.SwitchCellParams(finger_width=5, fingers=0)
 
 
+@pytest.mark.parametrize("field, value", [("fingers", True), ("fingers", 8.0), ("group_fingers", True),
+                                          ("group_fingers", "20")])
+def test_finger_count_that_is_no_whole_number_is_refused(field, value):
+    with pytest.raises(ValueError, match=f"{field} must be a whole number"):
+        switch_cell.SwitchCellParams(finger_width=5, **{"fingers": 8, field: value})
+
+
+def test_group_up_to_the_kit_maximum_fingers_is_taken():
+    most = int(tech.kit().rule("nmosHV_maxNG"))
+    params = switch_cell.SwitchCellParams(finger_width="0.3", fingers=most + 1, group_fingers=most)
+    print(f"groups of {params.name}: {params.groups}")
+    assert max(params.groups) <= most
+
+
+def test_group_over_the_kit_maximum_fingers_is_refused():
+    most = int(tech.kit().rule("nmosHV_maxNG"))
+    with pytest.raises(ValueError, match=f"over the kit's {most} fingers"):
+        switch_cell.SwitchCellParams(finger_width="0.3", fingers=most + 1, group_fingers=most + 1)
+
+
 def test_length_under_the_kit_minimum_is_refused():
     with pytest.raises(ValueError, match="length"):
         switch_cell.SwitchCellParams(finger_width=5, fingers=8, length="0.44")

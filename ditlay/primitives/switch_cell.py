@@ -98,10 +98,20 @@ class SwitchCellParams:
     def check(self):
         """Refuse sizes that the kit or the generator cannot draw."""
         rules = kit()
+        for name in ("fingers", "group_fingers"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise ValueError(f"{name} must be a whole number, not {value!r}")
         if self.fingers < 1:
             raise ValueError(f"a switch cell needs at least one finger, not {self.fingers}")
         if self.group_fingers < 1:
             raise ValueError(f"group_fingers must be at least 1, not {self.group_fingers}")
+
+        # Each group is one kit PCell, which holds at most nmosHV_maxNG fingers
+        most_fingers = rules.rule("nmosHV_maxNG")
+        if self.group_fingers > most_fingers:
+            raise ValueError(f"group_fingers {self.group_fingers} is over the kit's {most_fingers} fingers "
+                             f"of one device (nmosHV_maxNG)")
         for name, value in (("finger width", self.finger_width), ("length", self.length),
                             ("rppd width", self.resistor_width)):
             if (value * 100) % 1 != 0:
