@@ -61,7 +61,7 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default. Over the fingers the source and drain stripes are the device's own Metal1 only. Each stripe reaches its 9 um bus on Metal2 to Metal4 through vias at the finger's end, so that little wiring capacitance lies between D and S. doc/primitives.rst describes the drawing and its measured Ron and Coff.
 
-The generator draws every finger width from the kit's least 0.30 um up, on the 10 nm grid. The gate length runs from the kit's least 0.45 um to its greatest 10 um, and the gate length and the rppd width lie on the 10 nm grid too. Besides the three sizes of the design, the build writes switch cells at that least width with 1, 3 and 21 fingers (one group, and two groups), so that every sign-off run judges the narrowest drawing.
+The generator draws every finger width from the kit's least 0.30 um up, on the 10 nm grid. The gate length runs from the kit's least 0.45 um to its greatest 10 um, and the gate length and the rppd width lie on the 10 nm grid too. Each group of fingers is one kit PCell, so it holds at most the kit's 100 fingers of one device (nmosHV_maxNG). Besides the three sizes of the design, the build writes switch cells at that least width with 1, 3 and 21 fingers (one group, and two groups), so that every sign-off run judges the narrowest drawing.
 
 A switch cell's name gives its total gate width and its finger width in um, as in switch_cell_w200_f5. Every other parameter that differs from its default follows with its tag, so that two cells of different parameters never share a name:
 
