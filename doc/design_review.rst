@@ -10,17 +10,20 @@ reading the plan and the specification. Nothing was simulated for them.
 After the first landing the plan's design review gained two more sections.
 Its findings M1 to M4 came from simulating the landed primitives against hand
 calculations and a second extraction. Its findings F1 to F5 came from one
-reviewer who read the requirements and the changed plan. The tables below are
-the project's own record of each finding, with the test or run that covers
-it.
+reviewer who read the requirements and the changed plan. After the second
+landing it gained two more. Its findings K1 to K6 came from a random draw of
+sizes, the kit's own KLayout decks on every cell and second simulations of the
+reported figures. Its findings D1 to D5 came from one reviewer who read the
+requirements and the changed plan. The tables below are the project's own
+record of each finding, with the test or run that covers it.
 
 Reading the table
 -----------------
 
 Each row gives the finding, the case that shows it, its severity, and the fix
-or the reason why none was needed. The severities of R1 to R12 and F1 to F5
-are those of the plan's design review. The cases S1 and S2 and the findings
-M1 to M4 carry no severity.
+or the reason why none was needed. The severities of R1 to R12, F1 to F5 and
+D1 to D5 are those of the plan's design review. The cases S1 and S2 and the
+findings M1 to M4 and K1 to K6 carry no severity.
 
 The last column names the test or sign-off run that covers the finding. Where
 that test or run is not built yet, the row says so, and the finding is listed
@@ -400,3 +403,169 @@ Review of the changes after the first landing
      - The switching window runs at least three time constants at ss_hot.
      - The switching bench (step 6). Not built yet, listed on
        signoff/pending as ditlay:review:F5.
+
+Findings measured at the second review
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 25
+
+   * - Id
+     - Finding
+     - Case (short)
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Some sizes that the parameters take are drawn wrong or break a kit
+       limit.
+     - resistor_array_p13_w0p7_l1p57 fails M1.b twice, because its 0.70 um
+       port landing overhangs a 0.66 um head and leaves a 0.10 um notch.
+       DcBlockParams takes one-plate values of about 0.0022 to 0.0090 pF,
+       which the layout refuses (TM1.a). No parameters check the kit's
+       greatest gate length or rppd length, lengths off the 10 nm grid are
+       taken, an Rg of 390 to 393 Ohm is drawn 1 % high, and cells=True
+       makes an arm.
+     - Not rated
+     - The head metal reaches out to the landing as wide as the wider of
+       the two, and resistor_array_p4_w0p5_l2, a parallel array at the
+       kit's least rppd width, is built and signed off. Every parameter
+       class checks the kit's limits, read from the kit's files, and the 10
+       nm grid. rppd_length compares the unrounded length. A switch cell's
+       finger group is also held to the kit's nmosHV_maxNG.
+     - Tests that failed before their mend:
+       ``tests/test_resistor_array.py::test_port_landing_is_joined_to_its_head_across_its_width``
+       (p13_w0p7_l1p57 among four sizes),
+       ``tests/test_dc_block.py::test_plate_of_one_via_column_is_refused``,
+       the over-the-maximum cases of tests/test_params.py,
+       tests/test_pair.py, tests/test_resistor_array.py and
+       tests/test_ladder.py,
+       ``tests/test_params.py::test_length_or_resistor_width_off_the_10nm_grid_is_refused``,
+       ``test_value_that_rounds_up_to_the_minimum_length_is_refused``,
+       ``test_arm_of_no_whole_number_of_cells_is_refused``,
+       ``test_group_over_the_kit_maximum_fingers_is_refused`` and
+       ``test_finger_count_that_is_no_whole_number_is_refused``.
+       resistor_array_p4_w0p5_l2 is on the cell list of
+       signoff/primitives.toml. Built now.
+   * - K2
+     - The attenuator has no bench in the library's sign-off.
+     - attenuator_l19 is signed off for drc, lvs and pex, but its
+       measurement code runs only on made-up output.
+     - Not rated
+     - Its own loss and return-loss rows at every corner of the library.
+     - The bench attenuator_l19 and its four rows in
+       signoff/primitives.toml at tt, ss_hot and ff_cold, on the netlist
+       extracted with wire resistance. The figures and the source of each
+       limit are in doc/trcal_switch.rst, section Cal attenuator.
+       ``tests/test_attenuator.py::test_drawn_pad_at_tt_agrees_with_the_hand_figures``
+       compares the bench with the pi-pad formula on the drawn arms. Built
+       now.
+   * - K3
+     - The kit's KLayout LVS matches no cell as written.
+     - Hdl21's X calls become empty circuits in the kit's deck, the ptap1
+       PCell extracts as a device, and the ladder keeps dummies that the
+       deck drops. signoff's lvs is Magic and Netgen.
+     - Not rated
+     - A CDL view from the same Hdl21 netlist, and ``make klayout-lvs`` in
+       CI, with a 'tool:' row.
+     - The build writes build/cdl/CELL.cdl, and ``make klayout-lvs`` runs
+       the kit's run_lvs.py on every cell of signoff/primitives.toml. Every
+       cell with devices matches, and the six ring cells hold none. The
+       README, section The kit's KLayout LVS, gives the form of the view.
+       tests/test_cdl.py and tests/test_klayout_lvs.py test the view and
+       the verdicts, and run the deck on views made wrong on purpose, each
+       of which must mismatch. The fault switch_cell_rg_long of
+       signoff/primitives.toml draws Rg as long as Rnw and must fail the
+       check. signoff/pending lists ditlay:tool:klayout_lvs and
+       ditlay:tool:klayout_lvs_rings. Built now.
+   * - K4
+     - The README names no way to get Python 3.11 or 3.12 on Debian 13.
+     - On a plain Debian 13 machine ``make venv`` stops with a clear
+       message, but Debian 13's archive has neither version.
+     - Not rated
+     - The README names one.
+     - The README, section Set-up, gives the commands that install Debian
+       12's python3.11 packages on Debian 13. They were run on a fresh
+       Debian 13 root made with debootstrap, where ``make venv`` then
+       installed every pinned package. Built now.
+   * - K5
+     - The stepped-power run stops before the stress limit.
+     - At 25 dBm (ss_hot) and at 25 and 26 dBm (ff_hot) the run stops with
+       "Timestep too small" at a Tx shunt cell's body, where two n-wells
+       fall to −0.09 and −0.13 V, before the plan's −0.3 V stress stop.
+     - Not rated
+     - The p1db bench finds the cause before it sets its stress limit, and
+       a failed step is an error, never a figure.
+     - The p1db bench (step 6). Not built yet, listed on signoff/pending as
+       ditlay:review:K5.
+   * - K6
+     - The design point misses three stretch rows.
+     - With Rg of 12 kOhm the switching time is 32.6 ns at ss_hot against
+       20 ns, the Idle isolation is 33.9 dB against 35 dB, and every switch
+       cell is 101.8 um wide because of its straight 98 um Rnw.
+     - Not rated
+     - Sizing weighs Rg against the switching time, the shunt width against
+       the Idle rows and Rnw against area.
+     - The sizing study (step 5). Not built yet, listed on signoff/pending
+       as ditlay:review:K6.
+
+Review of the changes after the second landing
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 25
+
+   * - Id
+     - Finding
+     - Case (short)
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The fifth-width fault would be voided once the switch has a layout.
+     - The fault patches only the netlist generator, so lvs fails against
+       the full-width layout and spec:il_ant_rx is judged on a full-width
+       extraction.
+     - High
+     - Plant it in SwitchParams.arm() for rx_series, read by both
+       generators.
+     - The switch's layout (step 7). Not built yet, listed on
+       signoff/pending as ditlay:review:D1.
+   * - D2
+     - The switch's n-well nets cannot be told apart after extraction.
+     - Each n-well net touches only its own Rnw, so without labels the
+       twelve attachments land on new floating nodes.
+     - High
+     - The switch's layout labels every n-well and body net with its flat
+       name, and a build test finds every name of the flat section in the
+       extracted netlist.
+     - The switch's layout (step 7). Not built yet, listed on
+       signoff/pending as ditlay:review:D2.
+   * - D3
+     - The planned floorplan is over the area row.
+     - The design point's cells add up to 73,670 um², and the planned box
+       is at least 284 by 372 um (0.106 mm²).
+     - Medium
+     - Fold Rnw first, place the Cal column and the decoder beside the
+       centre row, and budget the box, read from the GDS by a test.
+     - The switch's layout (step 7). Not built yet, listed on
+       signoff/pending as ditlay:review:D3.
+   * - D4
+     - The bounds on wells_attached are typed.
+     - The goal and row hold 12, so a design point with N = 3 (18 wells)
+       fails a correct switch.
+     - Medium
+     - Bounds generated from the design point.
+     - The switch's sign-off on its extracted netlist (step 7). Not built
+       yet, listed on signoff/pending as ditlay:review:D4.
+   * - D5
+     - No step of CI ran the kit's KLayout LVS.
+     - ``make klayout-lvs`` stood in for a 'tool:' row, but CI did not run
+       it.
+     - Medium
+     - It runs within ``make acceptance``, with its time in the README.
+     - ``make acceptance`` runs ``python -m ditlay.klayout_lvs`` after both
+       sign-offs, and .ci/run fails when it fails. The README, section CI,
+       gives the time of the acceptance step. Built now.
