@@ -69,37 +69,6 @@ def test_size_off_the_10nm_grid_is_refused(width, length):
         LadderParams(width=width, length=length, units=4)
 
 
-def _longest(name):
-    """A kit rppd limit in um."""
-    return tech.kit().quantity(name) / Decimal("1e-6")
-
-
-@pytest.mark.parametrize("offset", ["-0.01", "0"])
-def test_length_up_to_the_kit_maximum_is_taken(offset):
-    width, length = Decimal("0.5"), _longest("rppd_maxL") + Decimal(offset)
-    print(f"unit length {length} um", flush=True)
-    assert LadderParams(width=width, length=length, units=4).length == length
-
-
-def test_length_over_the_kit_maximum_is_refused():
-    width, length = Decimal("0.5"), _longest("rppd_maxL") + Decimal("0.01")
-    with pytest.raises(ValueError, match=f"length {length} um is over the kit's rppd maximum"):
-        LadderParams(width=width, length=length, units=4)
-
-
-@pytest.mark.parametrize("offset", ["-0.01", "0"])
-def test_width_up_to_the_kit_maximum_is_taken(offset):
-    width, length = _longest("rppd_maxW") + Decimal(offset), Decimal(10)
-    print(f"unit width {width} um", flush=True)
-    assert LadderParams(width=width, length=length, units=4).width == width
-
-
-def test_width_over_the_kit_maximum_is_refused():
-    width, length = _longest("rppd_maxW") + Decimal("0.01"), Decimal(10)
-    with pytest.raises(ValueError, match=f"width {width} um is over the kit's rppd maximum"):
-        LadderParams(width=width, length=length, units=4)
-
-
 @pytest.mark.parametrize("width", ["wide", "nan", None])
 def test_width_that_is_no_number_is_refused(width):
     with pytest.raises(ValueError, match="not a number"):

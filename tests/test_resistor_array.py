@@ -7,9 +7,10 @@ from decimal import Decimal
 import klayout.db as db
 import pytest
 
-from ditlay import build, checks, spice, tech
+from ditlay import build, checks, devices, spice, tech
 from ditlay.layout import Canvas
 from ditlay.primitives import resistor_array
+from ditlay.primitives.ladder import LadderParams
 from ditlay.primitives.resistor_array import ResistorArrayParams
 
 
@@ -168,35 +169,39 @@ def test_length_at_the_kit_minimum_is_taken():
     ResistorArrayParams(width="0.5", length=tech.kit().rule("rppd_minL"), units=2)
 
 
-def _longest(name):
-    """A kit rppd limit in um."""
-    return tech.kit().quantity(name) / Decimal("1e-6")
+# Arrays and ladders, whose units take the array's rppd limits
+UNIT_CLASSES = {"array": lambda **size: ResistorArrayParams(units=2, **size),
+                "ladder": lambda **size: LadderParams(units=4, **size)}
 
 
+@pytest.mark.parametrize("kind", UNIT_CLASSES)
 @pytest.mark.parametrize("offset", ["-0.01", "0"])
-def test_length_up_to_the_kit_maximum_is_taken(offset):
-    width, length = Decimal("0.5"), _longest("rppd_maxL") + Decimal(offset)
-    print(f"unit length {length} um", flush=True)
-    assert ResistorArrayParams(width=width, length=length, units=2).length == length
+def test_length_up_to_the_kit_maximum_is_taken(kind, offset):
+    width, length = Decimal("0.5"), devices.rppd_maximum_length() + Decimal(offset)
+    print(f"{kind} unit length {length} um", flush=True)
+    assert UNIT_CLASSES[kind](width=width, length=length).length == length
 
 
-def test_length_over_the_kit_maximum_is_refused():
-    width, length = Decimal("0.5"), _longest("rppd_maxL") + Decimal("0.01")
+@pytest.mark.parametrize("kind", UNIT_CLASSES)
+def test_length_over_the_kit_maximum_is_refused(kind):
+    width, length = Decimal("0.5"), devices.rppd_maximum_length() + Decimal("0.01")
     with pytest.raises(ValueError, match=f"length {length} um is over the kit's rppd maximum"):
-        ResistorArrayParams(width=width, length=length, units=2)
+        UNIT_CLASSES[kind](width=width, length=length)
 
 
+@pytest.mark.parametrize("kind", UNIT_CLASSES)
 @pytest.mark.parametrize("offset", ["-0.01", "0"])
-def test_width_up_to_the_kit_maximum_is_taken(offset):
-    width, length = _longest("rppd_maxW") + Decimal(offset), Decimal(10)
-    print(f"unit width {width} um", flush=True)
-    assert ResistorArrayParams(width=width, length=length, units=2).width == width
+def test_width_up_to_the_kit_maximum_is_taken(kind, offset):
+    width, length = devices.rppd_maximum_width() + Decimal(offset), Decimal(10)
+    print(f"{kind} unit width {width} um", flush=True)
+    assert UNIT_CLASSES[kind](width=width, length=length).width == width
 
 
-def test_width_over_the_kit_maximum_is_refused():
-    width, length = _longest("rppd_maxW") + Decimal("0.01"), Decimal(10)
+@pytest.mark.parametrize("kind", UNIT_CLASSES)
+def test_width_over_the_kit_maximum_is_refused(kind):
+    width, length = devices.rppd_maximum_width() + Decimal("0.01"), Decimal(10)
     with pytest.raises(ValueError, match=f"width {width} um is over the kit's rppd maximum"):
-        ResistorArrayParams(width=width, length=length, units=2)
+        UNIT_CLASSES[kind](width=width, length=length)
 
 
 def test_width_that_is_no_number_is_refused():
