@@ -130,8 +130,9 @@ def flatten(circuits, top, taps=None, ties=None, deep=False):
             own = {ties.get(name, SUBSTRATE) if node == SUBSTRATE else node for node in nodes}
             return len(own) == 1
 
-        for element in circuit.elements:
-            raise CdlError(f"{name}: element {element[0]} is no kit device, and CDL for the kit's LVS has none")
+        if circuit.elements:
+            raise CdlError(f"{name}: element {circuit.elements[0][0]} is no kit device, "
+                           f"and CDL for the kit's LVS has none")
         for instance in circuit.instances:
             if instance.model in KIT_DEVICES:
                 letter, _ = KIT_DEVICES[instance.model]
