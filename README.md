@@ -11,7 +11,7 @@ On a fresh machine, two commands do all the set-up:
 | `make` | creates the venv in .venv, builds every GDS and netlist, and runs sign-off on both configurations |
 | `make test` | runs the tests with pytest |
 
-`make` runs both sign-offs after the build, which takes several minutes (see CI for the step times). It ends with `SIGNOFF OPEN` while signoff/pending holds rows, and only `SIGNOFF PASS` means signed off.
+`make` runs both sign-offs after the build, about five and a half minutes on an 8-core machine (the steps' times are under CI). Each sign-off ends with `SIGNOFF OPEN` while signoff/pending holds rows, and only `SIGNOFF PASS` means signed off.
 
 ditlay needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions, and on a plain Debian 13 machine `python3` is 3.13. `make` takes the first of python3.11 and python3.12 that runs, and stops with a message that names this need when neither does. You can name another interpreter with `make PYTHON=...`, and `make python` shows the one that the venv takes.
 
@@ -203,16 +203,16 @@ signoff/pending lists every item that is not met or not built yet, one row each.
 
 .ci/run checks the tools, installs Debian's make where it is missing, builds the venv, runs `make test`, builds every cell, runs `signoff run` on both configurations, runs `make acceptance` and prints signoff/pending. It fails when either sign-off or the acceptance fails. `make acceptance` compares the sp bench's insertion loss with the ac_check bench's at every corner, from build/signoff/trcal_switch/spec/values.csv, and fails when they differ by more than 0.05 dB or a value is missing. It then runs the kit's KLayout LVS on every cell of the library, as `make klayout-lvs` does without building, and fails when a cell with devices does not match.
 
-Step times of the last green run of .ci/run, on a clean clone of commit 1f183ec with an empty HOME on an 8-core machine (575 s in all, within the specification's 60 minutes):
+Step times of the last green run of .ci/run, on a clean clone of commit a80bd41 with an empty HOME on an 8-core machine (617 s in all, within the specification's 60 minutes):
 
 | Step | Time |
 | --- | --- |
-| venv | 47 s |
-| make test | 186 s (948 tests passed, 3 listed misses) |
+| venv | 42 s |
+| make test | 194 s (1120 tests passed, 3 listed misses) |
 | build | 9 s |
-| signoff run signoff/primitives.toml | 297 s |
-| signoff run signoff/trcal_switch.toml | 36 s |
-| make acceptance | under 1 s |
+| signoff run signoff/primitives.toml | 281 s |
+| signoff run signoff/trcal_switch.toml | 33 s |
+| make acceptance | 58 s, nearly all of it the kit's KLayout LVS on 42 cells, 8 at once |
 
 ## Documents
 
