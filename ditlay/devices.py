@@ -53,8 +53,8 @@ def rppd_length(resistance, width):
 
     The kit's model takes the sheet resistance over an effective width
     w + lwd + xw and adds one head resistance rz / w at each end. A value
-    whose body would be shorter than the kit's least rppd length is refused,
-    because the kit's PCell draws no shorter body.
+    whose body would be shorter than the kit's least rppd length, or longer
+    than its greatest, is refused, because the kit's PCell draws no such body.
     """
     sheet, head, widening = _rppd_figures(width)
     body = resistance - 2 * head
@@ -67,6 +67,11 @@ def rppd_length(resistance, width):
         raise ValueError(f"{resistance:g} Ohm needs a {max(length, 0.0):.3f} um body on a {width} um rppd, "
                          f"under the kit's rppd minimum length of {least} um "
                          f"(at least {rppd_resistance(width, least):.1f} Ohm at this width)")
+    longest = rppd_maximum_length()
+    if length * 100 > float(longest) * 100 + 1e-9:
+        raise ValueError(f"{resistance:g} Ohm needs a {length:.3f} um body on a {width} um rppd, "
+                         f"over the kit's rppd maximum length of {longest} um "
+                         f"(at most {rppd_resistance(width, longest):.0f} Ohm at this width)")
 
     # Round up to 10 nm, the PCell's length grid
     return Decimal(math.ceil(length * 100 - 1e-9)) / 100

@@ -25,6 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl
+from .build import BLOCKS
 from .tech import kit
 
 # Outcome row of run_lvs.py's summary table in its main log
@@ -75,8 +76,6 @@ def configuration_cells(config):
 
 def block_cells():
     """Names of every block's sizes, which run in deep mode."""
-    from .build import BLOCKS
-
     return {params.name for module in BLOCKS for params in module.SIZES}
 
 

@@ -131,9 +131,16 @@ class Canvas:
 
     # Taps that the kit's KLayout LVS sees
 
-    def tap(self, tie, width, length, well=SUBSTRATE):
-        """Record a kit ptap1 PCell of the target cell, from its metal net tie to a well net or the substrate."""
+    def place_tap(self, tie, x, y, width, length, well=SUBSTRATE):
+        """Place a kit ptap1 PCell of a width and length in um and record it for the CDL view.
+
+        The tap lies from its metal net tie to a well net or the substrate.
+        Returns the PCell's cell, for its shapes.
+        """
+        cell = self.pcell("ptap1", {"w": f"{width}u", "l": f"{length}u"})
+        self.place(cell, x, y)
         self.taps.setdefault(self.target.name, []).append(Tap(tie, well, width, length))
+        return cell
 
     def tie_substrate(self, net):
         """Record that the target cell's own p+ taps tie the substrate to a net."""

@@ -75,18 +75,14 @@ def test_a_tied_substrate_drops_its_taps_in_flat_mode(tmp_path):
     assert {device.nodes[-1] for device in devices} == {"VSS"}
 
 
-def test_deep_mode_keeps_taps_that_only_the_cell_above_ties(tmp_path):
+@pytest.mark.parametrize("tied, kept", [("top", [["VSS", "VSS"], ["VSS", "VSS"]]), ("unit", [])],
+                         ids=["tied_by_the_cell_above", "tied_by_its_own_cell"])
+def test_deep_mode_drops_only_the_taps_that_their_own_cell_ties(tmp_path, tied, kept):
     taps = {"unit": [cdl.Tap("VSS", cdl.SUBSTRATE, "0.78", "0.78")]}
-    devices = cdl.flatten(circuits_of(tmp_path, HIERARCHY), "top", taps, {"top": "VSS"}, deep=True)
+    devices = cdl.flatten(circuits_of(tmp_path, HIERARCHY), "top", taps, {tied: "VSS"}, deep=True)
     for device in devices:
         print(device.line())
-    assert [device.nodes for device in devices if device.model == "ptap1"] == [["VSS", "VSS"], ["VSS", "VSS"]]
-
-
-def test_deep_mode_drops_taps_that_their_own_cell_ties(tmp_path):
-    taps = {"unit": [cdl.Tap("VSS", cdl.SUBSTRATE, "0.78", "0.78")]}
-    devices = cdl.flatten(circuits_of(tmp_path, HIERARCHY), "top", taps, {"unit": "VSS"}, deep=True)
-    assert [device for device in devices if device.model == "ptap1"] == []
+    assert [device.nodes for device in devices if device.model == "ptap1"] == kept
 
 
 def test_a_well_tap_moves_only_mos_bulks_on_its_tie(tmp_path):
@@ -120,33 +116,21 @@ def test_a_tap_without_area_is_refused(width, length):
         cdl.Tap("VSS", cdl.SUBSTRATE, width, length)
 
 
-def test_an_unknown_subcircuit_is_refused(tmp_path):
-    text = HIERARCHY.replace("xsecond inner B VSS unit", "xsecond inner B VSS other")
-    with pytest.raises(cdl.CdlError, match="neither in the netlist nor a kit device"):
-        cdl.flatten(circuits_of(tmp_path, text), "top")
+@pytest.mark.parametrize("old, new, message", [
+    ("xsecond inner B VSS unit", "xsecond inner B VSS other", "neither in the netlist nor a kit device"),
+    ("xfirst A inner VSS unit", "xfirst A inner VSS unit\nrbleed A VSS 1k", "no kit device"),
+    ("xr P mid VSS rppd", "xr P mid rppd", "rppd with 2 nodes"),
+    ("xsecond inner B VSS unit", "xsecond inner B unit", "3 ports"),
+], ids=["unknown_subcircuit", "ideal_element", "device_with_too_few_nodes", "call_with_too_few_nodes"])
+def test_a_netlist_that_cdl_cannot_hold_is_refused(tmp_path, old, new, message):
+    assert old in HIERARCHY
+    with pytest.raises(cdl.CdlError, match=message):
+        cdl.flatten(circuits_of(tmp_path, HIERARCHY.replace(old, new)), "top")
 
 
 def test_a_missing_top_is_refused(tmp_path):
     with pytest.raises(cdl.CdlError, match="no subcircuit nokit_top"):
         cdl.flatten(circuits_of(tmp_path, HIERARCHY), "nokit_top")
-
-
-def test_an_ideal_element_is_refused(tmp_path):
-    text = HIERARCHY.replace("xfirst A inner VSS unit", "xfirst A inner VSS unit\nrbleed A VSS 1k")
-    with pytest.raises(cdl.CdlError, match="no kit device"):
-        cdl.flatten(circuits_of(tmp_path, text), "top")
-
-
-def test_a_device_with_too_few_nodes_is_refused(tmp_path):
-    text = HIERARCHY.replace("xr P mid VSS rppd", "xr P mid rppd")
-    with pytest.raises(cdl.CdlError, match="rppd with 2 nodes"):
-        cdl.flatten(circuits_of(tmp_path, text), "top")
-
-
-def test_a_call_with_too_few_nodes_is_refused(tmp_path):
-    text = HIERARCHY.replace("xsecond inner B VSS unit", "xsecond inner B unit")
-    with pytest.raises(cdl.CdlError, match="3 ports"):
-        cdl.flatten(circuits_of(tmp_path, text), "top")
 
 
 def test_taps_from_one_tie_into_two_wells_are_refused(tmp_path):

@@ -101,10 +101,6 @@ class AttenuatorParams:
             length = unit_length(unit)
         except ValueError as error:
             raise ValueError(f"{where}, and {error}") from None
-        longest = devices.rppd_maximum_length()
-        if length > longest:
-            raise ValueError(f"{where}, whose {unit:.1f} Ohm unit needs a {length} um body on a {WIDTH} um rppd, "
-                             f"over the kit's rppd maximum length of {longest:f} um")
         return resistor_array.ResistorArrayParams(width=WIDTH, length=length, units=units, connection=connection)
 
     @property

@@ -195,12 +195,10 @@ def layout(params):
 
     # Substrate tap on VSS left of the array, level with the A landing
     tap_side = float(rules.rule("ptap1_minLW"))
-    tap = canvas.pcell("ptap1", {"w": f"{tap_side}u", "l": f"{tap_side}u"})
     outline_left = canvas.bbox(unit)[0]
     tap_x = outline_left - TAP_GAP - tap_side
     tap_y = landings["A"][1]
-    canvas.place(tap, tap_x, tap_y)
-    canvas.tap("VSS", tap_side, tap_side)
+    tap = canvas.place_tap("VSS", tap_x, tap_y, tap_side, tap_side)
     tap_metal = _um_box(canvas.shapes_of(tap, "Metal1")[0])
     vss = (tap_x + tap_metal[0], tap_y + tap_metal[1], tap_x + tap_metal[2], tap_y + tap_metal[3])
     canvas.via_stack("Metal1", "Metal2", *vss)

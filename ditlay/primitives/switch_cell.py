@@ -130,17 +130,11 @@ class SwitchCellParams:
             raise ValueError(f"rppd width {self.resistor_width} um is over the kit's {devices.rppd_maximum_width()} um")
 
         # Resistor bodies within the kit's rppd lengths
-        longest = devices.rppd_maximum_length()
         for name, value in (("Rg", self.rg), ("Rb", self.rb), ("Rnw", self.rnw)):
             try:
-                length = devices.rppd_length(value, self.resistor_width)
+                devices.rppd_length(value, self.resistor_width)
             except ValueError as error:
                 raise ValueError(f"{name}: {error}") from None
-            if length > longest:
-                most = devices.rppd_resistance(self.resistor_width, longest)
-                raise ValueError(f"{name}: {value:g} Ohm needs a {length} um body on a {self.resistor_width} um rppd, "
-                                 f"over the kit's rppd maximum length of {longest} um "
-                                 f"(at most {most:.0f} Ohm at this width)")
 
     @property
     def width(self):
@@ -261,7 +255,6 @@ def draw(canvas, params):
     finger = float(params.finger_width)
     tap_width = float(rules.rule("ptap1_minLW"))
     tap_height = max(finger, tap_width)
-    tap_cell = canvas.pcell("ptap1", {"w": f"{tap_width}u", "l": f"{tap_height}u"})
 
     # A tap column taller than the finger hangs below the device, so that its
     # Metal1 keeps clear of the gate bar's Metal1 above the fingers.
@@ -271,8 +264,7 @@ def draw(canvas, params):
     taps, gates, stripes = [], [], []
     x = 0.0
     taps.append(x)
-    canvas.place(tap_cell, x, tap_bottom)
-    canvas.tap("body", tap_width, tap_height, well="pwell")
+    canvas.place_tap("body", x, tap_bottom, tap_width, tap_height, well="pwell")
     for fingers in params.groups:
         x += tap_width + TAP_GAP
         group_width = params.finger_width * fingers
@@ -286,8 +278,7 @@ def draw(canvas, params):
             stripes.append((x + box.center().x * 1e-3, index % 2 == 0))
         x += active.width() * 1e-3 + TAP_GAP
         taps.append(x)
-        canvas.place(tap_cell, x, tap_bottom)
-        canvas.tap("body", tap_width, tap_height, well="pwell")
+        canvas.place_tap("body", x, tap_bottom, tap_width, tap_height, well="pwell")
     right = x + tap_width
 
     # Source and drain stripes: the device's own Metal1 over the finger, and
@@ -390,9 +381,7 @@ def draw(canvas, params):
 
     # Substrate tap on VSS at the end of Rb
     vss_end = ends["rb"][1]
-    vss_tap = canvas.pcell("ptap1", {"w": f"{tap_width}u", "l": f"{tap_width}u"})
-    canvas.place(vss_tap, vss_end[0] + 0.8, vss_end[1] - tap_width / 2)
-    canvas.tap("VSS", tap_width, tap_width)
+    canvas.place_tap("VSS", vss_end[0] + 0.8, vss_end[1] - tap_width / 2, tap_width, tap_width)
     canvas.box("Metal1", vss_end[0] - 0.2, vss_end[1] - 0.3, vss_end[0] + 0.8 + tap_width - 0.14, vss_end[1] + 0.3)
 
     # Outer ends down to port pads at the bottom edge on Metal2
