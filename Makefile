@@ -13,7 +13,7 @@ PYTHON := $(shell for version in $(PYTHON_VERSIONS); do \
 endif
 PYTHON_NEED := ditlay's venv needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions
 
-.PHONY: all python venv build test lock ringcheck klayout-lvs signoff acceptance clean
+.PHONY: all python venv build test lock ringcheck klayout-lvs sizing signoff acceptance clean
 
 all: venv build signoff
 
@@ -54,6 +54,12 @@ ringcheck: build
 # The kit's KLayout LVS of every cell of the library against its CDL view
 klayout-lvs: build
 	$(VENV)/bin/python -m ditlay.klayout_lvs --config signoff/primitives.toml
+
+# Sizing study: sweeps of the arms, then the design point and doc/sizing.rst, outside CI.
+# JOBS ngspice runs at once, one thread each.
+JOBS ?= $(shell nproc)
+sizing: venv
+	$(VENV)/bin/python -m ditlay.sizing run --workers $(JOBS)
 
 # Copy the specification's locked limits into the project
 lock:

@@ -53,27 +53,38 @@ def printed(text, name):
     return value
 
 
-def corner_header(folder, seed=None, vdd=3.3):
-    """Write a corner header as signoff writes one, at tt and 27 C, and return its path.
+# Diode corner of each MOS process; the kit's cornerDIO.lib has tt, ss and ff only
+DIODE_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+
+
+def corner_header(folder, seed=None, vdd=3.3, process="tt", temp=27, res="typ", cap="typ", name=None):
+    """Write a corner header as signoff writes one, by default at tt and 27 C, and return its path.
 
     With a seed the header takes the kit's mismatch models and that seed, as
     signoff's header of one Monte Carlo sample does. You give it to the
     measurement commands outside signoff, as their --header.
     """
     models = kit().ngspice / "models"
+    if process not in DIODE_CORNERS:
+        raise ValueError(f"unknown MOS corner {process!r}: the kit's cornerMOShv.lib has {sorted(DIODE_CORNERS)}")
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in ("typ", "bcs", "wcs"):
+            raise ValueError(f"unknown {kind} corner {value!r}: give typ, bcs or wcs")
     mismatch = "_mismatch" if seed is not None else ""
     lines = [
-        f"* tt{'' if seed is None else f' sample {seed}'}",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt{mismatch}",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_tt",
+        f"* {process} {temp} C, res {res}, cap {cap}{'' if seed is None else f', sample {seed}'}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}{mismatch}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}{mismatch}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".lib {models / 'cornerDIO.lib'} dio_{DIODE_CORNERS[process]}",
     ]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [".temp 27", f".param vdd={vdd}"]
-    path = Path(folder) / ("header.spice" if seed is None else f"header_{seed}.spice")
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    if name is None:
+        name = "header" if seed is None else f"header_{seed}"
+    path = Path(folder) / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
-

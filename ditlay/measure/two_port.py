@@ -1,0 +1,139 @@
+"""Two-port admittance of a cell
+
+The bench holds both ends of a cell at 0 V DC through ideal sources, drives
+each end in turn with 1 V AC at one frequency, and prints the admittance
+matrix from the sources' currents. Every other port sits on an ideal source,
+so it is AC ground, as the switch's gate lines, VDD and VSS are:
+
+| Figure | Meaning |
+| --- | --- |
+| y11_real, y11_imag, y21_real, y21_imag | current into each end, first end driven |
+| y12_real, y12_imag, y22_real, y22_imag | current into each end, second end driven |
+| zgate_real, zgate_imag | impedance into the gate line at GATE_FREQUENCY, both ends at AC ground (arms only) |
+
+An arm's gate line sees N cells, each an Rg in series with its gate. At a
+frequency where omega Rg Cg is small, the gate line is Rg / N in series with
+N Cg, so Re(Z) times the capacitance from Im(Z) is the cell's Rg Cg.
+"""
+
+import math
+from pathlib import Path
+
+from .. import spice, wells
+
+# Frequency of the gate measurement, in Hz, where omega Rg Cg stays under 0.2
+# for Rg up to 20 kOhm and Cg up to 2 pF
+GATE_FREQUENCY = 1e6
+
+ENTRIES = ("y11", "y21", "y12", "y22")
+
+
+class TwoPortError(RuntimeError):
+    """A two-port run that failed or printed garbled figures."""
+
+
+def deck(header, netlist, cell, ports, frequency, table=None, form="hier", gate_volts=None, vdd=3.3):
+    """A deck of one cell: ports maps each of its ports in order to first, second, gate, vdd or 0.
+
+    Given a well table, the deck attaches its wells and prints each well's body
+    and n-well voltage after .op. Given gate_volts, the gate line sits on that
+    DC voltage and the deck also prints the gate's impedance.
+    """
+    lines = [
+        f"* Two-port admittance of {cell} at {frequency:g} Hz",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f"vvdd vdd 0 dc {vdd}",
+        "vfirst first 0 dc 0 ac 1",
+        "vsecond second 0 dc 0 ac 0",
+    ]
+    if gate_volts is not None:
+        lines.append(f"vgate gate 0 dc {gate_volts} ac 0")
+    lines.append(f"{wells.DUT} {' '.join(ports)} {cell}")
+    nets = []
+    if table is not None:
+        nets = wells.read_table(table, form)
+        lines.append(f".lib {Path(table).resolve()} {form}")
+    lines += [".control", "set numdgt=10", "op"]
+    for index, (body, nwell, _, _) in enumerate(nets, 1):
+        lines += [f"let body{index} = v({body})", f"let nwell{index} = v({nwell})", f"print body{index} nwell{index}"]
+
+    # Each end driven in turn
+    lines += [
+        f"ac lin 1 {frequency!r} {frequency!r}",
+        "let y11_real = real(-i(vfirst))",
+        "let y11_imag = imag(-i(vfirst))",
+        "let y21_real = real(-i(vsecond))",
+        "let y21_imag = imag(-i(vsecond))",
+        "print y11_real y11_imag y21_real y21_imag",
+        "alter vfirst ac = 0",
+        "alter vsecond ac = 1",
+        f"ac lin 1 {frequency!r} {frequency!r}",
+        "let y12_real = real(-i(vfirst))",
+        "let y12_imag = imag(-i(vfirst))",
+        "let y22_real = real(-i(vsecond))",
+        "let y22_imag = imag(-i(vsecond))",
+        "print y12_real y12_imag y22_real y22_imag",
+    ]
+
+    # Gate line alone
+    if gate_volts is not None:
+        lines += [
+            "alter vsecond ac = 0",
+            "alter vgate ac = 1",
+            f"ac lin 1 {GATE_FREQUENCY!r} {GATE_FREQUENCY!r}",
+            "let zgate = 1 / (-i(vgate))",
+            "let zgate_real = real(zgate)",
+            "let zgate_imag = imag(zgate)",
+            "print zgate_real zgate_imag",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _figure(text, name):
+    try:
+        return spice.printed(text, name)
+    except spice.SpiceError as error:
+        raise TwoPortError(str(error)) from None
+
+
+def admittance(text):
+    """The admittance matrix that a run printed, as {entry: complex} in S."""
+    return {entry: complex(_figure(text, f"{entry}_real"), _figure(text, f"{entry}_imag")) for entry in ENTRIES}
+
+
+def gate(text, cells):
+    """Capacitance of one cell's gate in F, and its Rg Cg in s, from the gate line of N cells."""
+    impedance = complex(_figure(text, "zgate_real"), _figure(text, "zgate_imag"))
+    if not (impedance.real > 0 and impedance.imag < 0):
+        raise TwoPortError(f"the gate line's impedance {impedance:.6g} Ohm is no resistor in series with a capacitor")
+    omega = 2 * math.pi * GATE_FREQUENCY
+    line_capacitance = -1 / (omega * impedance.imag)
+    capacitance = line_capacitance / cells
+    return {"cg_F": capacitance, "rg_cg_s": impedance.real * line_capacitance}
+
+
+def attached(text, count, vdd):
+    """Wells of a run whose n-well lies within 0.1 V of VDD and whose body within 0.1 V of 0 V."""
+    measured = [{"body_volts": _figure(text, f"body{index}"), "well_volts": _figure(text, f"nwell{index}")}
+                for index in range(1, count + 1)]
+    return wells.count_attached(measured, vdd)
+
+
+def measure(header, netlist, cell, ports, frequency, folder, name, table=None, form="hier", gate_volts=None,
+            cells=1, vdd=3.3):
+    """Run one deck and return its admittance, gate and wells attached."""
+    text = deck(header, netlist, cell, ports, frequency, table, form, gate_volts, vdd)
+    try:
+        output = spice.run(text, folder, name)
+    except spice.SpiceError as error:
+        raise TwoPortError(str(error)) from None
+    result = {"y": admittance(output)}
+    if gate_volts is not None:
+        result.update(gate(output, cells))
+    if table is not None:
+        count = len(wells.read_table(table, form))
+        result["wells_attached"] = attached(output, count, vdd)
+        result["wells"] = count
+    return result

@@ -37,7 +37,7 @@ Set `PDK_ROOT` to the folder that holds the kit. The Makefile sets `PDK=ihp-sg13
 
 ditlay needs these tools on PATH: ngspice, Magic, Netgen, KLayout and `signoff`. `signoff` is the project's sign-off command. It runs the kit's KLayout DRC deck, LVS with Magic and Netgen, and Magic extraction. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
-The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (from PyPI), hdl21, klayout, numpy and pytest, and psutil, which the kit's PCell library imports. Every package that the plan names was served by PyPI. scikit-rf and matplotlib are not installed yet, because no code of the project imports them yet.
+The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (from PyPI), hdl21, klayout, numpy, matplotlib (for the sizing study's plot) and pytest, and psutil, which the kit's PCell library imports. Every package that the plan names was served by PyPI. scikit-rf is not installed yet, because no code of the project imports it yet.
 
 ## Primitives
 
@@ -188,6 +188,40 @@ A cell that draws its own p+ substrate ring or tap on VSS ties the substrate to 
 
 A cell matches only where the main log of its run gives the outcome `Comparison mode: PASS`, because run_lvs.py exits 0 on a mismatch. A missing layout, view or log, a crash, or a log without that outcome fails the cell. The deck compares device sizes and nets but not the finger count ng. It cannot compare a cell that holds no device, so the six ring cells are printed as not compared and stay on signoff/pending, with the ring check standing in. The view is never simulated, because the kit's ptap1 subcircuit is a 262.8 Ohm resistor.
 
+## Sizing study
+
+The switch's sizes come from a study of its arms:
+
+```
+make sizing
+```
+
+This runs `python -m ditlay.sizing run`. It draws every arm of its grid into build/sizing, extracts each with wire resistance by `signoff extract`, and measures each arm on its Hdl21 netlist and on its extracted one with ngspice, JOBS runs at once (the machine's cores unless you give `make sizing JOBS=N`), each with one thread and the arm's well table attached. It then chooses the design point from what it measured, and writes these files:
+
+| File | Contents |
+| --- | --- |
+| design/sizing/ron_coff.csv | Ron, Coff and wells attached of every arm, on both netlists, at every corner of the sweep |
+| design/sizing/admittance.csv | two-port admittance at 2.45 GHz of every arm on and off, with its gate line's Cg and Rg·Cg, and of the bleed, DC blocks and attenuators, at the specification's five corners and at ss_hot with rppd bcs |
+| design/sizing/cells.csv | the drawn box of every cell of the study |
+| design/trcal_switch.toml | the design point, which the switch's generators read |
+| doc/sizing.rst | the tables of the choice, the margin of every binding row at its worst corner, and a plot of Ron·Coff against finger width (doc/sizing_ron_coff.png) |
+
+The study runs three sweeps, each after the choice that it needs:
+
+| Sweep | Arms | Choice |
+| --- | --- | --- |
+| devices | N of 1 to 4 cells, fingers of 2.5, 5 and 10 um, cells of 200, 300, 500, 700 and 1000 um, with Rg and Rb of 12 kOhm and Rnw of 50 kOhm, on both netlists, at the 15 corners of cornerMOShv at -40, 27 and 125 °C and the specification's corners | stack depth, series, shunt and Cal arms on the extracted arms |
+| bias | Rg, Rb and Rnw one at a time at the chosen arms, on the Hdl21 netlist | each resistor against its loss at rppd bcs, and Rg against the switching-time row too |
+| final | the chosen arms with the chosen resistors, on both netlists | DC block and attenuator, then the margins |
+
+Ron comes from a DC step from terminal to terminal of the arm and is checked against the low-frequency admittance. Coff comes from the through admittance at 2.45 GHz and is checked against node voltages over two loads. The four-port of a candidate comes from its parts' two-ports, stamped into one nodal matrix by ditlay/fourport.py, with the gate lines, VDD and VSS at AC ground. The choice therefore needs no simulation:
+
+```
+python -m ditlay.sizing choose
+```
+
+rewrites design/trcal_switch.toml and doc/sizing.rst from the committed tables, and a test compares its output with the committed files. doc/sizing.rst gives the rules of the choice.
+
 ## Sign-off
 
 | Configuration | What it signs off |
@@ -221,4 +255,5 @@ Step times of the last green run of .ci/run, on a clean clone of commit a80bd41 
 | doc/primitives.rst | the switch cell's layout, its Ron and Coff after extraction at every corner, the layout variants that were tried, and the pairs' offset and the ladders' linearity |
 | doc/decoder.rst | the mode decoder: truth table, ports, loads and measured figures |
 | doc/trcal_switch.rst | the switch: ports, modes, design point, the Cal attenuator's extracted figures, benches, results on the schematic at every corner and known limits |
+| doc/sizing.rst | the sizing study: its sweeps, the choice of every size and the margin of every binding row, generated by `make sizing` |
 | doc/design_review.rst | each finding of the plan's design review, with the test or run that covers it |
