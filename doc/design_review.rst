@@ -53,10 +53,12 @@ Findings
      - Rg and Rb are sized from their share of the loss budget, about
        12 kOhm each for 0.1 dB at rppd wcs and 125 °C. The switching time is
        what that Rg gives.
-     - The switch cell takes its resistor values as parameters, about
-       12 kOhm for Rg and Rb and 50 kOhm for Rnw. A schematic sweep of Rg at
-       ss_hot that prints il_ant_rx and t_rx_to_tx side by side belongs to
-       the sizing study (step 5). Not built yet, listed on signoff/pending as
+     - The sizing study (``make sizing``, doc/sizing.rst, section Bias
+       resistors) sweeps Rg from 3 to 16 kOhm on the schematic at the chosen
+       arms and prints the worse of il_ant_rx and il_tx_ant at ss_hot with
+       rppd bcs beside the series cell's Rg·Cg at ss_hot. Rg of 6 kOhm costs
+       0.067 dB over 12 kOhm. The measured t_rx_to_tx comes with the
+       switching bench (step 6), so the row stays on signoff/pending as
        ditlay:review:R1.
    * - R2
      - Loss and return loss do not close with series DC blocks.
@@ -139,9 +141,14 @@ Findings
        margin, taking Ron at ss_hot and Coff at ff_hot. Their loading is
        charged to the loss budget. The Idle stretch rows are reported as
        measured.
-     - Idle and Tx-mode sp runs at ss_hot and ff_hot over a sweep of shunt
-       width, in the sizing study (step 5). Not built yet, listed on
-       signoff/pending as ditlay:review:R6.
+     - The sizing study's table of shunt widths (doc/sizing.rst, section
+       Shunt width) gives the Idle isolation from Ant to Tx and to Rx, the Tx
+       to Rx isolation in Tx mode and the Tx loss at ss_hot and ff_hot, on the
+       four-port of the extracted arms. The 500 um shunt cells give 35.1 dB of
+       Idle isolation and 41.7 dB of Tx to Rx isolation at ss_hot there, and
+       37.4 and 44.0 dB in ``signoff run signoff/trcal_switch.toml`` on the
+       schematic on commit 8e9b2a8. The four-port agrees with the sp bench
+       (``tests/test_sizing_runs.py``). Built now.
    * - R7
      - A 10 pF DC block breaks the MIM plate rule.
      - 10 pF at 1.5 fF/um² needs about 6,600 um², over the 5,625 um² of rule
@@ -318,8 +325,9 @@ Findings measured after the first landing
        design at 27 °C.
      - Not rated
      - Rg and Rb are sized at rppd bcs.
-     - The sizing study's Rg and Rb sweep at rppd bcs (step 5). Not built
-       yet, listed on signoff/pending as ditlay:review:M3.
+     - The sizing study judges the loss of its Rg, Rb and Rnw sweeps at
+       ss_hot with rppd bcs, a corner of its own (doc/sizing.rst, section
+       Bias resistors). Built now.
    * - M4
      - The gate capacitance in S1 was an estimate.
      - S1 took 1.9 pF for the 700 um cell's gate. The cell simulates at
@@ -368,9 +376,12 @@ Review of the changes after the first landing
        Ron·Coff is about 13 % low.
      - Medium
      - Ron is taken from terminal to terminal of the arm.
-     - The sizing study's Ron measurement by a small DC step across the arm,
-       cross-checked by a low-frequency .ac run (step 5). Not built yet,
-       listed on signoff/pending as ditlay:review:F2.
+     - The sizing study measures Ron of every arm by a DC step of 10 mV from
+       terminal to terminal and stops on a point whose 1 kHz admittance
+       differs by more than 2 % (design/sizing/ron_coff.csv, on both
+       netlists). ``tests/test_sizing_runs.py`` compares its extracted
+       arm_n2_w200_f5 at tt with the bench ron_coff_arm_n2's command. Built
+       now.
    * - F3
      - A fallback to capacitance-only extraction hides part of the loss.
      - Without wiring resistance each binding loss row reads about 0.05 dB
@@ -507,8 +518,14 @@ Findings measured at the second review
      - Not rated
      - Sizing weighs Rg against the switching time, the shunt width against
        the Idle rows and Rnw against area.
-     - The sizing study (step 5). Not built yet, listed on signoff/pending
-       as ditlay:review:K6.
+     - The sizing study (doc/sizing.rst). Its tables come from one
+       ``make sizing`` run (37 minutes with JOBS=6 on 8 cores) and one
+       ``python -m ditlay.sizing run --keep``, which measured the three final
+       arms after the rule for Rb and Rnw changed. Both ran the measurement
+       code of commit 8e9b2a8. It chose Rg of 6 kOhm (switching estimate
+       16.3 ns at ss_hot), 500 um shunt cells (Idle isolation 37.4 dB on the
+       schematic at ss_hot) and Rnw of 25 kOhm, and the cells' area fell from
+       73,670 to 61,205 um². Built now.
 
 Review of the changes after the second landing
 ----------------------------------------------

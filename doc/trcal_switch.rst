@@ -88,24 +88,26 @@ An rppd bleed holds each of ANT, TX and RX at 0 V.
    * - Stack
      - 2 cells in every arm
    * - Rx and Tx series cells
-     - 70 fingers of 10 um, 700 um (switch_cell_w700_f10)
+     - 70 fingers of 10 um, 700 um
    * - Cal series cells
-     - 40 fingers of 5 um, 200 um (switch_cell_w200_f5)
+     - 60 fingers of 5 um, 300 um
    * - Shunt cells
-     - 30 fingers of 10 um, 300 um (switch_cell_w300_f10)
+     - 100 fingers of 5 um, 500 um
    * - Rg, Rb and Rnw of every cell
-     - 12, 12 and 50 kOhm
+     - 6, 12 and 25 kOhm
    * - Cal DC block
-     - 6 pF (dc_block_c6p)
+     - 4 pF (dc_block_c4p)
    * - Attenuator
-     - a 19 dB rppd pi pad for 50 Ohm (attenuator_l19)
+     - an 18.5 dB rppd pi pad for 50 Ohm (attenuator_l18p5)
    * - Bleeds
      - 4 rppd units of 0.5 um by 50 um in series, about 102 kOhm
 
-The attenuator's arm values come from the pi-pad formula: 62.6 Ohm for each
-shunt arm and 220.0 Ohm for the series arm at 19 dB. With the Cal DC block,
-the Cal series arm and the loading of the Rx node, Cal to Rx comes to about
-20.5 dB at tt.
+The sizing study writes the design point with ``make sizing``, from sweeps of
+the arms on their Hdl21 netlists and extracted with wire resistance.
+doc/sizing.rst gives its tables, the rule behind each size and the margin of
+every binding row. The attenuator's arm values come from the pi-pad formula
+for the pad's own loss, which the study sets so that the Cal to Rx loss lies
+nearest to 20 dB at its worst corner.
 
 You build the switch's netlist and its well table with ``python -m ditlay
 build``: build/netlist/trcal_switch.spice, and build/wells/trcal_switch.spice
@@ -265,8 +267,9 @@ fails when they differ by more than 0.05 dB.
 Results on the schematic
 ------------------------
 
-Figures of ``signoff run signoff/trcal_switch.toml`` on the commit that added
-this document, on the Hdl21 netlist with every well attached, in dB:
+Figures of ``signoff run signoff/trcal_switch.toml`` on commit 8e9b2a8, the
+sizing study's design point, on the Hdl21 netlist with every well attached,
+in dB:
 
 .. list-table::
    :header-rows: 1
@@ -280,104 +283,111 @@ this document, on the Hdl21 netlist with every well attached, in dB:
      - ff_cold
    * - Loss Ant to Rx
      - 1.5
-     - 0.68
      - 0.79
-     - 0.61
-     - 0.75
-     - 0.59
+     - 0.89
+     - 0.71
+     - 0.86
+     - 0.70
    * - Loss Tx to Ant
      - 1.5
+     - 0.73
+     - 0.83
      - 0.65
-     - 0.76
-     - 0.57
-     - 0.71
-     - 0.55
+     - 0.80
+     - 0.64
    * - Isolation Tx to Rx, Rx mode
      - 30
-     - 43.6
-     - 40.4
-     - 44.7
-     - 41.5
-     - 45.8
+     - 47.4
+     - 44.0
+     - 48.6
+     - 45.2
+     - 49.8
    * - Isolation Tx to Rx, Tx mode
      - 30
-     - 43.6
-     - 40.4
-     - 44.7
-     - 41.5
-     - 45.7
+     - 47.4
+     - 43.9
+     - 48.6
+     - 45.2
+     - 49.7
    * - Return loss Ant, Rx mode
      - 10
-     - 18.2
-     - 18.4
-     - 18.3
-     - 18.7
-     - 18.5
+     - 17.3
+     - 17.6
+     - 17.4
+     - 17.9
+     - 17.5
    * - Return loss Rx, Rx mode
      - 10
-     - 18.3
-     - 18.5
-     - 18.4
-     - 18.8
-     - 18.5
+     - 17.2
+     - 17.5
+     - 17.3
+     - 17.7
+     - 17.5
    * - Return loss Tx, Tx mode
      - 10
-     - 19.4
-     - 19.6
-     - 19.5
-     - 19.9
-     - 19.6
+     - 18.6
+     - 18.9
+     - 18.7
+     - 19.2
+     - 18.9
    * - Return loss Ant, Tx mode
      - 10
-     - 19.1
-     - 19.2
-     - 19.3
-     - 19.5
-     - 19.4
+     - 18.5
+     - 18.7
+     - 18.6
+     - 19.0
+     - 18.8
    * - Return loss Cal, Cal mode
      - 10
-     - 19.3
-     - 18.3
-     - 18.2
-     - 19.1
-     - 19.4
+     - 15.8
+     - 15.1
+     - 15.0
+     - 15.9
+     - 16.1
    * - Return loss Rx, Cal mode
      - 10
-     - 16.6
-     - 13.9
-     - 16.0
      - 17.0
-     - 19.0
+     - 15.3
+     - 16.3
+     - 17.7
+     - 17.9
    * - Loss Cal to Rx
      - 18 to 22
-     - 20.5
-     - 21.1
+     - 19.9
      - 20.3
-     - 20.8
+     - 19.7
      - 20.1
+     - 19.5
    * - Loss Ant to Rx at 5.8 GHz (stretch)
      - 2.5
-     - 1.36
+     - 1.56
+     - 1.61
+     - 1.45
+     - 1.55
      - 1.42
-     - 1.25
-     - 1.35
-     - 1.21
    * - Idle isolation Ant to Tx (stretch)
      - 35
-     - 37.2
-     - 33.9
-     - 38.4
-     - 35.1
-     - 39.5
+     - 41.0
+     - 37.4
+     - 42.2
+     - 38.7
+     - 43.4
+   * - Idle isolation Ant to Rx (stretch)
+     - 35
+     - 41.0
+     - 37.4
+     - 42.2
+     - 38.7
+     - 43.4
 
-Over 20 mismatch samples at tt, Cal to Rx ran from 20.32 to 20.55 dB. The
+Over 20 mismatch samples at tt, Cal to Rx ran from 19.71 to 19.94 dB. The
 ac_check bench agreed with the sp bench within 0.0001 dB at every corner.
 
 Faults
 ------
 
-signoff/trcal_switch.toml plants four faults in the schematic, and each was
-caught on the commit that added this document:
+signoff/trcal_switch.toml plants four faults in the schematic. Each was caught
+by ``signoff run signoff/trcal_switch.toml`` on commit 8e9b2a8:
 
 .. list-table::
    :header-rows: 1
@@ -385,11 +395,13 @@ caught on the commit that added this document:
    * - Fault
      - Caught by
    * - The Ant to Rx series arm at one fifth of its width
-     - il_ant_rx on the schematic, 2.49 dB at ss_hot
+     - il_ant_rx on the schematic, 2.61 dB at ss_hot
    * - The decoder's Rx and Tx series outputs swapped
-     - il_ant_rx on the schematic, 37.5 dB at ff_cold
+     - il_ant_rx on the schematic, 39.7 dB at ff_cold
    * - Tx and Rx joined in the netlist by the kit's shortest rppd
-     - iso_tx_rx_rxmode on the schematic, 22.3 dB at ss_hot
+     - iso_tx_rx_rxmode on the schematic, 25.7 dB at ss_hot (30.4 dB at the
+       corner where it came nearest to passing, so it fails at three of the
+       five corners)
    * - One well's n-well misspelled in the well table
      - wells_attached on the schematic, 11 of 12
 
@@ -399,8 +411,10 @@ Known limits
 * The switch has no layout, so every row is held on the schematic only and
   stays on signoff/pending. The faults that need a layout (Tx and Rx shorted
   in the layout, a via removed from a shunt arm's ground) are not planted.
-* The idle isolation from Ant to Tx and to Rx, a stretch row, misses 35 dB at
-  ss_hot (33.9 dB).
-* P1dB, IIP3, noise and switching time have no bench yet.
-* The design point is the architecture's budget, not the sizing study's
-  result. The study will rewrite design/trcal_switch.toml.
+* The sizing study's four-port of the extracted arms, without the switch's
+  routing, gives 35.2 dB of Idle isolation from Ant to Tx and to Rx at
+  ss_hot, against the stretch row's 35 dB. The switch's routing can take that
+  margin.
+* P1dB, IIP3, noise and switching time have no bench yet. The sizing study
+  estimates P1dB at 22.8 dBm and the switching time at 16.3 ns at ss_hot, from
+  the plan's review runs, and doc/sizing.rst says how.

@@ -94,7 +94,7 @@ The logic cells are static 3.3 V gates of sg13_hv_nmos and sg13_hv_pmos at the k
 | nand2 | 2 d um, in series | 2 d um, in series | 2 d um | 2 d um |
 | nor2 | 1 d um | 1 d um | 4 d um, in series | 4 d um, in series |
 
-The decoder turns B1 and B0 into the six gate lines of the switch's arms, from the logic cells and two rppd pull-downs. doc/decoder.rst gives its truth table and ports. The Cal attenuator is an rppd pi pad for 50 Ohm whose arm values come from the pi-pad formula for the loss you give, 12.51 to 74.27 dB. The switch joins six arms, the Cal DC block and attenuator, the decoder and a bleed on each RF node, and takes every size from the design point design/trcal_switch.toml, which `ditlay.design` reads and checks. doc/trcal_switch.rst describes it with its results on the schematic.
+The decoder turns B1 and B0 into the six gate lines of the switch's arms, from the logic cells and two rppd pull-downs. doc/decoder.rst gives its truth table and ports. The Cal attenuator is an rppd pi pad for 50 Ohm whose arm values come from the pi-pad formula for the loss you give, 12.51 to 74.27 dB. The switch joins six arms, the Cal DC block and attenuator, the decoder and a bleed on each RF node, and takes every size from the design point design/trcal_switch.toml, which the sizing study writes and `ditlay.design` reads and checks. doc/trcal_switch.rst describes it with its results on the schematic.
 
 The rings are drawn by ditlay/primitives/guard_ring.py, inside the switch cell and the arm and as cells of their own. A ring cell's name gives its inner box in um. The substrate ring is a closed p+ tap ring. The n-well ring closes an nBuLay box into an isolated p-well and carries a closed n+ contact ring, and its cell encloses an empty well. Kit paths, layers and rule values come from ditlay/tech.py, which reads the kit's own files.
 
@@ -220,7 +220,9 @@ Ron comes from a DC step from terminal to terminal of the arm and is checked aga
 python -m ditlay.sizing choose
 ```
 
-rewrites design/trcal_switch.toml and doc/sizing.rst from the committed tables, and a test compares its output with the committed files. doc/sizing.rst gives the rules of the choice.
+rewrites design/trcal_switch.toml and doc/sizing.rst from the committed tables in about 12 s, and a test compares its output with the committed files. doc/sizing.rst gives the rules of the choice.
+
+`make sizing` took 37 minutes with JOBS=6 on an 8-core machine, nearly all of it in the device sweep's 2,496 measurement points. `python -m ditlay.sizing run --keep` keeps the committed tables and measures only the arms and parts that they lack, which you use after a change to the rules of the choice.
 
 ## Sign-off
 
