@@ -652,9 +652,11 @@ def choose_bias(tables, devices, switching_limit):
         rows = []
         for value in values:
             candidate = devices.with_bias(**{name: value})
-            loss = max(figures(tables, candidate, "schematic", RES_BCS)[row] for row in LOSS_ROWS)
+            values = figures(tables, candidate, "schematic", RES_BCS)
+            loss = max(values[row] for row in LOSS_ROWS)
             cg, tau = tables.gate(candidate.arm("series").name, "schematic", "ss_hot")
-            rows.append({"value": value, "loss": loss, "cg_fF": cg, "rg_cg_ns": tau,
+            rows.append({"value": value, "loss": loss, "il_ant_rx": values["il_ant_rx_db"],
+                         "il_tx_ant": values["il_tx_ant_db"], "cg_fF": cg, "rg_cg_ns": tau,
                          "switching_ns": SWITCHING_PER_TAU * tau, "area": candidate.area(tables)})
         sweeps[name] = rows
 
@@ -812,7 +814,10 @@ def report_text(study, tables):
         "so are the bleed, the DC blocks and the attenuators of the study on the schematic.",
         "",
         "The four-port comes from these two-ports stamped into one nodal matrix",
-        "(ditlay/fourport.py), with the gate lines, VDD and VSS at AC ground.",
+        "(ditlay/fourport.py), with the gate lines, VDD and VSS at AC ground. It leaves out",
+        "the decoder's output resistance, so on the schematic it gives up to about 0.02 dB",
+        "more loss than the sp bench (tests/test_sizing_runs.py compares the two at the",
+        "design point).",
         "",
         "Ron Coff against finger width",
         "-----------------------------",
@@ -935,26 +940,28 @@ def report_text(study, tables):
         "--------------",
         "",
         "Each resistor is swept alone about the plan's values on the schematic, with every",
-        "arm at the chosen devices. The loss is the worst of Ant to Rx and Tx to Ant at",
-        "ss_hot with rppd bcs, where the resistors are lowest and their loss is worst",
-        "(design review M3). Rg Cg is the series cell's at ss_hot with rppd wcs, where it is",
-        f"greatest, and the switching estimate is {SWITCHING_PER_TAU:.2f} times it, the ratio of the plan's",
-        "review run (32.6 ns at 21.2 ns). Rg is the greatest value whose estimate meets the",
-        f"{rows['t_switch_rx_to_tx']['max']:g} ns stretch row. Rb and Rnw are the least values whose loss stays within",
-        f"{BIAS_LOSS_SHARE['rb']} dB and {BIAS_LOSS_SHARE['rnw']} dB of the least loss of their sweep. A longer rppd adds its",
-        "own capacitance to the node that it biases, so the least loss need not lie at the",
+        "arm at the chosen devices. The insertion losses are those at ss_hot with rppd",
+        "bcs, where the resistors are lowest and their loss is worst (design review M3),",
+        "and each rule takes the worse of the two paths. Rg Cg is the series cell's at",
+        "ss_hot with rppd wcs, where it is greatest, and the switching estimate is",
+        f"{SWITCHING_PER_TAU:.2f} times it, the ratio of the plan's review run (32.6 ns at 21.2 ns).",
+        f"Rg is the greatest value whose estimate meets the {rows['t_switch_rx_to_tx']['max']:g} ns stretch row.",
+        f"Rb and Rnw are the least values whose loss stays within {BIAS_LOSS_SHARE['rb']} dB and",
+        f"{BIAS_LOSS_SHARE['rnw']} dB of the least loss of their sweep. A longer rppd adds its own",
+        "capacitance to the node that it biases, so the least loss need not lie at the",
         "greatest value.",
         "",
     ]
     for name, title in (("rg", "Rg"), ("rb", "Rb"), ("rnw", "Rnw")):
         table = []
         for row in study.bias_sweeps[name]:
-            entry = [_ohms(row["value"]), f"{row['loss']:.4f}"]
+            entry = [_ohms(row["value"]), f"{row['il_ant_rx']:.4f}", f"{row['il_tx_ant']:.4f}"]
             if name == "rg":
                 entry += [f"{row['cg_fF']:.0f}", f"{row['rg_cg_ns']:.1f}", f"{row['switching_ns']:.1f}"]
             entry.append(f"{row['area']:.0f}")
             table.append(entry)
-        header = [title, "Loss (dB)"] + (["Cg (fF)", "Rg Cg (ns)", "Switching est (ns)"] if name == "rg" else [])
+        header = [title, "il_ant_rx (dB)", "il_tx_ant (dB)"] + (
+            ["Cg (fF)", "Rg Cg (ns)", "Switching est (ns)"] if name == "rg" else [])
         lines += _table(header + ["Area (um2)"], table)
 
     # Cal path
