@@ -4,34 +4,14 @@ import math
 from decimal import Decimal
 
 import pytest
+from two_port_models import LEAK, OPEN, pad, series
 
 from ditlay import design, fourport, sizing
 from ditlay.blocks import attenuator, decoder
 from ditlay.primitives import dc_block
 
-OMEGA = 2 * math.pi * sizing.FREQUENCY
-IMPEDANCE = 50.0
 
 DEVICES = sizing.Candidate(2, (Decimal("10"), 500), (Decimal("5"), 300))
-
-
-def series(admittance):
-    """Two-port of one element between its two ends."""
-    return {"y11": admittance, "y12": -admittance, "y21": -admittance, "y22": admittance}
-
-
-OPEN = series(0)
-
-# Off series arm: 1 aF, so that no transfer is exactly zero
-LEAK = series(1j * OMEGA * 1e-18)
-
-
-def pad(loss_db):
-    """Two-port of a matched 50 Ohm attenuator, from its S-parameters."""
-    through = 10 ** (-loss_db / 20)
-    shunt = (1 + through ** 2) / (IMPEDANCE * (1 - through ** 2))
-    across = -2 * through / (IMPEDANCE * (1 - through ** 2))
-    return {"y11": shunt, "y12": across, "y21": across, "y22": shunt}
 
 
 def resistance(loss_db):
