@@ -290,8 +290,14 @@ class Tables:
 
     @classmethod
     def read(cls, folder=None):
+        """The tables of a folder; a Ron and Coff row with a detached well is an error."""
         folder = Path(folder or TABLES)
-        return cls(read_table(folder / "ron_coff.csv", RON_COFF_COLUMNS, ("cell", "view", "corner")),
+        ron_coff = read_table(folder / "ron_coff.csv", RON_COFF_COLUMNS, ("cell", "view", "corner"))
+        for (cell, view, corner), row in ron_coff.items():
+            counts = (row["wells_attached_on"], row["wells_attached_off"])
+            if row["wells"] is None or any(count != row["wells"] for count in counts):
+                raise SizingError(f"{cell} ({view}, {corner}) attached {counts} of {row['wells']} wells")
+        return cls(ron_coff,
                    read_table(folder / "admittance.csv", ADMITTANCE_COLUMNS, ("part", "view", "corner", "state")),
                    read_table(folder / "cells.csv", CELL_COLUMNS, ("cell",)))
 

@@ -33,9 +33,15 @@ def row(part, view, corner, state, y=None, **figures):
     return result
 
 
+def ron_coff_row(on=2, off=2, wells=2):
+    """One row of the Ron and Coff table with its wells attached as given."""
+    return {"cell": "arm", "view": "schematic", "corner": "tt", "wells_attached_on": on, "wells_attached_off": off,
+            "wells": wells}
+
+
 def kept(tmp_path, admittance_rows, names):
     """Write synthetic tables with sizing.write_tables and read them back."""
-    tables = sizing.Tables({("arm", "schematic", "tt"): {"cell": "arm", "view": "schematic", "corner": "tt"}},
+    tables = sizing.Tables({("arm", "schematic", "tt"): ron_coff_row()},
                            {(entry["part"], entry["view"], entry["corner"], entry["state"]): entry
                             for entry in admittance_rows},
                            {(name,): {"cell": name, "area_um2": 100.0} for name in names})
@@ -111,6 +117,18 @@ def test_missing_table_fails(tmp_path):
     admittance_table(tmp_path)
     sizing.write_table(tmp_path / "cells.csv", sizing.CELL_COLUMNS, [{"cell": "arm", "area_um2": 1.0}], "tests")
     with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.Tables.read(tmp_path)
+
+
+@pytest.mark.parametrize("on, off, wells", [(1, 2, 2), (2, 1, 2), (2, 2, None)])
+def test_ron_coff_row_with_a_detached_well_fails(tmp_path, on, off, wells):
+    """A sweep point whose wells were not all attached in either state is no figure."""
+    tables = sizing.Tables({("arm", "schematic", "tt"): ron_coff_row(on, off, wells)}, {}, {})
+    sizing.write_tables(tables, tmp_path)
+    admittance_table(tmp_path)
+    sizing.write_table(tmp_path / "cells.csv", sizing.CELL_COLUMNS, [{"cell": "arm", "area_um2": 1.0}], "tests")
+    print(f"wells attached on {on}, off {off}, of {wells}", flush=True)
+    with pytest.raises(sizing.SizingError, match="attached"):
         sizing.Tables.read(tmp_path)
 
 
