@@ -88,24 +88,26 @@ An rppd bleed holds each of ANT, TX and RX at 0 V.
    * - Stack
      - 2 cells in every arm
    * - Rx and Tx series cells
-     - 70 fingers of 10 um, 700 um (switch_cell_w700_f10)
+     - 70 fingers of 10 um, 700 um (switch_cell_w700_f10_rg6000_rnw25000)
    * - Cal series cells
-     - 40 fingers of 5 um, 200 um (switch_cell_w200_f5)
+     - 60 fingers of 5 um, 300 um (switch_cell_w300_f5_rg6000_rnw25000)
    * - Shunt cells
-     - 30 fingers of 10 um, 300 um (switch_cell_w300_f10)
+     - 100 fingers of 5 um, 500 um (switch_cell_w500_f5_rg6000_rnw25000)
    * - Rg, Rb and Rnw of every cell
-     - 12, 12 and 50 kOhm
+     - 6, 12 and 25 kOhm
    * - Cal DC block
-     - 6 pF (dc_block_c6p)
+     - 4 pF (dc_block_c4p)
    * - Attenuator
-     - a 19 dB rppd pi pad for 50 Ohm (attenuator_l19)
+     - an 18.5 dB rppd pi pad for 50 Ohm (attenuator_l18p5)
    * - Bleeds
      - 4 rppd units of 0.5 um by 50 um in series, about 102 kOhm
 
-The attenuator's arm values come from the pi-pad formula: 62.6 Ohm for each
-shunt arm and 220.0 Ohm for the series arm at 19 dB. With the Cal DC block,
-the Cal series arm and the loading of the Rx node, Cal to Rx comes to about
-20.5 dB at tt.
+The attenuator's arm values come from the pi-pad formula: 63.5 Ohm for each
+shunt arm and 207.4 Ohm for the series arm at 18.5 dB. With the Cal DC block,
+the Cal series arm and the loading of the Rx node, Cal to Rx comes to 19.86 dB
+at tt in ``signoff sim signoff/trcal_switch.toml sp --corner tt --schematic
+--samples 0``, on the commit that made attenuator_l18p5 the library's
+attenuator.
 
 You build the switch's netlist and its well table with ``python -m ditlay
 build``: build/netlist/trcal_switch.spice, and build/wells/trcal_switch.spice
@@ -115,11 +117,12 @@ The table holds the 12 wells of the six arms.
 Cal attenuator
 --------------
 
-The Cal attenuator, attenuator_l19, is a pi pad of rppd arrays. A shunt arm
-joins each of IN and OUT to VSS, and the series arm joins IN to OUT. Each
-shunt arm is two units of 2 um by 0.7 um in parallel, 62.7 Ohm at the kit's
-typical sheet resistance. The series arm is one unit of 2 um by 1.43 um,
-219.8 Ohm. The pi-pad formula on these drawn values gives 18.98 dB.
+The Cal attenuator, attenuator_l18p5, is a pi pad of rppd arrays. Its loss is
+the design point's, so the library signs off the pad that the switch uses. A
+shunt arm joins each of IN and OUT to VSS, and the series arm joins IN to OUT.
+Each shunt arm is two units of 2 um by 0.71 um in parallel, 63.4 Ohm at the
+kit's typical sheet resistance. The series arm is one unit of 2 um by 1.33 um,
+206.9 Ohm. The pi-pad formula on these drawn values gives 18.495 dB.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +136,7 @@ typical sheet resistance. The series arm is one unit of 2 um by 1.43 um,
    * - VSS
      - shunt arms and substrate ring
 
-The bench ``python -m ditlay.measure.attenuator_bench attenuator_l19`` puts
+The bench ``python -m ditlay.measure.attenuator_bench attenuator_l18p5`` puts
 the pad between two 50 Ohm ports in an ngspice .sp run at 2.45 GHz. signoff
 runs it at every corner on the netlist extracted with wire resistance. It
 prints:
@@ -166,46 +169,72 @@ ff_cold:
      - Figure
      - Limit
      - Source of the limit
-   * - attenuator_l19_loss
+   * - attenuator_l18p5_loss
      - loss_db
-     - 18.7 to 19.3 dB
-     - the design point's 19 dB within the bench's formula tolerance of 0.3 dB
-   * - attenuator_l19_loss_cal_path
+     - 18.2 to 18.8 dB
+     - the design point's 18.5 dB within the bench's formula tolerance of 0.3 dB
+   * - attenuator_l18p5_loss_cal_path
      - loss_db
-     - 16.8 to 20.0 dB
+     - 16.9 to 20.3 dB
      - the specification's Cal loss of 18 to 22 dB, less what the rest of the Cal path adds
-   * - attenuator_l19_return_loss
+   * - attenuator_l18p5_return_loss
      - return_loss_db
      - at least 20 dB
      - the bench's least return loss against the formula
-   * - attenuator_l19_return_loss_cal_path
+   * - attenuator_l18p5_return_loss_cal_path
      - return_loss_db
-     - at least 13.4 dB
+     - at least 15.7 dB
      - the specification's 10 dB at Cal in Cal mode, behind the DC block
 
 Any arm at twice or half its value moves the loss by 1.9 dB or more, so the
 formula tolerance of 0.3 dB catches it. The Cal path rows are wider, and
-hold what the switch needs of the pad:
+hold what the switch needs of the pad.
 
-* The DC block, the Cal series arm and the Rx node add 1.49 dB at tt,
-  1.93 dB at ss_hot and 1.21 dB at ff_cold to the pad's own loss. These are
-  the sp bench's Cal to Rx loss on the switch's schematic less the pad's loss
-  on its own schematic, from
-  ``signoff sim signoff/trcal_switch.toml sp --corner CORNER --schematic`` and
-  ``signoff sim signoff/primitives.toml attenuator_l19 --corner CORNER --schematic``
-  on commit e8ecf28. The pad may therefore lie from 18 − 1.21 to 22 − 1.93 dB,
-  16.79 to 20.07 dB, which the row rounds inward. The switch's corners
-  ss_cold and ff_hot are not corners of the library.
-* The 6 pF DC block is −j10.8 Ohm at 2.45 GHz, and alone gives 19.4 dB of
-  return loss at Cal. With the pad's reflection at its worst phase, Cal keeps
-  10 dB while the pad's return loss is at least 13.32 dB, for an ideal
-  capacitor.
+The DC block, the Cal series arm and the Rx node add to the pad's own loss.
+The table gives the sp bench's Cal to Rx loss on the switch's schematic, from
+``signoff sim signoff/trcal_switch.toml sp --corner CORNER --schematic
+--samples 0``, and the pad's loss on its own schematic, from
+``signoff sim signoff/primitives.toml attenuator_l18p5 --corner CORNER
+--schematic``, both on the commit that made attenuator_l18p5 the library's
+attenuator. Figures in dB:
 
-Figures in dB of the run
-``signoff run signoff/primitives.toml --only drc,lvs,pex,spec -j 2 -v`` on
-commit 964a056, on the netlist extracted with wire resistance, and of
-``signoff sim signoff/primitives.toml attenuator_l19 --corner CORNER --schematic``
-on the same commit, on the Hdl21 netlist:
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Cal to Rx, switch schematic
+     - 19.863
+     - 20.321
+     - 19.524
+   * - Pad alone, schematic
+     - 18.495
+     - 18.651
+     - 18.370
+   * - Added by the rest of the Cal path
+     - 1.367
+     - 1.670
+     - 1.153
+
+The pad may therefore lie from 18 − 1.153 to 22 − 1.670 dB, 16.85 to
+20.33 dB, which the row rounds inward to 16.9 to 20.3 dB. The upper bound is
+0.3 dB above the 20.0 dB that the row held for the earlier 19 dB pad, because
+at this design point the rest of the Cal path adds less. The switch's corners
+ss_cold and ff_hot are not corners of the library.
+
+The 4 pF DC block is −j16.2 Ohm at 2.45 GHz, and alone gives 15.9 dB of
+return loss at Cal. With the pad's reflection at its worst phase, Cal keeps
+10 dB while the pad's return loss is at least 15.69 dB, for an ideal
+capacitor. The row rounds this up to 15.7 dB, and
+``tests/test_attenuator.py::test_cal_path_return_loss_row_keeps_ten_db_at_cal``
+checks that the row's bar keeps 10 dB at Cal and that 0.1 dB less does not.
+
+Figures in dB of ``signoff sim signoff/primitives.toml attenuator_l18p5
+--corner CORNER`` on the commit that made attenuator_l18p5 the library's
+attenuator, on the netlist extracted with wire resistance, and of the same
+command with ``--schematic``, on the Hdl21 netlist:
 
 .. list-table::
    :header-rows: 1
@@ -215,38 +244,42 @@ on the same commit, on the Hdl21 netlist:
      - ss_hot
      - ff_cold
    * - Loss, extracted
-     - 19.045
-     - 19.212
-     - 18.908
+     - 18.562
+     - 18.710
+     - 18.444
    * - Return loss at IN, extracted
-     - 39.78
-     - 27.33
-     - 32.71
+     - 41.07
+     - 27.61
+     - 32.17
    * - Return loss at OUT, extracted
-     - 39.78
-     - 27.33
-     - 32.71
+     - 41.08
+     - 27.61
+     - 32.16
    * - Loss, schematic
-     - 18.983
-     - 19.159
-     - 18.839
+     - 18.495
+     - 18.651
+     - 18.370
    * - Return loss at IN and at OUT, schematic
-     - 65.17
-     - 29.76
-     - 29.81
+     - 60.23
+     - 30.12
+     - 29.41
 
-Every row was met at every corner, and attenuator_l19 passed drc, lvs and
-pex in the same run, with 8.67 fF of wiring in 121 resistors.
+Every row was met at every corner. On the same commit, attenuator_l18p5
+passed drc, lvs and pex, with 8.65 fF of wiring in 140 resistors, in
+``signoff run CONFIG --only drc,lvs,pex,spec -j 3 -v`` on a copy of
+signoff/primitives.toml that lists only the attenuator and the decoder, with
+their benches and rows. That run's spec figures equal the table's.
 
 ``tests/test_attenuator.py::test_drawn_pad_at_tt_agrees_with_the_hand_figures``
 runs the bench on the Hdl21 netlist at tt and compares its figures with the
-pi pad's ABCD matrix on the drawn values. On commit 964a056 it found
-18.9832 dB against 18.9832 dB by hand, and a reflection of 0.00055 at each
-port against 0.00049 by hand (65.2 dB against 66.1 dB). The test allows
+pi pad's ABCD matrix on the drawn values. Run with ``python -m pytest -s`` on
+the commit that made attenuator_l18p5 the library's attenuator, it found
+18.4954 dB against 18.4954 dB by hand, and a reflection of 0.00097 at each
+port against 0.00094 by hand (60.2 dB against 60.5 dB). The test allows
 0.05 dB of loss and 0.005 of reflection. Each arm at twice or half its value
-by hand lies 1.9 dB or more from the run's loss. On the same commit,
+by hand lies 1.9 dB or more from the run's loss. In the same run,
 ``test_hand_check_tells_the_ports_apart`` halved the OUT shunt arm and found
-21.90 dB, 50.1 dB at IN and 10.9 dB at OUT, as by hand, while the same pad by
+21.38 dB, 46.1 dB at IN and 11.0 dB at OUT, as by hand, while the same pad by
 hand with its ports swapped lay 0.28 from the run's reflection at each port.
 
 Benches
@@ -266,7 +299,10 @@ Results on the schematic
 ------------------------
 
 Figures of ``signoff run signoff/trcal_switch.toml`` on the commit that added
-this document, on the Hdl21 netlist with every well attached, in dB:
+this document, on the Hdl21 netlist with every well attached, in dB. That
+commit held the earlier design point, with Rg of 12 kOhm, 300 um shunt cells,
+a 6 pF DC block and a 19 dB attenuator. doc/sizing.rst gives the margins at
+the present one.
 
 .. list-table::
    :header-rows: 1
@@ -399,8 +435,11 @@ Known limits
 * The switch has no layout, so every row is held on the schematic only and
   stays on signoff/pending. The faults that need a layout (Tx and Rx shorted
   in the layout, a via removed from a shunt arm's ground) are not planted.
-* The idle isolation from Ant to Tx and to Rx, a stretch row, misses 35 dB at
-  ss_hot (33.9 dB).
+* At the earlier design point the idle isolation from Ant to Tx and to Rx, a
+  stretch row, missed 35 dB at ss_hot (33.9 dB). At the present one it is
+  37.4 dB at ss_hot in ``signoff sim signoff/trcal_switch.toml sp --corner
+  ss_hot --schematic --samples 0``, on the commit that made attenuator_l18p5
+  the library's attenuator.
 * P1dB, IIP3, noise and switching time have no bench yet.
-* The design point is the architecture's budget, not the sizing study's
-  result. The study will rewrite design/trcal_switch.toml.
+* The results on the schematic and the faults above were run at the earlier
+  design point, and have not been run again at the sizing study's.

@@ -16,15 +16,20 @@ from ditlay.blocks.attenuator import AttenuatorParams
 from ditlay.measure import attenuator_bench
 from ditlay.primitives import resistor_array
 
-# The 19 dB pad by hand: K = 10^(19/20) = 8.912509, shunt = 50 (K + 1) / (K - 1),
+# The 18.5 dB pad by hand: K = 10^(18.5/20) = 8.413951, shunt = 50 (K + 1) / (K - 1),
 # series = 50 (K^2 - 1) / (2 K)
-HAND_SHUNT = 62.6382
-HAND_SERIES = 220.0077
+HAND_LOSS = 18.5
+HAND_SHUNT = 63.4881
+HAND_SERIES = 207.3775
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The attenuator's bench in signoff/primitives.toml
-BENCH = "attenuator_l19"
+# The one size that the build writes
+PAD = attenuator.SIZES[0]
+LOSS = float(PAD.loss_db)
+
+# The attenuator's bench in signoff/primitives.toml, named after its cell
+BENCH = PAD.name
 
 
 def pad_netlist(folder, name, arms):
@@ -42,7 +47,7 @@ def pad_netlist(folder, name, arms):
     return build.write_netlist(block, folder / f"{name}.spice")
 
 
-def run_text(loss=19.0, return_in=40.0, return_out=40.0):
+def run_text(loss=LOSS, return_in=40.0, return_out=40.0):
     """What an .sp run prints."""
     return (f"loss_db = {loss!r}\nreturn_loss_in_db = {return_in!r}\n"
             f"return_loss_out_db = {return_out!r}\n")
@@ -52,24 +57,24 @@ def run_text(loss=19.0, return_in=40.0, return_out=40.0):
 
 
 def test_pad_values_by_hand():
-    shunt, series = attenuator.pad_values(19, 50)
-    print(f"19 dB at 50 Ohm: shunt {shunt:.4f} Ohm, series {series:.4f} Ohm", flush=True)
+    shunt, series = attenuator.pad_values(HAND_LOSS, 50)
+    print(f"{HAND_LOSS} dB at 50 Ohm: shunt {shunt:.4f} Ohm, series {series:.4f} Ohm", flush=True)
     assert shunt == pytest.approx(HAND_SHUNT, abs=1e-3)
     assert series == pytest.approx(HAND_SERIES, abs=1e-3)
 
 
 def test_swapped_values_fail_the_hand_check():
-    shunt, series = attenuator.pad_values(19, 50)
+    shunt, series = attenuator.pad_values(HAND_LOSS, 50)
     assert (series, shunt) != pytest.approx((HAND_SHUNT, HAND_SERIES), rel=0.01)
 
 
-def test_drawn_arms_of_19_db():
-    params = AttenuatorParams(19)
+def test_drawn_arms_of_18p5_db():
+    params = AttenuatorParams("18.5")
     shunt, series = params.drawn_values
     print(f"shunt arm {params.shunt.name} {shunt:.2f} Ohm, series arm {params.series.name} {series:.2f} Ohm",
           flush=True)
-    assert params.shunt.name == "resistor_array_p2_w2_l0p7"
-    assert params.series.name == "resistor_array_s1_w2_l1p43"
+    assert params.shunt.name == "resistor_array_p2_w2_l0p71"
+    assert params.series.name == "resistor_array_s1_w2_l1p33"
     assert shunt == pytest.approx(HAND_SHUNT, rel=0.01)
     assert series == pytest.approx(HAND_SERIES, rel=0.01)
 
@@ -155,22 +160,26 @@ def test_high_loss_whose_series_unit_is_too_long_is_refused():
 
 
 def test_names():
-    names = [AttenuatorParams(19).name, AttenuatorParams("18.9").name, AttenuatorParams(19, 75).name]
+    names = [AttenuatorParams(19).name, AttenuatorParams("18.5").name, AttenuatorParams("18.5", 75).name]
     print(f"names: {names}", flush=True)
-    assert names == ["attenuator_l19", "attenuator_l18p9", "attenuator_l19_z75"]
+    assert names == ["attenuator_l19", "attenuator_l18p5", "attenuator_l18p5_z75"]
     assert AttenuatorParams(19.0).name == "attenuator_l19"
+    assert AttenuatorParams("18.50").name == "attenuator_l18p5"
 
 
-def test_one_size_of_19_db_is_built():
-    built = [params.name for module, params in build.cells() if module is attenuator]
-    assert built == ["attenuator_l19"]
+def test_one_size_at_the_design_point_is_built():
+    loss = design.read().attenuator_db
+    built = [params for module, params in build.cells() if module is attenuator]
+    print(f"design point {loss} dB: built {[params.name for params in built]}", flush=True)
+    assert built == [AttenuatorParams(loss)]
+    assert built[0].name == "attenuator_l18p5"
 
 
 # Netlist and layout
 
 
 def test_netlist_ports_arms_and_prefixed_sizes(tmp_path):
-    params = AttenuatorParams(19)
+    params = PAD
     path = build.write_netlist(attenuator.netlist(params), tmp_path / f"{params.name}.spice")
     circuits = checks.read_spice(path)
     block = circuits[params.name]
@@ -184,11 +193,11 @@ def test_netlist_ports_arms_and_prefixed_sizes(tmp_path):
         "xshunt_out": (["OUT", "VSS", "VSS"], params.shunt.name),
     }
     units = [instance.params for instance in circuits[params.shunt.name].instances]
-    assert units == [{"w": "2u", "l": "0.7u", "m": "1"}] * 2
+    assert units == [{"w": "2u", "l": "0.71u", "m": "1"}] * 2
 
 
 def test_layout_labels_every_port(tmp_path):
-    params = AttenuatorParams(19)
+    params = PAD
     gds = attenuator.layout(params).write(tmp_path / f"{params.name}.gds")
     spice = build.write_netlist(attenuator.netlist(params), tmp_path / f"{params.name}.spice")
     faults = checks.port_faults(spice, gds, params.name)
@@ -201,37 +210,37 @@ def test_layout_labels_every_port(tmp_path):
 
 
 def test_figures_of_a_matched_run():
-    result = attenuator_bench.figures(run_text(19.1, 45.0, 50.0))
+    result = attenuator_bench.figures(run_text(18.6, 45.0, 50.0))
     print(f"figures: {result}", flush=True)
-    assert result == {"loss_db": 19.1, "return_loss_in_db": 45.0, "return_loss_out_db": 50.0,
+    assert result == {"loss_db": 18.6, "return_loss_in_db": 45.0, "return_loss_out_db": 50.0,
                       "return_loss_db": 45.0}
-    assert attenuator_bench.faults(result, 19) == []
+    assert attenuator_bench.faults(result, PAD.loss_db) == []
 
 
 @pytest.mark.parametrize("first, second", [(25.0, 19.0), (19.0, 25.0)])
 def test_return_loss_takes_the_worse_port_in_either_order(first, second):
-    result = attenuator_bench.figures(run_text(19.0, first, second))
+    result = attenuator_bench.figures(run_text(LOSS, first, second))
     assert result["return_loss_db"] == 19.0
-    assert len(attenuator_bench.faults(result, 19)) == 1
+    assert len(attenuator_bench.faults(result, PAD.loss_db)) == 1
 
 
-@pytest.mark.parametrize("loss, caught", [(19.29, False), (19.31, True), (18.71, False), (18.69, True)])
+@pytest.mark.parametrize("loss, caught", [(18.79, False), (18.81, True), (18.21, False), (18.19, True)])
 def test_loss_just_past_the_tolerance_is_caught(loss, caught):
-    found = attenuator_bench.faults(attenuator_bench.figures(run_text(loss)), 19)
-    print(f"loss {loss} dB against 19 dB: {found or 'no fault'}", flush=True)
+    found = attenuator_bench.faults(attenuator_bench.figures(run_text(loss)), PAD.loss_db)
+    print(f"loss {loss} dB against {PAD.loss_db} dB: {found or 'no fault'}", flush=True)
     assert bool(found) == caught
 
 
 @pytest.mark.parametrize("return_loss, caught", [(20.01, False), (19.99, True)])
 def test_return_loss_just_past_the_limit_is_caught(return_loss, caught):
-    found = attenuator_bench.faults(attenuator_bench.figures(run_text(19.0, return_loss, 40.0)), 19)
+    found = attenuator_bench.faults(attenuator_bench.figures(run_text(LOSS, return_loss, 40.0)), PAD.loss_db)
     assert bool(found) == caught
 
 
 @pytest.mark.parametrize("text", [
     run_text().replace("return_loss_out_db = 40.0\n", ""),
     run_text(loss=math.nan),
-    run_text().replace("loss_db = 19.0", "loss_db = low"),
+    run_text().replace(f"loss_db = {LOSS!r}", "loss_db = low"),
     "",
 ])
 def test_figures_refuse_a_missing_or_garbled_run(text):
@@ -241,11 +250,11 @@ def test_figures_refuse_a_missing_or_garbled_run(text):
 
 def test_bench_refuses_a_missing_netlist_or_other_ports(tmp_path):
     with pytest.raises(attenuator_bench.AttenuatorBenchError, match="missing"):
-        attenuator_bench.check_ports(tmp_path / "none.spice", "attenuator_l19")
+        attenuator_bench.check_ports(tmp_path / "none.spice", BENCH)
     path = tmp_path / "swapped.spice"
-    path.write_text(".subckt attenuator_l19 OUT IN VSS\nr1 OUT IN 220\n.ends\n")
+    path.write_text(f".subckt {BENCH} OUT IN VSS\nr1 OUT IN 207\n.ends\n")
     with pytest.raises(attenuator_bench.AttenuatorBenchError, match="ports OUT IN VSS"):
-        attenuator_bench.check_ports(path, "attenuator_l19")
+        attenuator_bench.check_ports(path, BENCH)
     with pytest.raises(attenuator_bench.AttenuatorBenchError, match="no subcircuit"):
         attenuator_bench.check_ports(path, "attenuator_l20")
 
@@ -254,7 +263,7 @@ def test_bench_refuses_a_missing_netlist_or_other_ports(tmp_path):
 
 
 def test_pad_matches_the_formula_at_tt(tmp_path):
-    params = AttenuatorParams(19)
+    params = PAD
     netlist = build.write_netlist(attenuator.netlist(params), tmp_path / f"{params.name}.spice")
     result = attenuator_bench.measure(spice.corner_header(tmp_path), netlist, params.name, params.impedance, tmp_path / "run")
     print(f"{params.name} at tt, 2.45 GHz: loss {result['loss_db']:.3f} dB, "
@@ -278,7 +287,7 @@ def faulted_arms(params, role, factor):
 @pytest.mark.parametrize("factor", [2, 0.5])
 @pytest.mark.parametrize("role", ["shunt_in", "series", "shunt_out"])
 def test_one_arm_at_twice_or_half_its_value_is_caught(tmp_path, role, factor):
-    params = AttenuatorParams(19)
+    params = PAD
     arms = faulted_arms(params, role, factor)
     assert attenuator.arm_ohms(arms[role]) == pytest.approx(
         factor * attenuator.arm_ohms(params.series if role == "series" else params.shunt))
@@ -291,7 +300,7 @@ def test_one_arm_at_twice_or_half_its_value_is_caught(tmp_path, role, factor):
 
 
 def test_swapped_arms_are_caught(tmp_path):
-    params = AttenuatorParams(19)
+    params = PAD
     shunt, series = params.values
     arms = {}
     for role, value in (("shunt_in", series), ("series", shunt), ("shunt_out", series)):
@@ -313,10 +322,10 @@ def printed_figures(out):
     return {match.group(1): float(match.group(2)) for match in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
 
 
-def run_command(folder, netlist=None, header=None, cell="attenuator_l19"):
+def run_command(folder, netlist=None, header=None, cell=BENCH):
     """The command on the pad's Hdl21 netlist at tt, or on what is given."""
     if netlist is None:
-        params = AttenuatorParams(19)
+        params = PAD
         netlist = build.write_netlist(attenuator.netlist(params), folder / "netlist" / f"{params.name}.spice")
     if header is None:
         header = spice.corner_header(folder)
@@ -342,18 +351,18 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 
 def test_command_prints_every_figure(tmp_path, fake_ngspice, capsys):
-    fake_ngspice(run_text(19.0, 45.0, 50.0))
+    fake_ngspice(run_text(LOSS, 45.0, 50.0))
     code = run_command(tmp_path)
     figures = printed_figures(capsys.readouterr().out)
     print(f"printed {figures}", flush=True)
     assert code == 0
-    assert figures == {"loss_db": 19.0, "return_loss_in_db": 45.0, "return_loss_out_db": 50.0,
+    assert figures == {"loss_db": LOSS, "return_loss_in_db": 45.0, "return_loss_out_db": 50.0,
                        "return_loss_db": 45.0}
 
 
 @pytest.mark.parametrize("first, second", [(21.0, 30.0), (30.0, 21.0)])
 def test_command_prints_the_lesser_return_loss_in_either_order(tmp_path, fake_ngspice, capsys, first, second):
-    fake_ngspice(run_text(19.0, first, second))
+    fake_ngspice(run_text(LOSS, first, second))
     assert run_command(tmp_path) == 0
     figures = printed_figures(capsys.readouterr().out)
     print(f"IN {first} dB, OUT {second} dB: return_loss_db {figures['return_loss_db']}", flush=True)
@@ -365,8 +374,8 @@ def test_command_prints_the_lesser_return_loss_in_either_order(tmp_path, fake_ng
     ("", 0),
     (run_text().replace("return_loss_in_db = 40.0\n", ""), 0),
     (run_text(loss=math.nan), 0),
-    (run_text().replace("loss_db = 19.0", "loss_db = low"), 0),
-    (run_text().replace("loss_db = 19.0", "loss_db = 19.0 dB"), 0),
+    (run_text().replace(f"loss_db = {LOSS!r}", "loss_db = low"), 0),
+    (run_text().replace(f"loss_db = {LOSS!r}", f"loss_db = {LOSS!r} dB"), 0),
 ], ids=["ngspice fails", "nothing printed", "missing figure", "nan", "no number", "unit after the number"])
 def test_failed_or_garbled_run_fails_the_command_and_prints_no_figure(tmp_path, fake_ngspice, capsys, text, code):
     fake_ngspice(text, code)
@@ -391,11 +400,11 @@ def test_missing_file_fails_the_command(tmp_path, capsys, missing):
 @pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
 def test_command_without_signoff_environment_stops(monkeypatch, missing):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "attenuator_l19.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", f"{BENCH}.spice")
     monkeypatch.setenv("SIGNOFF_DIR", "run")
     monkeypatch.delenv(missing)
     with pytest.raises(SystemExit) as stop:
-        attenuator_bench.main(["attenuator_l19"])
+        attenuator_bench.main([BENCH])
     assert stop.value.code != 0
 
 
@@ -429,21 +438,22 @@ def test_bench_and_rows_are_in_the_configuration():
     benches = {bench["name"]: bench for bench in configuration["bench"]}
     extracted_with_resistance = {cell["name"] for cell in configuration["cell"] if cell.get("parasitics") == "rc"}
     print(f"rows on {BENCH}: {sorted(ROWS)}", flush=True)
-    assert benches[BENCH]["cell"] == "attenuator_l19"
-    assert "ditlay.measure.attenuator_bench attenuator_l19" in benches[BENCH]["command"]
-    assert "attenuator_l19" in extracted_with_resistance
+    assert benches[BENCH]["cell"] == BENCH
+    assert f"ditlay.measure.attenuator_bench {BENCH}" in benches[BENCH]["command"]
+    assert BENCH in extracted_with_resistance
+    assert BENCH in configuration["library"]["cells"]
     assert {row["figure"] for row in ROWS.values()} == {f"{BENCH}.loss_db", f"{BENCH}.return_loss_db"}
     assert all("corners" not in row and "samples" not in row and not row.get("stretch") for row in ROWS.values())
 
 
 def test_formula_rows_hold_the_bench_limits_around_the_design_point():
     loss = float(design.read().attenuator_db)
-    row = ROWS["attenuator_l19_loss"]
+    row = ROWS[f"{BENCH}_loss"]
     print(f"design point {loss} dB; loss row {row['min']} to {row['max']} dB, "
-          f"return loss row from {ROWS['attenuator_l19_return_loss']['min']} dB", flush=True)
+          f"return loss row from {ROWS[f'{BENCH}_return_loss']['min']} dB", flush=True)
     assert row["min"] == pytest.approx(loss - attenuator_bench.LOSS_TOLERANCE_DB)
     assert row["max"] == pytest.approx(loss + attenuator_bench.LOSS_TOLERANCE_DB)
-    assert ROWS["attenuator_l19_return_loss"]["min"] == attenuator_bench.LEAST_RETURN_LOSS_DB
+    assert ROWS[f"{BENCH}_return_loss"]["min"] == attenuator_bench.LEAST_RETURN_LOSS_DB
 
 
 def worst_cal_return_loss(pad_return_loss_db, block_pf):
@@ -460,7 +470,7 @@ def worst_cal_return_loss(pad_return_loss_db, block_pf):
 
 def test_cal_path_return_loss_row_keeps_ten_db_at_cal():
     block_pf = float(design.read().dc_block_pf)
-    least = ROWS["attenuator_l19_return_loss_cal_path"]["min"]
+    least = ROWS[f"{BENCH}_return_loss_cal_path"]["min"]
     at_limit = worst_cal_return_loss(least, block_pf)
     under = worst_cal_return_loss(least - 0.1, block_pf)
     print(f"{block_pf} pF DC block: pad at {least} dB gives {at_limit:.3f} dB at Cal, "
@@ -488,9 +498,9 @@ def test_figure_just_past_each_limit_fails_its_row(tmp_path, fake_ngspice, capsy
     if row["figure"] == f"{BENCH}.loss_db":
         text = run_text(value, 40.0, 40.0)
     elif port == "in":
-        text = run_text(19.0, value, 40.0)
+        text = run_text(LOSS, value, 40.0)
     else:
-        text = run_text(19.0, 40.0, value)
+        text = run_text(LOSS, 40.0, value)
     fake_ngspice(text)
     assert run_command(tmp_path) == 0
     figures = printed_figures(capsys.readouterr().out)
@@ -504,7 +514,7 @@ def test_figure_just_past_each_limit_fails_its_row(tmp_path, fake_ngspice, capsy
 
 # Agreement of a run with the pi-pad formula on the drawn values. One arm at
 # twice or half its value moves the loss by 1.9 dB or more, and the mismatched
-# port's reflection to 0.25 or more.
+# port's reflection to 0.24 or more.
 HAND_LOSS_DB = 0.05
 HAND_REFLECTION = 0.005
 
@@ -540,16 +550,16 @@ def hand_faults(figures, hand):
 
 
 def test_hand_figures_of_the_formula_values():
-    shunt, series = attenuator.pad_values(19, 50)
+    shunt, series = attenuator.pad_values(PAD.loss_db, 50)
     hand = hand_figures(shunt, series, shunt)
     print(f"formula values: {hand}", flush=True)
-    assert hand["loss_db"] == pytest.approx(19.0, abs=1e-9)
+    assert hand["loss_db"] == pytest.approx(LOSS, abs=1e-9)
     assert hand["reflection_in"] < 1e-9
     assert hand["reflection_out"] < 1e-9
 
 
 def test_drawn_pad_at_tt_agrees_with_the_hand_figures(tmp_path, capsys):
-    params = AttenuatorParams(19)
+    params = PAD
     shunt, series = drawn_ohms(params.shunt), drawn_ohms(params.series)
     hand = hand_figures(shunt, series, shunt)
     assert run_command(tmp_path) == 0
@@ -569,7 +579,7 @@ def test_drawn_pad_at_tt_agrees_with_the_hand_figures(tmp_path, capsys):
 
 def test_hand_check_tells_the_ports_apart(tmp_path, capsys):
     # The output shunt at half its value, as a subcircuit of the pad's name
-    params = AttenuatorParams(19)
+    params = PAD
     arms = faulted_arms(params, "shunt_out", 0.5)
     netlist = pad_netlist(tmp_path / "netlist", params.name, arms)
     ohms = [drawn_ohms(arms[role]) for role in ("shunt_in", "series", "shunt_out")]

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from ditlay import build, checks, devices, spice
+from ditlay import build, checks, design, devices, spice
 from ditlay.blocks import decoder
 from ditlay.measure import decoder_bench
 
@@ -130,6 +130,16 @@ def test_worst_delay_is_taken_first_or_last(where):
 def test_delay_figures_refuse_a_missing_negative_or_garbled_delay(text):
     with pytest.raises(decoder_bench.DecoderError):
         decoder_bench.tran_figures(text)
+
+
+def test_gate_line_of_every_output_follows_the_design_point():
+    point = design.read()
+    deck = decoder_bench.dc_deck("header.spice", "decoder.spice", VDD)
+    resistors = [line.split() for line in deck.splitlines() if line.startswith("rg")]
+    print(f"design point: {point.stack} cells of {point.series.rg:g} Ohm; deck: {len(resistors)} gate resistors",
+          flush=True)
+    assert len(resistors) == len(decoder.OUTPUTS) * point.stack
+    assert {float(fields[3]) for fields in resistors} == {point.series.rg}
 
 
 def test_every_output_changes_somewhere_in_the_delay_run():

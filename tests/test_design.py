@@ -1,5 +1,7 @@
 """Design point of the switch: read and refused"""
 
+from decimal import Decimal
+
 import pytest
 
 from ditlay import design
@@ -19,20 +21,21 @@ def test_committed_design_point():
           f"shunt {point.shunt.name}, DC block {point.dc_block_pf} pF, attenuator {point.attenuator_db} dB", flush=True)
     assert point.stack == 2
     assert point.series.width == 700
-    assert point.shunt.width == 300
-    assert point.series.rg == point.shunt.rg == 12000
+    assert point.shunt.width == 500
+    assert point.series.rg == point.shunt.rg == 6000
+    assert point.attenuator_db == Decimal("18.5")
 
 
 @pytest.mark.parametrize("old, new", [
     ("stack = 2\n", ""),
-    ("[bias]\nrg = 12000\n", "[bias]\n"),
+    ("[bias]\nrg = 6000\n", "[bias]\n"),
     ("[cal]\n", "[calibration]\n"),
     ("fingers = 70", "fingers = \"seventy\""),
     ("fingers = 70", "fingers = 70.5"),
     ("fingers = 70", "fingers = true"),
-    ("rg = 12000", "rg = -12000"),
-    ("rg = 12000", "rg = 0"),
-    ("attenuator_db = 19", "attenuator_db = 19\nloss = 20"),
+    ("rg = 6000", "rg = -6000"),
+    ("rg = 6000", "rg = 0"),
+    ("attenuator_db = 18.5", "attenuator_db = 18.5\nloss = 20"),
     ("stack = 2", "stack = 2\nspare = 1"),
     ("finger_width = 10\nfingers = 70", "finger_width = 10.001\nfingers = 70"),
     ("stack = 2", "stack = [2"),

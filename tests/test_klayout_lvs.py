@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from ditlay import klayout_lvs, tech
+from ditlay.blocks import attenuator
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -151,7 +152,7 @@ def test_a_missing_or_garbled_configuration_fails(tmp_path, text, message):
 
 
 def test_blocks_run_in_deep_mode():
-    assert {"decoder", "attenuator_l19"} <= klayout_lvs.block_cells()
+    assert {"decoder", attenuator.SIZES[0].name} <= klayout_lvs.block_cells()
     assert "arm_n2_w200_f5" not in klayout_lvs.block_cells()
 
 

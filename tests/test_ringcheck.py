@@ -175,7 +175,8 @@ def test_built_pair_and_ladder_pass_with_every_device_counted(built, name, devic
     assert findings[0].figures["gates"] == devices
 
 
-@pytest.mark.parametrize("name", ["pair_nmos_w8_f2_l1", "pair_pmos_w8_f2_l1", "ladder_n4_w1_l4", "attenuator_l19"])
+@pytest.mark.parametrize("name", ["pair_nmos_w8_f2_l1", "pair_pmos_w8_f2_l1", "ladder_n4_w1_l4",
+                                  attenuator.SIZES[0].name])
 def test_pair_or_ladder_with_a_cut_ring_fails(built, tmp_path, name):
     path = edited(built / "gds" / f"{name}.gds", tmp_path / f"{name}.gds", cut("Activ", across_left_side("pSD")))
     findings = findings_of(path)

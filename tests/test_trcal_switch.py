@@ -35,8 +35,8 @@ def test_arms_take_their_sizes_from_the_design_point(tmp_path):
     path = tmp_path / "trcal_switch.toml"
     path.write_text(text)
     params = trcal_switch.SwitchParams(design.read(path))
-    assert params.arm("series").name == "arm_n2_w600_f10"
-    assert trcal_switch.SIZES[0].arm("series").name == "arm_n2_w700_f10"
+    assert params.arm("series").name == "arm_n2_w600_f10_rg6000_rnw25000"
+    assert trcal_switch.SIZES[0].arm("series").name == "arm_n2_w700_f10_rg6000_rnw25000"
 
 
 def test_well_table_holds_every_cell_of_every_arm_in_both_forms(built):

@@ -10,7 +10,7 @@ from decimal import Decimal, InvalidOperation
 
 import klayout.db as db
 
-from .. import devices
+from .. import design, devices
 from ..layout import Canvas, size_name, um
 from ..primitives import guard_ring, resistor_array
 
@@ -127,8 +127,8 @@ def arm_ohms(arm):
     return unit * arm.units if arm.connection == "series" else unit / arm.units
 
 
-# One size at 19 dB, until the design point chooses the loss
-SIZES = (AttenuatorParams(19),)
+# One size, the design point's loss, which the switch uses
+SIZES = (AttenuatorParams(design.read().attenuator_db),)
 
 
 # Netlist

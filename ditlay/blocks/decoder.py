@@ -21,9 +21,11 @@ PORTS = INPUTS + OUTPUTS + ("VDD", "VSS")
 # at the kit's typical sheet resistance, which draws 16 uA from an input at 3.3 V
 PULLDOWN = resistor_array.ResistorArrayParams(width="0.5", length=50, units=8, connection="series")
 
-# Output stage for a gate line of two 700 um cells, each 12 kOhm of Rg in
-# series with 1.64 pF of gate: the driver sees at most 6 kOhm, and a drive-4
-# cell's pull-up and pull-down stay well under it, so Rg sets the switching time
+# Output stage for a gate line of the design point's two 700 um cells, each
+# 6 kOhm of Rg in series with 1.64 pF of gate. The driver sees at most the two
+# Rg in parallel, 3 kOhm. A drive-4 stage, as VDD over its least output
+# current, is 1.7 kOhm at tt and 2.4 kOhm at ss_hot. That is not small against
+# 3 kOhm, so the driver adds to the gate line's time (doc/decoder.rst, Design).
 OUTPUT_DRIVE = 4
 
 # The cell of each stage: (function, drive), inputs in order, output

@@ -22,7 +22,7 @@ from . import print_figures, signoff_arguments, signoff_parser
 FREQUENCY = 2.45e9
 
 # Limits of the comparison with the formula, in dB. Any arm at twice or half
-# its value moves the loss of a 19 dB pad by 1.9 dB or more.
+# its value moves the loss of the 18.5 dB pad by 1.9 dB or more.
 LOSS_TOLERANCE_DB = 0.3
 LEAST_RETURN_LOSS_DB = 20.0
 

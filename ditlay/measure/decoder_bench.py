@@ -22,13 +22,19 @@ import math
 import sys
 from pathlib import Path
 
-from .. import spice
+from .. import design, spice
 from . import print_figures, signoff_arguments, signoff_parser
 from ..blocks import decoder
 
-# Gate line of each output: cells, and each cell's Rg and gate capacitance when on
-GATE_CELLS = 2
-GATE_RG = 12e3
+# Gate line of each output: the design point's stack of series cells, each its
+# Rg in series with its gate when on
+POINT = design.read()
+GATE_CELLS = POINT.stack
+GATE_RG = float(POINT.series.rg)
+
+# The 700 um series cell's gate when on, as the cell simulated for design
+# review M4. The sizing study's Rg table gives 1572 to 1574 fF at ss_hot, a
+# little less, so the load errs on the heavy side.
 GATE_CAPACITANCE = 1.64e-12
 
 # Source resistance of an open input, in Ohm

@@ -56,7 +56,7 @@ The venv holds the packages in pyproject.toml at pinned versions: ihp-hdl21 (fro
 | Block | Module | Cell | Ports |
 | --- | --- | --- | --- |
 | Mode decoder | ditlay/blocks/decoder.py | decoder | B1, B0, RXSE, TXSE, CALSE, RXSH, TXSH, CALSH, VDD, VSS |
-| Cal attenuator | ditlay/blocks/attenuator.py | attenuator_l19 | IN, OUT, VSS |
+| Cal attenuator | ditlay/blocks/attenuator.py | attenuator_l18p5 | IN, OUT, VSS |
 | T/R/Calibration switch | ditlay/blocks/trcal_switch.py | trcal_switch (schematic only) | ANT, TX, RX, CAL, B1, B0, VDD, VSS |
 
 A switch cell is one multi-finger sg13_hv_nmos (L = 0.45 um) in an isolated p-well. The well is an nBuLay box closed by an n-well ring, with body-tap columns between finger groups. Three straight rppd resistors set the bias: Rg from G to the gate, Rb from the body to VSS and Rnw from the n-well ring to VDD. The resistor values are parameters, with 12 kOhm for Rg and Rb and 50 kOhm for Rnw by default. Over the fingers the source and drain stripes are the device's own Metal1 only. Each stripe reaches its 9 um bus on Metal2 to Metal4 through vias at the finger's end, so that little wiring capacitance lies between D and S. doc/primitives.rst describes the drawing and its measured Ron and Coff.
@@ -94,7 +94,7 @@ The logic cells are static 3.3 V gates of sg13_hv_nmos and sg13_hv_pmos at the k
 | nand2 | 2 d um, in series | 2 d um, in series | 2 d um | 2 d um |
 | nor2 | 1 d um | 1 d um | 4 d um, in series | 4 d um, in series |
 
-The decoder turns B1 and B0 into the six gate lines of the switch's arms, from the logic cells and two rppd pull-downs. doc/decoder.rst gives its truth table and ports. The Cal attenuator is an rppd pi pad for 50 Ohm whose arm values come from the pi-pad formula for the loss you give, 12.51 to 74.27 dB. The switch joins six arms, the Cal DC block and attenuator, the decoder and a bleed on each RF node, and takes every size from the design point design/trcal_switch.toml, which `ditlay.design` reads and checks. doc/trcal_switch.rst describes it with its results on the schematic.
+The decoder turns B1 and B0 into the six gate lines of the switch's arms, from the logic cells and two rppd pull-downs. doc/decoder.rst gives its truth table and ports. The Cal attenuator is an rppd pi pad for 50 Ohm whose arm values come from the pi-pad formula for the loss you give, 12.51 to 74.27 dB. The library builds and signs off one size, at the design point's loss, which the switch uses. The switch joins six arms, the Cal DC block and attenuator, the decoder and a bleed on each RF node, and takes every size from the design point design/trcal_switch.toml, which `ditlay.design` reads and checks. doc/trcal_switch.rst describes it with its results on the schematic.
 
 The rings are drawn by ditlay/primitives/guard_ring.py, inside the switch cell and the arm and as cells of their own. A ring cell's name gives its inner box in um. The substrate ring is a closed p+ tap ring. The n-well ring closes an nBuLay box into an isolated p-well and carries a closed n+ contact ring, and its cell encloses an empty well. Kit paths, layers and rule values come from ditlay/tech.py, which reads the kit's own files.
 
