@@ -465,8 +465,9 @@ Findings measured at the second review
        measurement code runs only on made-up output.
      - Not rated
      - Its own loss and return-loss rows at every corner of the library.
-     - The bench attenuator_l19 and its four rows in
-       signoff/primitives.toml at tt, ss_hot and ff_cold, on the netlist
+     - The bench of the library's attenuator, attenuator_l18p5 at the sizing
+       study's design point since the study chose 18.5 dB, and its four rows
+       in signoff/primitives.toml at tt, ss_hot and ff_cold, on the netlist
        extracted with wire resistance. The figures and the source of each
        limit are in doc/trcal_switch.rst, section Cal attenuator.
        ``tests/test_attenuator.py::test_drawn_pad_at_tt_agrees_with_the_hand_figures``

@@ -565,7 +565,7 @@ The bench ``python -m ditlay.measure.logic_cell CELL`` prints, at each corner:
      - at most 0.1 V
    * - tphl_ns and tplh_ns, from input A's 50 % point to the output's, into 50 fF
      - tphl_CELL, tplh_CELL
-     - at most 1 ns, 5 % of a gate line's 20 ns Rg·Cg
+     - at most 0.5 ns, 5 % of a gate line's 10 ns Rg·Cg at the design point
    * - pull_down_uA and pull_up_uA, the output stage's current with its output at the other rail
      -
      -
