@@ -952,7 +952,7 @@ def report_text(study, tables):
         "ss_hot with rppd wcs, where it is greatest, and the switching estimate is",
         f"{SWITCHING_PER_TAU:.2f} times it, the ratio of the plan's review run (32.6 ns at 21.2 ns).",
         "The same review runs, with the decoder driving the gate lines, gave 17.0 ns at",
-        "6 kOhm, so the decoder's own output resistance moves the time little there.",
+        "6 kOhm. The switching bench measures the time at the design point.",
         f"Rg is the greatest value whose estimate meets the {rows['t_switch_rx_to_tx']['max']:g} ns stretch row.",
         f"Rb and Rnw are the least values whose loss stays within {BIAS_LOSS_SHARE['rb']} dB and",
         f"{BIAS_LOSS_SHARE['rnw']} dB of the least loss of their sweep. A longer rppd adds its own",
