@@ -45,8 +45,9 @@ REPORT = ROOT / "doc" / "sizing.rst"
 PLOT = ROOT / "doc" / "sizing_ron_coff.png"
 LIMITS = ROOT / "signoff" / "trcal_switch.limits.toml"
 
-# Scratch folder of the sweep's cells, extractions and runs, under the project's root
+# Scratch folder of the sweep's cells and runs, under the project's root, and signoff's extractions
 SCRATCH = Path("build") / "sizing"
+EXTRACTED = ROOT / "build" / "extracted"
 
 # Grid of the device sweep
 FINGER_WIDTHS = (Decimal("2.5"), Decimal("5"), Decimal("10"))
@@ -75,8 +76,9 @@ REFERENCE_CAL_ARM = (Decimal("5"), 200)
 REFERENCE_DC_BLOCK = Decimal("6")
 REFERENCE_ATTENUATOR = Decimal("19")
 
-# Frequency of the four-port, in Hz
+# Frequency of the four-port, in Hz, and the supply of every run, in V
 FREQUENCY = 2.45e9
+VDD = wells.VDD
 
 # Corners of the Ron and Coff sweep: every corner of the kit's cornerMOShv at
 # the specification's three temperatures, resistors and capacitors typical
@@ -358,19 +360,20 @@ def _measure_arm(task):
     name = params.name
     folder = root / "runs" / name / view / corner.name
     header = corner.header(folder)
-    netlist = root / "netlist" / f"{name}.spice" if view == "schematic" else root.parents[0] / "extracted" / f"{name}.spice"
+    # signoff extract writes every extracted netlist into build/extracted
+    netlist = root / "netlist" / f"{name}.spice" if view == "schematic" else EXTRACTED / f"{name}.spice"
     table = root / "wells" / f"{name}.spice"
     form = "hier" if view == "schematic" else "flat"
-    figures = ron_coff.measure(name, header, netlist, table, form, spice_vdd(), folder)
+    figures = ron_coff.measure(name, header, netlist, table, form, VDD, folder)
     row = {"cell": name, "view": view, "corner": corner.name, "stack": params.cells,
            "finger_width": float(params.cell.finger_width), "width": float(params.cell.width),
            "rg": params.cell.rg, "rb": params.cell.rb, "rnw": params.cell.rnw}
     row.update({column: figures[column] for column in RON_COFF_COLUMNS if column in figures})
     admittances = []
     if with_admittance:
-        for state, gate_volts in (("on", spice_vdd()), ("off", 0.0)):
+        for state, gate_volts in (("on", VDD), ("off", 0.0)):
             result = two_port.measure(header, netlist, name, ARM_PORTS, FREQUENCY, folder, f"y_{state}", table, form,
-                                      gate_volts, params.cells, spice_vdd())
+                                      gate_volts, params.cells, VDD)
             admittances.append(_admittance_row(name, view, corner.name, state, result))
     return row, admittances
 
@@ -394,10 +397,6 @@ def _admittance_row(part, view, corner, state, result):
     if "wells" in result:
         row["wells_attached"], row["wells"] = result["wells_attached"], result["wells"]
     return row
-
-
-def spice_vdd():
-    return wells.VDD
 
 
 def _extract(name, configuration):
