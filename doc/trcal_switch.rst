@@ -105,9 +105,8 @@ An rppd bleed holds each of ANT, TX and RX at 0 V.
 The sizing study writes the design point with ``make sizing``, from sweeps of
 the arms on their Hdl21 netlists and extracted with wire resistance.
 doc/sizing.rst gives its tables, the rule behind each size and the margin of
-every binding row. The attenuator's arm values come from the pi-pad formula
-for the pad's own loss, which the study sets so that the Cal to Rx loss lies
-nearest to 20 dB at its worst corner.
+every binding row. The study sets the pad's own loss so that the Cal to Rx
+loss lies nearest to 20 dB at its worst corner.
 
 The attenuator's arm values come from the pi-pad formula: 63.5 Ohm for each
 shunt arm and 207.4 Ohm for the series arm at 18.5 dB. With the Cal DC block,
