@@ -520,10 +520,9 @@ Findings measured at the second review
      - Sizing weighs Rg against the switching time, the shunt width against
        the Idle rows and Rnw against area.
      - The sizing study (doc/sizing.rst). Its tables come from one
-       ``make sizing`` run (37 minutes with JOBS=6 on 8 cores) and one
-       ``python -m ditlay.sizing run --keep``, which measured the three final
-       arms after the rule for Rb and Rnw changed. Both ran the measurement
-       code of commit 8e9b2a8. It chose Rg of 6 kOhm (switching estimate
+       ``make sizing JOBS=5`` run on commit 6a8070c (40 minutes on 8 cores).
+       An earlier run of the same measurement code gave every figure within
+       1.1e-4 of it, relative. It chose Rg of 6 kOhm (switching estimate
        16.3 ns at ss_hot), 500 um shunt cells (Idle isolation 37.4 dB on the
        schematic at ss_hot) and Rnw of 25 kOhm, and the cells' area fell from
        73,670 to 61,205 um². Built now.

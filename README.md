@@ -222,7 +222,7 @@ python -m ditlay.sizing choose
 
 rewrites design/trcal_switch.toml and doc/sizing.rst from the committed tables in about 12 s, and a test compares its output with the committed files. doc/sizing.rst gives the rules of the choice.
 
-`make sizing` took 37 minutes with JOBS=6 on an 8-core machine, nearly all of it in the device sweep's 2,496 measurement points. `python -m ditlay.sizing run --keep` keeps the committed tables and measures only the arms and parts that they lack, which you use after a change to the rules of the choice.
+`make sizing JOBS=5` took 40 minutes on an 8-core machine, on commit 6a8070c, nearly all of it in the device sweep's 2,496 measurement points. `python -m ditlay.sizing run --keep` keeps the committed tables and measures only the arms and parts that they lack, which you use after a change to the rules of the choice.
 
 ## Sign-off
 
