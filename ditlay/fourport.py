@@ -22,6 +22,7 @@ import math
 import numpy
 
 from .blocks import decoder, trcal_switch
+from .measure import sparams
 
 # Port impedance in Ohm
 IMPEDANCE = 50.0
@@ -32,26 +33,9 @@ NODES = PORTS + ("cal_block", "cal_node")
 # Mode of each name, by its control bits
 MODES = {mode: bits for bits, (mode, _) in decoder.MODES.items()}
 
-# Each figure of the sp bench: mode, receiving port and driving port
-FIGURES = {
-    "il_ant_rx_db": ("rx", "RX", "ANT"),
-    "il_tx_ant_db": ("tx", "ANT", "TX"),
-    "iso_tx_rx_rxmode_db": ("rx", "RX", "TX"),
-    "iso_tx_rx_txmode_db": ("tx", "RX", "TX"),
-    "rl_ant_rxmode_db": ("rx", "ANT", "ANT"),
-    "rl_rx_rxmode_db": ("rx", "RX", "RX"),
-    "rl_tx_txmode_db": ("tx", "TX", "TX"),
-    "rl_ant_txmode_db": ("tx", "ANT", "ANT"),
-    "rl_cal_calmode_db": ("cal", "CAL", "CAL"),
-    "rl_rx_calmode_db": ("cal", "RX", "RX"),
-    "loss_cal_rx_db": ("cal", "RX", "CAL"),
-    "iso_idle_ant_tx_db": ("idle", "TX", "ANT"),
-    "iso_idle_ant_rx_db": ("idle", "RX", "ANT"),
-    "iso_idle_ant_cal_db": ("idle", "CAL", "ANT"),
-    "iso_idle_tx_rx_db": ("idle", "RX", "TX"),
-    "iso_idle_tx_cal_db": ("idle", "CAL", "TX"),
-    "iso_idle_rx_cal_db": ("idle", "CAL", "RX"),
-}
+# Each figure of the sp bench at 2.45 GHz: mode, receiving port and driving port
+FIGURES = {name: (mode, receiver.upper(), driver.upper())
+           for name, (mode, frequency, receiver, driver) in sparams.FIGURES.items() if frequency == "2g45"}
 
 
 class FourPortError(ValueError):

@@ -45,7 +45,7 @@ REPORT = ROOT / "doc" / "sizing.rst"
 PLOT = ROOT / "doc" / "sizing_ron_coff.png"
 LIMITS = ROOT / "signoff" / "trcal_switch.limits.toml"
 
-# Scratch folder of the sweep's cells and runs, under the project's root, and signoff's extractions
+# Scratch folder of the sweep's cells, runs and tables, under the project's root, and signoff's extractions
 SCRATCH = Path("build") / "sizing"
 EXTRACTED = ROOT / "build" / "extracted"
 
@@ -1099,9 +1099,13 @@ def _missing(arms, tables, views, corner_names, four_port):
 
 
 def _kept(tables):
-    """Write the tables and read them back, so that each choice sees the committed figures."""
-    write_tables(tables)
-    return Tables.read()
+    """The tables written into the scratch folder and read back, rounded as the committed ones are.
+
+    The committed tables change only when the whole study has run.
+    """
+    folder = ROOT / SCRATCH / "tables"
+    write_tables(tables, folder)
+    return Tables.read(folder)
 
 
 def run(workers, keep=False):
@@ -1138,6 +1142,7 @@ def run(workers, keep=False):
                      four_port)
     tables = _kept(sweep(final, VIEWS, four_port, [], workers, tables))
     study = choose(tables)
+    write_tables(tables)
     written = write_outputs(study, tables)
     for path in written + (plot(tables),):
         print(f"wrote {path}", flush=True)

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from ditlay import spice
-from ditlay.measure import two_port
+from ditlay.measure import ron_coff, two_port
 
 OMEGA_GATE = 2 * math.pi * two_port.GATE_FREQUENCY
 
@@ -112,7 +112,8 @@ def test_gate_that_is_no_resistor_in_series_with_a_capacitor_fails(text):
 
 
 def test_wells_attached_of_a_print():
+    """The two-port counts its wells by the Ron and Coff bench's count, which fails on a well never printed."""
     text = "body1 = 1.0e-05\nnwell1 = 3.299\nbody2 = 0.2\nnwell2 = 3.3\n"
-    assert two_port.attached(text, 2, 3.3) == 1
-    with pytest.raises(two_port.TwoPortError):
-        two_port.attached(text, 3, 3.3)
+    assert ron_coff.attached(text, [None] * 2, 3.3) == 1
+    with pytest.raises(ron_coff.MeasureError):
+        ron_coff.attached(text, [None] * 3, 3.3)

@@ -69,7 +69,7 @@ def _cell_lines(header, netlist, table, form, cell, vdd, gate_volts):
     ]
 
 
-def _well_lines(nets):
+def well_lines(nets):
     """Body and n-well voltage of every well after .op."""
     lines = ["op"]
     for index, (body, nwell, _, _) in enumerate(nets, 1):
@@ -81,7 +81,7 @@ def on_deck(header, netlist, table, form, cell, vdd):
     """The on cell: wells, the DC step and the low-frequency admittance."""
     nets = wells.read_table(table, form)
     lines = _cell_lines(header, netlist, table, form, cell, vdd, vdd)
-    lines += [".control", "set numdgt=10"] + _well_lines(nets)
+    lines += [".control", "set numdgt=10"] + well_lines(nets)
     lines += [
         f"dc vfirst {-STEP} {STEP} {STEP}",
         f"let ron_ohm = {2 * STEP} / (i(vfirst)[0] - i(vfirst)[2])",
@@ -99,7 +99,7 @@ def off_deck(header, netlist, table, form, cell, vdd):
     """The off cell: wells, Y11 and Y21 at FREQUENCY, then the second end's voltage over each load."""
     nets = wells.read_table(table, form)
     lines = _cell_lines(header, netlist, table, form, cell, vdd, 0)
-    lines += [".control", "set numdgt=10"] + _well_lines(nets)
+    lines += [".control", "set numdgt=10"] + well_lines(nets)
     lines += [
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
         "let y11_real = real(-i(vfirst))",

@@ -20,6 +20,7 @@ import math
 from pathlib import Path
 
 from .. import spice, wells
+from . import ron_coff
 
 # Frequency of the gate measurement, in Hz, where omega Rg Cg stays under 0.2
 # for Rg up to 20 kOhm and Cg up to 2 pF
@@ -54,9 +55,7 @@ def deck(header, netlist, cell, ports, frequency, table=None, form="hier", gate_
     if table is not None:
         nets = wells.read_table(table, form)
         lines.append(f".lib {Path(table).resolve()} {form}")
-    lines += [".control", "set numdgt=10", "op"]
-    for index, (body, nwell, _, _) in enumerate(nets, 1):
-        lines += [f"let body{index} = v({body})", f"let nwell{index} = v({nwell})", f"print body{index} nwell{index}"]
+    lines += [".control", "set numdgt=10"] + ron_coff.well_lines(nets)
 
     # Each end driven in turn
     lines += [
@@ -114,16 +113,13 @@ def gate(text, cells):
     return {"cg_F": capacitance, "rg_cg_s": impedance.real * line_capacitance}
 
 
-def attached(text, count, vdd):
-    """Wells of a run whose n-well lies within 0.1 V of VDD and whose body within 0.1 V of 0 V."""
-    measured = [{"body_volts": _figure(text, f"body{index}"), "well_volts": _figure(text, f"nwell{index}")}
-                for index in range(1, count + 1)]
-    return wells.count_attached(measured, vdd)
-
-
 def measure(header, netlist, cell, ports, frequency, folder, name, table=None, form="hier", gate_volts=None,
             cells=1, vdd=3.3):
-    """Run one deck and return its admittance, gate and wells attached."""
+    """Run one deck and return its admittance, gate and wells attached.
+
+    The wells are counted as the Ron and Coff bench counts them, whose
+    MeasureError a missing well figure raises.
+    """
     text = deck(header, netlist, cell, ports, frequency, table, form, gate_volts, vdd)
     try:
         output = spice.run(text, folder, name)
@@ -133,7 +129,7 @@ def measure(header, netlist, cell, ports, frequency, folder, name, table=None, f
     if gate_volts is not None:
         result.update(gate(output, cells))
     if table is not None:
-        count = len(wells.read_table(table, form))
-        result["wells_attached"] = attached(output, count, vdd)
-        result["wells"] = count
+        nets = wells.read_table(table, form)
+        result["wells_attached"] = ron_coff.attached(output, nets, vdd)
+        result["wells"] = len(nets)
     return result
