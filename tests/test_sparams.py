@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ditlay.measure import s21_agreement, sparams
+from ditlay.measure import s21_agreement, sparams, values
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -121,12 +121,12 @@ def test_agreement_just_past_its_limit(tmp_path, difference, code):
 def test_worst_corner_is_taken_in_either_order(tmp_path):
     rows = agreeing()
     rows["il_ac_tx_ant"]["ss_hot"] = 1.25
-    lines, worst = s21_agreement.compare(s21_agreement.read_values(values_csv(tmp_path, rows)))
+    lines, worst = s21_agreement.compare(values.read_values(values_csv(tmp_path, rows)))
     print("\n".join(lines), flush=True)
     assert worst == pytest.approx(0.10)
     rows = agreeing()
     rows["il_ac_ant_rx"]["tt"] = 0.70
-    assert s21_agreement.compare(s21_agreement.read_values(values_csv(tmp_path, rows)))[1] == pytest.approx(0.10)
+    assert s21_agreement.compare(values.read_values(values_csv(tmp_path, rows)))[1] == pytest.approx(0.10)
 
 
 @pytest.mark.parametrize("change", ["missing row", "missing corner", "garbled value", "nan"])

@@ -7,12 +7,10 @@ voltages as 2 V(load) / V(source). They must agree within AGREE_DB. A missing
 file, row or corner, or a garbled value, fails the check.
 """
 
-import csv
-import math
 import sys
 from pathlib import Path
 
-VALUES = Path("build/signoff/trcal_switch/spec/values.csv")
+from .values import VALUES, ValuesError, read_values
 
 # Rows of the sp bench and their counterparts of the ac_check bench
 PAIRS = (("il_ant_rx", "il_ac_ant_rx"), ("il_tx_ant", "il_ac_tx_ant"))
@@ -21,36 +19,8 @@ PAIRS = (("il_ant_rx", "il_ac_ant_rx"), ("il_tx_ant", "il_ac_tx_ant"))
 AGREE_DB = 0.05
 
 
-class AgreementError(RuntimeError):
-    """Values that the check cannot read."""
-
-
-def read_values(path):
-    """{row: {corner: value}} of a values.csv; a missing file or a garbled value is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise AgreementError(f"no values file: {path}")
-    rows = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise AgreementError(f"{path} has no row, where and value columns")
-        for record in reader:
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise AgreementError(f"{path}: {record['row']} at {record['where']} = {record['value']!r} "
-                                     f"is no number") from None
-            if not math.isfinite(value):
-                raise AgreementError(f"{path}: {record['row']} at {record['where']} = {value} is no figure")
-
-            # signoff writes a row's worst corner twice; a corner of two values is an error
-            corner = f"{record['where']} ({record.get('netlist') or 'netlist not named'})"
-            known = rows.setdefault(record["row"], {})
-            if corner in known and known[corner] != value:
-                raise AgreementError(f"{path}: {record['row']} at {corner} is both {known[corner]} and {value}")
-            known[corner] = value
-    return rows
+class AgreementError(ValuesError):
+    """Rows that the check cannot compare."""
 
 
 def compare(rows):
@@ -80,7 +50,7 @@ def main(argv=None):
     path = Path(argv[0]) if argv else VALUES
     try:
         lines, worst = compare(read_values(path))
-    except AgreementError as error:
+    except ValuesError as error:
         print(f"s21 agreement: FAIL: {error}")
         return 1
     print("\n".join(lines))
