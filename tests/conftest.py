@@ -10,6 +10,17 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
+def values_csv(folder, rows, netlist="schematic"):
+    """A values.csv in folder as signoff writes it, of {row: {where: value}}, in the order given."""
+    path = folder / "values.csv"
+    lines = ["row,where,value,unit,netlist"]
+    for row, corners in rows.items():
+        for corner, value in corners.items():
+            lines.append(f"{row},{corner},{value},dB,{netlist}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 @pytest.fixture(scope="session")
 def built():
     """Every GDS and netlist, built once into build/ at the project's root."""

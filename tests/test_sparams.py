@@ -3,6 +3,7 @@
 from pathlib import Path
 
 import pytest
+from conftest import values_csv
 
 from ditlay.measure import s21_agreement, sparams, values
 
@@ -92,16 +93,6 @@ def test_post_script_without_a_log_fails(monkeypatch, tmp_path, capsys):
 
 
 # S21 agreement
-
-
-def values_csv(folder, rows):
-    path = folder / "values.csv"
-    lines = ["row,where,value,unit,netlist"]
-    for row, corners in rows.items():
-        for corner, value in corners.items():
-            lines.append(f"{row},{corner},{value},dB,schematic")
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def agreeing(difference=0.0):
