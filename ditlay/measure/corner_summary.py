@@ -1,17 +1,4 @@
-"""Worst insertion loss and least P1dB over the corners
-
-Reads the values that `signoff run signoff/trcal_switch.toml` left in
-build/signoff/trcal_switch/spec/values.csv and, for each binding row it
-summarises, takes the worst value over the corners: the greatest insertion
-loss of il_ant_rx and il_tx_ant, held to their max, and the least input 1 dB
-compression point of p1db_tx_ant, held to its min. The limits and the list of
-corners come from the locked limits file, never from this module.
-
-Every corner of the limits file must be in every row, from one netlist. An
-entry of a row that is no corner of the list, a mismatch sample say, is printed
-and left out of the worst. A missing file, row, corner or limit, or a garbled
-value, fails the check.
-"""
+"""Worst insertion loss and least P1dB over the corners"""
 
 import argparse
 import math

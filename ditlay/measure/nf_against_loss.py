@@ -1,22 +1,8 @@
 """NF against loss
 
-Reads the values that `signoff run signoff/trcal_switch.toml` left in
-build/signoff/trcal_switch/spec/values.csv and compares, at every corner of
-each on path, the noise figure with the insertion loss and with the
-available-gain loss. For a passive two-port at one uniform temperature, with
-the noise figure referred to the source noise at that temperature and a
-noiseless load, the noise figure equals the available-gain loss
-
-    IL + 10 log10(1 - |S22|^2),   |S22| = 10^(-RL/20)
-
-where RL is the return loss at the path's output. The mismatch term is zero or
-negative, so a correct switch reads NF below IL, by 0.3 dB at 11.76 dB of
-return loss. A missing file, row or corner, a garbled value, or a return loss
-of 0 dB or less fails the check.
-
-The noise bench must refer NF to a source at the corner's own temperature.
-Referred to the standard 290 K, a correct switch reads NF above the
-available-gain loss at the hot corners and below it at the cold ones.
+A correct switch reads NF equal to its available-gain loss only where the
+noise bench refers NF to a source at the corner's own temperature. Referred to
+290 K, it reads above it at the hot corners and below it at the cold ones.
 """
 
 import math
@@ -32,10 +18,10 @@ PATHS = (
     ("Cal to Rx", "nf_cal_rx", "loss_cal_rx", "rl_rx_calmode"),
 )
 
-# Greatest |NF - IL| in dB (specification, Acceptance)
+# Greatest |NF - IL| in dB, the specification's acceptance
 WINDOW_DB = 0.3
 
-# Greatest |NF - available-gain loss| in dB (plan's design review, R4)
+# Greatest |NF - available-gain loss| in dB, the plan's design review (R4)
 AVAILABLE_DB = 0.05
 
 
