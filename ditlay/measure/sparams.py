@@ -119,12 +119,12 @@ def deck(table=TABLE):
 # Figures
 
 
-def read_log(text):
-    """Every 'name = number' line of a run, by name; a repeated or garbled figure is an error."""
+def read_log(text, prefixes=("s_", "well_")):
+    """Every 'name = number' line of a run whose name has one of the prefixes; a repeated or garbled figure is an error."""
     values = {}
     for line in text.splitlines():
         match = _LINE.match(line)
-        if not match or not (match.group(1).startswith("s_") or match.group(1).startswith("well_")):
+        if not match or not match.group(1).startswith(prefixes):
             continue
         name, word = match.groups()
         try:
