@@ -101,6 +101,7 @@ def agreeing(difference=0.0):
         "il_ac_ant_rx": {"tt": 0.80 + difference, "ss_hot": 1.10},
         "il_tx_ant": {"tt": 0.85, "ss_hot": 1.15},
         "il_ac_tx_ant": {"tt": 0.85, "ss_hot": 1.15},
+        "il_tran_tx_ant": {"tt": 0.85, "ss_hot": 1.15},
     }
 
 
@@ -118,6 +119,13 @@ def test_worst_corner_is_taken_in_either_order(tmp_path):
     rows = agreeing()
     rows["il_ac_ant_rx"]["tt"] = 0.70
     assert s21_agreement.compare(values.read_values(values_csv(tmp_path, rows)))[1] == pytest.approx(0.10)
+
+
+def test_transient_loss_is_compared_too(tmp_path):
+    print("\nthe p1db bench's small-signal loss 0.0501 dB from the sp bench's", flush=True)
+    rows = agreeing()
+    rows["il_tran_tx_ant"]["ss_hot"] = 1.15 + 0.0501
+    assert s21_agreement.main([str(values_csv(tmp_path, rows))]) == 1
 
 
 @pytest.mark.parametrize("change", ["missing row", "missing corner", "garbled value", "nan"])

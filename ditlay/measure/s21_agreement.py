@@ -1,19 +1,13 @@
-"""S21 from .sp against .ac
-
-Reads the values that `signoff run signoff/trcal_switch.toml` left in
-build/signoff/trcal_switch/spec/values.csv and compares, at every corner, the
-sp bench's insertion loss with the ac_check bench's, which takes it from node
-voltages as 2 V(load) / V(source). They must agree within AGREE_DB. A missing
-file, row or corner, or a garbled value, fails the check.
-"""
+"""S21 from .sp against .ac and the small-signal transient"""
 
 import sys
 from pathlib import Path
 
 from .values import VALUES, ValuesError, read_values
 
-# Rows of the sp bench and their counterparts of the ac_check bench
-PAIRS = (("il_ant_rx", "il_ac_ant_rx"), ("il_tx_ant", "il_ac_tx_ant"))
+# Rows of the sp bench and their counterparts: the ac_check bench's, and the
+# p1db bench's small-signal step
+PAIRS = (("il_ant_rx", "il_ac_ant_rx"), ("il_tx_ant", "il_ac_tx_ant"), ("il_tx_ant", "il_tran_tx_ant"))
 
 # Greatest difference between the two, in dB
 AGREE_DB = 0.05
@@ -26,20 +20,20 @@ class AgreementError(ValuesError):
 def compare(rows):
     """Lines of the comparison and the greatest difference in dB, at every corner of every pair."""
     lines, worst = [], 0.0
-    for sp_row, ac_row in PAIRS:
-        for name in (sp_row, ac_row):
+    for sp_row, other_row in PAIRS:
+        for name in (sp_row, other_row):
             if name not in rows:
                 raise AgreementError(f"no row {name} in the values")
         corners = sorted(rows[sp_row])
-        if sorted(rows[ac_row]) != corners:
-            raise AgreementError(f"{sp_row} holds corners {corners}, {ac_row} holds {sorted(rows[ac_row])}")
+        if sorted(rows[other_row]) != corners:
+            raise AgreementError(f"{sp_row} holds corners {corners}, {other_row} holds {sorted(rows[other_row])}")
         if not corners:
             raise AgreementError(f"{sp_row} holds no corner")
         for corner in corners:
-            difference = abs(rows[sp_row][corner] - rows[ac_row][corner])
+            difference = abs(rows[sp_row][corner] - rows[other_row][corner])
             worst = max(worst, difference)
             verdict = "agrees" if difference <= AGREE_DB else "DISAGREES"
-            lines.append(f"{sp_row} at {corner}: sp {rows[sp_row][corner]:.4f} dB, ac {rows[ac_row][corner]:.4f} dB, "
+            lines.append(f"{sp_row} at {corner}: sp {rows[sp_row][corner]:.4f} dB, {other_row} {rows[other_row][corner]:.4f} dB, "
                          f"{difference:.4f} dB apart: {verdict}")
     return lines, worst
 
