@@ -73,6 +73,8 @@ signoff: build
 # Own checks after both sign-offs: the switch's figures, and the kit's KLayout LVS on the cells built for them
 acceptance: venv
 	$(VENV)/bin/python -m ditlay.measure.s21_agreement build/signoff/trcal_switch/spec/values.csv
+	$(VENV)/bin/python -m ditlay.measure.nf_against_loss build/signoff/trcal_switch/spec/values.csv
+	$(VENV)/bin/python -m ditlay.measure.corner_summary build/signoff/trcal_switch/spec/values.csv
 	$(VENV)/bin/python -m ditlay.klayout_lvs --config signoff/primitives.toml
 
 clean:

@@ -109,8 +109,10 @@ Findings
        hold it at the switch's 12 wells, and the planted fault
        tests/faults/switch_well_misspelled.patch brings it to 11 under
        signoff. The primitives' Ron and Coff benches hold it for each switch
-       cell and arm. The other benches of the switch (step 6) are not built
-       yet, so the row stays listed on signoff/pending as ditlay:review:R3.
+       cell and arm. The switch's noise and p1db benches print it too, each
+       held by a row and a goal. The iip3 and switching benches (step 6) are
+       not built yet, so the row stays listed on signoff/pending as
+       ditlay:review:R3.
    * - R4
      - NF against insertion loss fails on a correct switch.
      - For a passive network at the simulation temperature, NF − IL equals
@@ -120,10 +122,13 @@ Findings
      - Every path has a design target of 12 dB return loss (see R2). The
        check also compares NF with the available-gain loss within 0.05 dB
        and prints the mismatch term.
-     - Tests of the NF against loss check with \|S22\| on either side of the
-       window and with a lossless mismatched network, built with the other
-       benches and own checks (step 6). Not built yet, listed on
-       signoff/pending as ditlay:review:R4.
+     - ``python -m ditlay.measure.nf_against_loss`` in ``make acceptance``,
+       on the noise bench's rows and the sp bench's loss and return-loss
+       rows at every corner. tests/test_nf_against_loss.py holds \|S22\| of
+       0.25 and 0.26 on either side of the window, 0.30, a lossless
+       mismatched two-port, and each limit just held and just passed. The
+       window's edge lies at \|S22\| = 0.2584, so 0.26 is already 0.004 dB
+       outside it, and the inner case is 0.25. Built now.
    * - R5
      - A body tap far from the device extracts as a net of its own.
      - Magic forms p-well only around diffusion, grown 0.13 um with gaps up
@@ -209,9 +214,12 @@ Findings
      - The p1db deck prints peak \|Vgs\|, peak \|Vds\| and the lowest n-well
        voltage at each step. It stops past 3.6 V or below −0.3 V and reports
        a lower bound limited by stress. S2 sets which power that bound is.
-     - A p1db run at ff_hot in which the stress limit comes before 30 dBm,
-       built with the other benches (step 6). Not built yet, listed on
-       signoff/pending as ditlay:review:R10.
+     - The p1db bench prints the peaks and the lowest n-well of every cell at
+       each step and stops at the first step past 3.6 V or below the n-well
+       floor, which is −0.1 V rather than −0.3 V (see K5).
+       ``tests/test_p1db.py::test_stress_limit_comes_before_30_dbm_at_ff_hot``
+       runs one step of 30 dBm at ff_hot on the schematic, which passes a
+       limit. Built now.
    * - R11
      - A Tx/Rx short planted in the layout alone cannot be caught by a spec
        row.
@@ -248,9 +256,11 @@ Findings
        bias time constants, or until the fundamental and the mean gate, body
        and well voltages agree between successive windows. A count bounds
        the number of cycles, and a step that has not settled fails.
-     - The p1db bench, which is not built yet and will be built to this
-       rule with the other benches (step 6). Listed on signoff/pending as
-       ditlay:review:S1.
+     - Each p1db step runs 240 carrier periods and compares its last two
+       windows of 20 periods. A step whose fundamental at ANT moved by more
+       than 0.01 dB, or the mean of any gate, body or n-well by more than
+       10 mV, fails the bench. tests/test_p1db.py holds each just held and
+       just passed. Built now.
    * - S2
      - The stress-limited P1dB figure is the step that broke the voltage
        limit.
@@ -262,19 +272,21 @@ Findings
      - After a violation the bench refines between the last safe step and
        the failing step. It prints the highest simulated power at which every
        voltage limit held, never the violating step.
-     - The p1db bench, which is not built yet and will be built to this
-       rule with the other benches (step 6). Listed on signoff/pending as
-       ditlay:review:S2.
+     - The p1db bench halves between the last step within every limit and
+       the first step past one, and prints the highest simulated power at
+       which every limit held, p1db_safe_dbm, as the bound.
+       ``tests/test_p1db.py::test_stress_bound_is_the_highest_safe_power_never_the_violating_step``.
+       Built now.
 
 Cases of the second review
 --------------------------
 
 Each case of the second review has one resolution.
 
-- S1, the P1dB transient that ends before the bias nodes settle, is not
-  built yet, listed as ditlay:review:S1.
-- S2, the stress-limited P1dB figure taken from the violating step, is not
-  built yet, listed as ditlay:review:S2.
+- S1, the P1dB transient that ends before the bias nodes settle, is
+  answered by the p1db bench's settling test.
+- S2, the stress-limited P1dB figure taken from the violating step, is
+  answered by the p1db bench's bound, the highest power within every limit.
 
 Findings measured after the first landing
 -----------------------------------------
@@ -516,8 +528,23 @@ Findings measured at the second review
      - Not rated
      - The p1db bench finds the cause before it sets its stress limit, and
        a failed step is an error, never a figure.
-     - The p1db bench (step 6). Not built yet, listed on signoff/pending as
-       ditlay:review:K5.
+     - The cause lies in ngspice 45's level-1 diode, which computes a
+       forward-biased sidewall junction's depletion charge with the area
+       junction's F1 term. The isolbox's n-well to substrate corner diode
+       has sidewall capacitance only, so its charge steps by 2.5, 1.7 and
+       1.2 fC where its forward bias passes half its built-in potential:
+       0.127 V at 125 °C, 0.255 V at 27 °C and 0.338 V at −40 °C. A step in charge is
+       an impulse of current, and the run stops with "Timestep too small".
+       The same run at 25 dBm and ss_hot finished with that one diode taken
+       out of a scratch copy of the isolbox, and stopped with it in. An
+       area-only junction of the same zero-bias capacitance swept through
+       the same point showed no step. The p1db bench therefore ends a step with a ``stop
+       when`` condition where an n-well falls below −0.1 V, above the step
+       at every corner, and counts it as a limit passed. A step that fails
+       is an error.
+       ``tests/test_p1db.py::test_nwell_floor_lies_above_the_kits_charge_step``
+       sweeps the kit's isolbox at the three temperatures and finds the step
+       within 5 mV of each figure. Built now.
    * - K6
      - The design point misses three stretch rows.
      - With Rg of 12 kOhm the switching time is 32.6 ns at ss_hot against
@@ -754,8 +781,11 @@ Findings measured at the third review
      - The benches set KLU and a checked step, and CI's short forms are
        budgeted from the measured cost of one transient on the extracted
        switch.
-     - The transient benches and the switch's layout. Not built yet, listed
-       on signoff/pending as ditlay:review:H12.
+     - The p1db bench runs at T/32, which at ss_hot and 24 dBm gave the gain
+       within 0.0022 dB of T/64. KLU left a step's time on the schematic
+       unchanged (40.0 against 40.1 s), so the bench does not set it. CI's
+       short forms wait for the cost of one transient on the extracted
+       switch, listed on signoff/pending as ditlay:review:H12.
 
 Review of the changes after the third review
 --------------------------------------------
@@ -796,8 +826,11 @@ Review of the changes after the third review
      - Medium
      - A stated top and a range-limited lower bound apart from the
        stress-limited one.
-     - The p1db bench. Not built yet, listed on signoff/pending as
-       ditlay:review:P3.
+     - The p1db bench's top is 30 dBm, and where neither compression nor a
+       limit comes first it prints that top as a bound with
+       p1db_range_bound = 1 (``tests/test_p1db.py::test_range_bound_at_the_top_when_nothing_happens``).
+       The study's use of such a bound comes with the sizing from the
+       benches, listed on signoff/pending as ditlay:review:P3.
    * - P4
      - The ring cells' KLayout LVS rows had no way off the pending list.
      - No release can be cut while the list holds a row.

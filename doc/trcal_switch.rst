@@ -295,15 +295,122 @@ hand with its ports swapped lay 0.28 from the run's reflection at each port.
 Benches
 -------
 
-The sp bench, benches/sp.sp, sets each mode in turn and takes the
-four-port S-parameters with 50 Ohm ports at 2.45 and 5.8 GHz. It is generated
-from the switch's well table by ``python -m ditlay.measure.sparams deck``,
-and its post script prints the figures of the specification's rows and
+signoff runs four benches on the switch at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - sp, benches/sp.sp
+     - four-port .sp with 50 Ohm ports in each mode, at 2.45 and 5.8 GHz
+     - il_*, iso_*, rl_*, loss_cal_rx_db and wells_attached
+   * - noise, benches/noise.sp
+     - .noise at 2.45 GHz on each on path
+     - nf_ant_rx_db, nf_tx_ant_db, nf_cal_rx_db, the same at 290 K, and
+       wells_attached
+   * - ac_check, benches/ac_check.sp
+     - .ac with a 50 Ohm source and loads on the two binding paths
+     - il_ac_ant_rx_db and il_ac_tx_ant_db
+   * - p1db, ``python -m ditlay.measure.p1db``
+     - stepped-power .tran in Tx mode, the fundamental at ANT by FFT
+     - p1db_tx_ant_dbm, the bound it is, p1db_safe_dbm,
+       il_tran_tx_ant_db and wells_attached
+
+The sp bench sets each mode in turn and takes the four-port S-parameters. It
+is generated from the switch's well table by ``python -m ditlay.measure.sparams
+deck``, and its post script prints the figures of the specification's rows and
 wells_attached, the least count over the four modes of wells biased within
-0.1 V of VDD and 0 V. The ac_check bench, benches/ac_check.sp, takes the
-insertion loss again from node voltages, as 2·V(load)/V(source) with a 50 Ohm
-source and loads. ``make acceptance`` compares the two at every corner and
-fails when they differ by more than 0.05 dB.
+0.1 V of VDD and 0 V. The ac_check bench takes the insertion loss again from
+node voltages, as 2·V(load)/V(source).
+
+Noise figure
+~~~~~~~~~~~~
+
+The noise bench puts a 50 Ohm source branch at every port and sets each on
+path in turn: Ant to Rx in Rx mode, Tx to Ant in Tx mode and Cal to Rx in Cal
+mode. The path's output resistor is made noiseless with ``alter
+@R[noisy] = 0``, and the other ports stay noisy, as the specification's
+terminations are. The noise is referred to the source, and the noise figure is
+taken against the source's own noise at the simulation temperature, which a
+behavioural source reads from ``temper``. A passive path at one temperature
+then reads its available-gain loss, IL + 10·log10(1 − \|S22\|²). The bench
+also prints each figure referred to 290 K, as the datasheet gives it. It is
+generated from the well table by ``python -m ditlay.measure.noise deck``, and
+its post script prints wells_attached over the three modes.
+
+Compression
+~~~~~~~~~~~
+
+The p1db bench drives TX from a 50 Ohm source of a stated available power,
+with 50 Ohm at ANT, RX and CAL, in Tx mode. Each step is one transient of 240
+carrier periods at T/32, the source's amplitude ramped over the first 60. The
+gain is the power of the fundamental into ANT, by FFT over the last 20
+periods, over the source's available power. A step must have settled: between
+the last two windows of 20 periods the fundamental may move by 0.01 dB, and
+the mean of every gate, body and n-well by 10 mV. Otherwise the bench fails.
+
+At each step the deck prints, for every cell, the peak \|Vgs\| (the gate
+against either channel end) and \|Vds\| over the whole run, and its lowest
+n-well voltage. A step passes a limit where a cell takes more than 3.6 V, or
+where an n-well falls below −0.1 V. The n-well floor lies above a charge step
+of ngspice's diode model in the kit's isolbox, where a run cannot continue
+(doc/design_review.rst, K5), and a ``stop when`` condition ends the run there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Source power
+   * - small-signal reference
+     - 0 dBm
+   * - coarse
+     - 12, 18, 21, 24, 27 and 30 dBm, up to the first step that compresses
+       by 1 dB or passes a limit
+   * - fine
+     - halving between the last step within every limit and below 1 dB of
+       compression and that step, down to 0.25 dB, at most 12 runs in all
+
+The bench prints the point by linear interpolation of the compression between
+two steps within every limit. Where a limit is passed first, it prints the
+highest power at which every limit held as a lower bound, with
+p1db_stress_bound = 1. Where neither happens up to 30 dBm, it prints 30 dBm as
+a lower bound, with p1db_range_bound = 1. A step whose simulation fails ends
+the bench with an error and no figure. Each step's deck and output stay in its
+run folder, step_NN.
+
+The bench's 0 dBm step gives the small-signal loss il_tran_tx_ant_db, its hand
+check against the sp bench (see Own checks).
+
+Own checks
+~~~~~~~~~~
+
+``make acceptance`` runs three checks on the values that
+``signoff run signoff/trcal_switch.toml`` leaves in
+build/signoff/trcal_switch/spec/values.csv. That file holds every corner of
+every row, while report.json keeps each row's worst only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it compares
+     - Fails
+   * - ``python -m ditlay.measure.s21_agreement``
+     - the sp bench's loss against the ac_check bench's, on both binding
+       paths, and against the p1db bench's small-signal loss, Tx to Ant
+     - beyond 0.05 dB
+   * - ``python -m ditlay.measure.nf_against_loss``
+     - each path's noise figure against its insertion loss, and against its
+       available-gain loss, with the mismatch term printed
+     - beyond 0.3 dB, the specification's window, or 0.05 dB
+   * - ``python -m ditlay.measure.corner_summary``
+     - the worst insertion loss of each binding path and the least P1dB over
+       the corners of the specification's limits file
+     - past the row's limit, or a corner missing
+
+Each fails too where a file, row, corner or value is missing or garbled.
 
 Results on the schematic
 ------------------------
@@ -424,6 +531,93 @@ in dB:
 Over 20 mismatch samples at tt, Cal to Rx ran from 19.64 to 19.88 dB. The
 ac_check bench agreed with the sp bench within 0.0001 dB at every corner.
 
+Noise figure and compression
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures of ``signoff run signoff/trcal_switch.toml`` on the commit that built
+the noise and p1db benches, on the Hdl21 netlist of the same design point.
+The noise figure is referred to the source's noise at each corner's
+temperature. NF − IL is the mismatch term of each path, within 0.01 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - NF Ant to Rx, dB
+     - 0.713
+     - 0.819
+     - 0.629
+     - 0.790
+     - 0.627
+   * - NF Tx to Ant, dB
+     - 0.672
+     - 0.780
+     - 0.591
+     - 0.748
+     - 0.587
+   * - NF Cal to Rx, dB
+     - 19.72
+     - 20.13
+     - 19.58
+     - 19.97
+     - 19.40
+   * - P1dB Tx to Ant, dBm
+     - 23.94
+     - 24.75, a bound
+     - 24.53
+     - 23.28
+     - 22.36
+   * - Highest power within every limit, dBm
+     - 24.00
+     - 24.75
+     - 24.75
+     - 24.00
+     - 24.00
+   * - Peak \|Vgs\| there, V
+     - 3.38
+     - 3.43
+     - 3.37
+     - 3.40
+     - 3.36
+   * - Peak \|Vds\| there, V
+     - 2.62
+     - 2.92
+     - 2.83
+     - 2.62
+     - 2.53
+   * - Lowest n-well there, V
+     - 0.38
+     - −0.095
+     - 0.094
+     - 0.19
+     - 0.50
+   * - Small-signal loss Tx to Ant, transient, dB
+     - 0.733
+     - 0.836
+     - 0.651
+     - 0.801
+     - 0.645
+   * - Transient steps run
+     - 9
+     - 10
+     - 10
+     - 9
+     - 9
+
+At ss_hot the 25.125 dBm step took an n-well below the −0.1 V floor while the
+gain had dropped 0.88 dB at 24.75 dBm, so 24.75 dBm is a lower bound limited by
+the floor. In that step the highest peak \|Vgs\| and the lowest n-well belong
+to the on Tx series arm, whose gates and wells follow the channel. The highest
+peak \|Vds\| belongs to the first cell of the off Tx shunt arm, 2.92 V, and
+then to the first cell of the off Rx series arm, 2.54 V. The small-signal loss agrees with the sp bench within
+0.0015 dB at every corner, and every noise figure lies within 0.008 dB of its
+path's available-gain loss.
+
 Faults
 ------
 
@@ -456,6 +650,9 @@ Known limits
   routing, gives 35.2 dB of Idle isolation from Ant to Tx and to Rx at
   ss_hot, against the stretch row's 35 dB. The switch's routing can take that
   margin.
-* P1dB, IIP3, noise and switching time have no bench yet. The sizing study
-  estimates P1dB at 22.8 dBm and the switching time at 16.3 ns at ss_hot, from
-  the plan's review runs, and doc/sizing.rst says how.
+* IIP3 and switching time have no bench yet. The sizing study estimates the
+  switching time at 16.3 ns at ss_hot, from the plan's review runs, and
+  doc/sizing.rst says how. It chose the stack depth on an estimate of P1dB;
+  the p1db bench now measures 22.36 dBm at the worst corner on the schematic.
+* The p1db bench's n-well floor of −0.1 V is set by ngspice's diode model,
+  not by the device. It limits the figure at ss_hot to a bound of 24.75 dBm.
