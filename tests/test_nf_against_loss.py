@@ -5,6 +5,7 @@ import math
 from contextlib import redirect_stdout
 
 import pytest
+from conftest import values_csv
 
 from ditlay.measure import nf_against_loss, values
 
@@ -26,16 +27,6 @@ SWITCH = {
 }
 
 PLACES = list(SWITCH)
-
-
-def values_csv(folder, rows):
-    path = folder / "values.csv"
-    lines = ["row,where,value,unit,netlist"]
-    for row, corners in rows.items():
-        for corner, value in corners.items():
-            lines.append(f"{row},{corner},{value},dB,schematic")
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def return_loss(reflection):

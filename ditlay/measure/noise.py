@@ -1,12 +1,9 @@
 """Noise figure of the switch on each on path"""
 
-import os
 import sys
-from pathlib import Path
 
 from .. import wells
-from . import print_figures
-from .sparams import ROOT, TABLE, SparamError, read_log
+from .sparams import ROOT, TABLE, SparamError, generated_bench, read_log, wells_attached
 
 DECK = ROOT / "benches" / "noise.sp"
 
@@ -108,46 +105,21 @@ def figures(values, wells_count, vdd):
             if name not in values:
                 raise SparamError(f"the run printed no {name}")
             result[name] = values[name]
-    counts = []
-    for path, _, _, _, _ in PATHS:
-        measured = []
-        for index in range(1, wells_count + 1):
-            try:
-                measured.append({"body_volts": values[f"well_{path}_{index}_body"],
-                                 "well_volts": values[f"well_{path}_{index}_nwell"]})
-            except KeyError as error:
-                raise SparamError(f"the run printed no {error.args[0]}") from None
-        counts.append(wells.count_attached(measured, vdd))
-    result["wells_attached"] = min(counts)
+    result["wells_attached"] = wells_attached(values, [path for path, _, _, _, _ in PATHS], wells_count, vdd)
     result["wells"] = wells_count
     return result
+
+
+def post_figures(text, wells_count, vdd):
+    """What the post script prints: the wells. The deck prints the noise figures itself."""
+    result = figures(read_log(text, ("nf_", "well_")), wells_count, vdd)
+    return {"wells_attached": result["wells_attached"], "wells": result["wells"]}
 
 
 def main(argv=None):
     """python -m ditlay.measure.noise [deck]: the post script, or the deck's generator."""
     argv = sys.argv[1:] if argv is None else argv
-    if argv == ["deck"]:
-        DECK.write_text(deck())
-        print(f"wrote {DECK.relative_to(ROOT)}")
-        return 0
-    if argv:
-        print("usage: python -m ditlay.measure.noise [deck]", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("noise: FAIL: no SIGNOFF_DIR; run as the noise bench's post script", file=sys.stderr)
-        return 1
-    log = Path(folder) / "run.log"
-    try:
-        if not log.is_file():
-            raise SparamError(f"no run log: {log}")
-        count = len(wells.read_table(ROOT / TABLE, "hier"))
-        result = figures(read_log(log.read_text(), ("nf_", "well_")), count, float(os.environ.get("SIGNOFF_VDD", wells.VDD)))
-    except (SparamError, wells.WellError) as error:
-        print(f"noise: FAIL: {error}", file=sys.stderr)
-        return 1
-    print_figures({"wells_attached": result["wells_attached"], "wells": result["wells"]})
-    return 0
+    return generated_bench(argv, "noise", "noise", DECK, deck, post_figures)
 
 
 if __name__ == "__main__":

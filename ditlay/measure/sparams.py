@@ -147,46 +147,60 @@ def figures(values, wells_count, vdd):
         if name not in values:
             raise SparamError(f"the run printed no {name}, which {figure} needs")
         result[figure] = -values[name]
-    counts = []
-    for mode in MODES:
-        measured = []
-        for index in range(1, wells_count + 1):
-            try:
-                measured.append({"body_volts": values[f"well_{mode}_{index}_body"],
-                                 "well_volts": values[f"well_{mode}_{index}_nwell"]})
-            except KeyError as error:
-                raise SparamError(f"the run printed no {error.args[0]}") from None
-        counts.append(wells.count_attached(measured, vdd))
-    result["wells_attached"] = min(counts)
+    result["wells_attached"] = wells_attached(values, MODES, wells_count, vdd)
     result["wells"] = wells_count
     return result
 
 
-def main(argv=None):
-    """python -m ditlay.measure.sparams [deck]: the post script, or the deck's generator."""
-    argv = sys.argv[1:] if argv is None else argv
+def wells_attached(values, labels, wells_count, vdd):
+    """The least count of attached wells over a deck's operating points, one a label."""
+    counts = []
+    for label in labels:
+        measured = []
+        for index in range(1, wells_count + 1):
+            try:
+                measured.append({"body_volts": values[f"well_{label}_{index}_body"],
+                                 "well_volts": values[f"well_{label}_{index}_nwell"]})
+            except KeyError as error:
+                raise SparamError(f"the run printed no {error.args[0]}") from None
+        counts.append(wells.count_attached(measured, vdd))
+    return min(counts)
+
+
+def generated_bench(argv, module, bench, deck_path, make_deck, read_figures):
+    """The command of a generated bench: 'deck' writes its deck, no argument runs its post script.
+
+    read_figures(log text, wells count, VDD) returns the figures that the post script prints.
+    """
+    program = f"python -m ditlay.measure.{module}"
     if argv == ["deck"]:
-        DECK.write_text(deck())
-        print(f"wrote {DECK.relative_to(ROOT)}")
+        Path(deck_path).write_text(make_deck())
+        print(f"wrote {Path(deck_path).relative_to(ROOT)}")
         return 0
     if argv:
-        print("usage: python -m ditlay.measure.sparams [deck]", file=sys.stderr)
+        print(f"usage: {program} [deck]", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("sparams: FAIL: no SIGNOFF_DIR; run as the sp bench's post script", file=sys.stderr)
+        print(f"{bench}: FAIL: no SIGNOFF_DIR; run as the {bench} bench's post script", file=sys.stderr)
         return 1
     log = Path(folder) / "run.log"
     try:
         if not log.is_file():
             raise SparamError(f"no run log: {log}")
         count = len(wells.read_table(ROOT / TABLE, "hier"))
-        result = figures(read_log(log.read_text()), count, float(os.environ.get("SIGNOFF_VDD", wells.VDD)))
+        result = read_figures(log.read_text(), count, float(os.environ.get("SIGNOFF_VDD", wells.VDD)))
     except (SparamError, wells.WellError) as error:
-        print(f"sparams: FAIL: {error}", file=sys.stderr)
+        print(f"{bench}: FAIL: {error}", file=sys.stderr)
         return 1
     print_figures(result)
     return 0
+
+
+def main(argv=None):
+    """python -m ditlay.measure.sparams [deck]: the post script, or the deck's generator."""
+    argv = sys.argv[1:] if argv is None else argv
+    return generated_bench(argv, "sparams", "sp", DECK, deck, lambda text, count, vdd: figures(read_log(text), count, vdd))
 
 
 if __name__ == "__main__":
