@@ -534,8 +534,8 @@ ac_check bench agreed with the sp bench within 0.0001 dB at every corner.
 Noise figure and compression
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures of ``signoff run signoff/trcal_switch.toml`` on the commit that built
-the noise and p1db benches, on the Hdl21 netlist of the same design point.
+Figures of ``signoff run signoff/trcal_switch.toml`` on commit 4fc9b12, on
+the Hdl21 netlist of the same design point.
 The noise figure is referred to the source's noise at each corner's
 temperature. NF − IL is the mismatch term of each path, within 0.01 dB.
 

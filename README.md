@@ -301,16 +301,25 @@ signoff/pending lists every item that is not met or not built yet, one row each.
 
 Each fails too when a value, row or corner is missing or garbled. It then runs the kit's KLayout LVS on every cell of the library, as `make klayout-lvs` does without building, and fails when a cell does not match.
 
-Step times of the last green run of .ci/run, on a clean clone of commit fb9bd07 with an empty HOME on an 8-core machine (781 s in all, within the specification's 60 minutes):
+Step times of the last green run of .ci/run, on a clean clone of commit 4fc9b12 with an empty HOME on an 8-core machine (1115 s in all, within the specification's 60 minutes):
 
 | Step | Time |
 | --- | --- |
-| venv | 54 s |
-| make test | 351 s (1320 tests passed, 3 listed misses) |
-| build | 11 s |
-| signoff run signoff/primitives.toml | 271 s |
-| signoff run signoff/trcal_switch.toml | 34 s |
-| make acceptance | 60 s, nearly all of it the kit's KLayout LVS on 42 cells, 8 at once |
+| venv | 58 s |
+| make test | 384 s (1481 tests passed, 3 listed misses) |
+| build | 10 s |
+| signoff run signoff/primitives.toml | 314 s |
+| signoff run signoff/trcal_switch.toml | 280 s |
+| make acceptance | 69 s, nearly all of it the kit's KLayout LVS on 42 cells, 8 at once |
+
+Each bench of the switch, run alone on its schematic at the five corners with `signoff sim signoff/trcal_switch.toml BENCH` on commit 4de9b30, on the same machine:
+
+| Bench | Time |
+| --- | --- |
+| sp | 9.4 s |
+| noise | 3.4 s |
+| ac_check | 2.4 s |
+| p1db | 202 s, 9 or 10 transient runs a corner |
 
 ## Documents
 
