@@ -352,8 +352,8 @@ the last two windows of 20 periods the fundamental may move by 0.01 dB, and
 the mean of every gate, body and n-well by 10 mV. Otherwise the bench fails.
 
 At each step the deck prints, for every cell, the peak \|Vgs\| (the gate
-against either channel end) and \|Vds\| over the whole run, and its lowest
-n-well voltage. A step passes a limit where a cell takes more than 3.6 V, or
+against either channel end) and \|Vds\| over the whole run, or up to its stop,
+and its lowest n-well voltage. A step passes a limit where a cell takes more than 3.6 V, or
 where an n-well falls below −0.1 V. The n-well floor lies above a charge step
 of ngspice's diode model in the kit's isolbox, where a run cannot continue
 (doc/design_review.rst, K5), and a ``stop when`` condition ends the run there.
@@ -609,9 +609,9 @@ temperature. NF − IL is the mismatch term of each path, within 0.01 dB.
      - 9
      - 9
 
-At ss_hot the 25.125 dBm step took an n-well below the −0.1 V floor while the
-gain had dropped 0.88 dB at 24.75 dBm, so 24.75 dBm is a lower bound limited by
-the floor. In that step the highest peak \|Vgs\| and the lowest n-well belong
+At ss_hot the steps of 24.94 dBm and up took an n-well below the −0.1 V floor,
+while the gain had dropped 0.88 dB at 24.75 dBm, so 24.75 dBm is a lower bound
+limited by the floor. In that step the highest peak \|Vgs\| and the lowest n-well belong
 to the on Tx series arm, whose gates and wells follow the channel. The highest
 peak \|Vds\| belongs to the first cell of the off Tx shunt arm, 2.92 V, and
 then to the first cell of the off Rx series arm, 2.54 V. The small-signal loss agrees with the sp bench within

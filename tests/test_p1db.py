@@ -231,11 +231,15 @@ def agreement(module):
 
 
 def cell_lines(count=CELLS, **change):
+    """The peak and window lines of a step of count cells, with changes."""
     values = {"vgs": 3.3, "vds": 1.0, "nwell": 1.0, "gate_first": 3.3, "gate_second": 3.3, "body_first": 0.0,
               "body_second": 0.0, "nwell_first": 3.3, "nwell_second": 3.3}
     values.update(change)
-    return "\n".join(f"cell {index} " + " ".join(f"{name} = {value}" for name, value in values.items())
-                     for index in range(1, count + 1))
+    lines = []
+    for word, names in (("cell", ("vgs", "vds", "nwell")), ("window", tuple(values)[3:])):
+        for index in range(1, count + 1):
+            lines.append(f"{word} {index} " + " ".join(f"{name} = {values[name]}" for name in names))
+    return "\n".join(lines)
 
 
 def well_lines(count=CELLS):
@@ -271,13 +275,17 @@ def test_failed_or_unexplained_step_is_an_error(folder, text, message):
 
 
 def test_stopped_step_is_a_limit_passed(folder):
+    peaks = "\n".join(line for line in cell_lines(nwell=-0.1002).splitlines() if line.startswith("cell"))
     text = well_lines() + "\n3 : condition met: stop  when v(xdut.xtx_series.xcell1.nwell) < -0.1\n" \
-        "stopped before the end of the run\n"
+        + peaks + "\nstopped before the end of the run\n"
     made = p1db.read_step(text, folder, 25.0, CELLS, NETS, 3.3)
+    print(f"\n{p1db.describe(made, made)}", flush=True)
     assert made.stopped and made.stressed
+    assert made.worst_vds == 1.0 and math.isnan(made.gain_db)
 
 
-@pytest.mark.parametrize("change", ["missing cell", "garbled value", "nan", "missing figure", "cell twice"])
+@pytest.mark.parametrize("change", ["missing cell", "garbled value", "nan", "missing figure", "cell twice",
+                                    "missing window", "garbled window"])
 def test_garbled_cell_lines_are_an_error(folder, change):
     lines = cell_lines()
     if change == "missing cell":
@@ -288,8 +296,12 @@ def test_garbled_cell_lines_are_an_error(folder, change):
         lines = cell_lines(vgs="nan")
     elif change == "missing figure":
         lines = lines.replace(" nwell_second = 3.3", "")
+    elif change == "cell twice":
+        lines += "\n" + cell_lines(1).splitlines()[0]
+    elif change == "missing window":
+        lines = "\n".join(line for line in lines.splitlines() if not line.startswith("window 5 "))
     else:
-        lines += "\n" + cell_lines(1)
+        lines = lines.replace("window 5 gate_first = 3.3", "window 5 gate_first = high")
     print(f"\n{change}", flush=True)
     with pytest.raises(p1db.P1dbError):
         p1db.read_step(well_lines() + "\n" + lines, folder, 20.0, CELLS, NETS, 3.3)

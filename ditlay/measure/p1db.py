@@ -57,8 +57,7 @@ NWELL_FLOOR = -0.1
 SETTLED_DB = 0.01
 SETTLED_VOLTS = 0.01
 
-# Printed lines of a step
-_CELL_LINE = re.compile(r"^cell (\d+) (.*)$")
+# Figures of a printed line of a step
 _PAIR = re.compile(r"([a-z_0-9]+) = (\S+)")
 
 
@@ -149,6 +148,7 @@ def step_deck(header, netlist, table, form, switch_cells, power_dbm, vdd):
     step = period / STEPS_PER_PERIOD
     stop = PERIODS * period
     window = WINDOW_PERIODS * STEPS_PER_PERIOD
+    numbers = " ".join(str(number) for number in range(1, len(switch_cells) + 1))
     nets = wells.read_table(table, form)
     lines = [
         f"* P1dB step at {power_dbm:g} dBm: Tx to Ant in Tx mode",
@@ -192,35 +192,44 @@ def step_deck(header, netlist, table, form, switch_cells, power_dbm, vdd):
         f"tran {step!r} {stop!r} 0 {step!r}",
         "let end_time = time[length(time) - 1]",
         "print end_time",
-        f"if end_time < {stop * (1 - 1e-9)!r}",
-        '  echo "stopped before the end of the run"',
-        "else",
         "",
-        "* Peak |Vgs| and |Vds| of every cell and its lowest n-well over the whole run, and the",
-        f"* mean of its gate, body and n-well over each of the last two windows of {WINDOW_PERIODS} periods",
+        "* linearize makes a new plot, so the end time goes on in a variable",
+        "set end_time = $&end_time",
+        "",
+        "* Peak |Vgs| and |Vds| of every cell and its lowest n-well, over the run up to its end or stop",
         "linearize",
-        "let points = length(time)",
-        f"let second = points - {window}",
-        f"let first = second - {window}",
         f"set cells = ( {' '.join(cell.path for cell in switch_cells)} )",
         f"set drains = ( {' '.join(cell.drain for cell in switch_cells)} )",
         f"set sources = ( {' '.join(cell.source for cell in switch_cells)} )",
-        f"foreach index {' '.join(str(number) for number in range(1, len(switch_cells) + 1))}",
+        f"foreach index {numbers}",
         "  set cell = $cells[$index]",
         "  set drain = $drains[$index]",
         "  set source = $sources[$index]",
         "  let vgs = max(vecmax(abs(v({$cell}.gate) - v($drain))), vecmax(abs(v({$cell}.gate) - v($source))))",
         "  let vds = vecmax(abs(v($drain) - v($source)))",
         "  let nwell = vecmin(v({$cell}.nwell))",
+        '  echo "cell $index vgs = $&vgs vds = $&vds nwell = $&nwell"',
+        "end",
+        "",
+        f"if $end_time < {stop - step / 2!r}",
+        '  echo "stopped before the end of the run"',
+        "else",
+        "",
+        f"* Mean of every gate, body and n-well over each of the last two windows of {WINDOW_PERIODS} periods",
+        "let points = length(time)",
+        f"let second = points - {window}",
+        f"let first = second - {window}",
+        f"foreach index {numbers}",
+        "  set cell = $cells[$index]",
         "  let gate_first = mean(v({$cell}.gate)[first, second - 1])",
         "  let gate_second = mean(v({$cell}.gate)[second, points - 1])",
         "  let body_first = mean(v({$cell}.body)[first, second - 1])",
         "  let body_second = mean(v({$cell}.body)[second, points - 1])",
         "  let nwell_first = mean(v({$cell}.nwell)[first, second - 1])",
         "  let nwell_second = mean(v({$cell}.nwell)[second, points - 1])",
-        '  echo "cell $index vgs = $&vgs vds = $&vds nwell = $&nwell'
-        ' gate_first = $&gate_first gate_second = $&gate_second body_first = $&body_first'
-        ' body_second = $&body_second nwell_first = $&nwell_first nwell_second = $&nwell_second"',
+        '  echo "window $index gate_first = $&gate_first gate_second = $&gate_second'
+        ' body_first = $&body_first body_second = $&body_second nwell_first = $&nwell_first'
+        ' nwell_second = $&nwell_second"',
         "end",
         "",
         "* Both windows of ANT and the source, for the fundamental",
@@ -268,51 +277,56 @@ def gain(output_amplitude, source_amplitude):
     return 10 * math.log10(delivered / available)
 
 
+def read_lines(text, word, names, power_dbm, cell_count):
+    """{cell: {name: value}} of the lines that begin with word, one for every cell."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"^{word} (\d+) (.*)$", line.strip())
+        if match:
+            index = int(match.group(1))
+            if index in values:
+                raise P1dbError(f"{word} {index} is printed twice at {power_dbm:g} dBm")
+            try:
+                values[index] = {name: float(number) for name, number in _PAIR.findall(match.group(2))}
+            except ValueError:
+                raise P1dbError(f"{word} {index} at {power_dbm:g} dBm is not understood: {line.strip()}") from None
+    if sorted(values) != list(range(1, cell_count + 1)):
+        raise P1dbError(f"the step at {power_dbm:g} dBm printed {word} lines {sorted(values)}, not 1 to {cell_count}")
+    for index, figures in values.items():
+        if set(figures) != set(names) or not all(math.isfinite(value) for value in figures.values()):
+            raise P1dbError(f"{word} {index} at {power_dbm:g} dBm printed {figures}")
+    return [values[index] for index in range(1, cell_count + 1)]
+
+
 def read_step(text, folder, power_dbm, cell_count, nets, vdd):
     """A Step from what a step printed and wrote."""
     if "Timestep too small" in text or "simulation(s) aborted" in text:
         raise P1dbError(f"the step at {power_dbm:g} dBm failed: {_failure(text)}")
     stopped = "stopped before the end of the run" in text
-    if stopped:
-        if "condition met: stop" not in text:
-            raise P1dbError(f"the step at {power_dbm:g} dBm ended early with no stop condition met")
-        return Step(power_dbm, True, [math.nan] * cell_count, [math.nan] * cell_count, [math.nan] * cell_count,
-                    wells_attached=ron_coff.attached(text, nets, vdd))
+    if stopped and "condition met: stop" not in text:
+        raise P1dbError(f"the step at {power_dbm:g} dBm ended early with no stop condition met")
 
-    # Cells
-    values = {}
-    for line in text.splitlines():
-        match = _CELL_LINE.match(line.strip())
-        if match:
-            index = int(match.group(1))
-            if index in values:
-                raise P1dbError(f"cell {index} is printed twice at {power_dbm:g} dBm")
-            try:
-                values[index] = {name: float(word) for name, word in _PAIR.findall(match.group(2))}
-            except ValueError:
-                raise P1dbError(f"cell {index} at {power_dbm:g} dBm is not understood: {line.strip()}") from None
-    expected = ("vgs", "vds", "nwell") + tuple(f"{node}_{window}" for node in ("gate", "body", "nwell")
-                                              for window in ("first", "second"))
-    if sorted(values) != list(range(1, cell_count + 1)):
-        raise P1dbError(f"the step at {power_dbm:g} dBm printed cells {sorted(values)}, not 1 to {cell_count}")
-    for index, figures in values.items():
-        if set(figures) != set(expected) or not all(math.isfinite(value) for value in figures.values()):
-            raise P1dbError(f"cell {index} at {power_dbm:g} dBm printed {figures}")
+    # Peaks of every cell
+    peaks = read_lines(text, "cell", ("vgs", "vds", "nwell"), power_dbm, cell_count)
+    step = Step(power_dbm, stopped, [cell["vgs"] for cell in peaks], [cell["vds"] for cell in peaks],
+                [cell["nwell"] for cell in peaks], wells_attached=ron_coff.attached(text, nets, vdd))
+    if stopped:
+        return step
 
     # Fundamental of each window
     points = WINDOW_PERIODS * STEPS_PER_PERIOD
     output, source = read_windows(Path(folder) / "windows.txt", points)
     gains = [gain(fundamental(output[part], WINDOW_PERIODS), fundamental(source[part], WINDOW_PERIODS))
              for part in (slice(0, points), slice(points, 2 * points))]
+    step.gain_db = gains[1]
 
     # Settling between the windows
-    drift = {"fundamental_db": abs(gains[1] - gains[0])}
+    names = tuple(f"{node}_{window}" for node in ("gate", "body", "nwell") for window in ("first", "second"))
+    means = read_lines(text, "window", names, power_dbm, cell_count)
+    step.settling = {"fundamental_db": abs(gains[1] - gains[0])}
     for node in ("gate", "body", "nwell"):
-        drift[f"{node}_volts"] = max(abs(figures[f"{node}_second"] - figures[f"{node}_first"])
-                                     for figures in values.values())
-    ordered = [values[index] for index in range(1, cell_count + 1)]
-    return Step(power_dbm, False, [cell["vgs"] for cell in ordered], [cell["vds"] for cell in ordered],
-                [cell["nwell"] for cell in ordered], gains[1], ron_coff.attached(text, nets, vdd), drift)
+        step.settling[f"{node}_volts"] = max(abs(cell[f"{node}_second"] - cell[f"{node}_first"]) for cell in means)
+    return step
 
 
 def check_settled(step):
@@ -433,7 +447,8 @@ def report(result):
 def describe(step, reference):
     """One line of the step table."""
     if step.stopped:
-        return f"{step.power_dbm:7.3f} dBm: stopped, an n-well fell below {NWELL_FLOOR} V"
+        return (f"{step.power_dbm:7.3f} dBm: stopped where an n-well fell below {NWELL_FLOOR} V,"
+                f" peak |Vgs| {step.worst_vgs:.3f} V, peak |Vds| {step.worst_vds:.3f} V up to the stop")
     verdict = "limit passed" if step.stressed else "within limits"
     return (f"{step.power_dbm:7.3f} dBm: gain {step.gain_db:8.4f} dB, compression {compression(step, reference):7.4f} dB,"
             f" peak |Vgs| {step.worst_vgs:.3f} V, peak |Vds| {step.worst_vds:.3f} V,"
