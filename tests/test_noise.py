@@ -88,15 +88,3 @@ def test_post_script_prints_the_wells(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out
     print(printed, flush=True)
     assert "wells_attached = 12" in printed and "nf_" not in printed
-
-
-def test_post_script_without_a_run_folder_fails(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert noise.main([]) == 1
-    assert "FAIL" in capsys.readouterr().err
-
-
-def test_post_script_without_a_log_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert noise.main([]) == 1
-    assert "no run log" in capsys.readouterr().err

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from conftest import values_csv
 
-from ditlay.measure import s21_agreement, sparams, values
+from ditlay.measure import noise, s21_agreement, sparams, values
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -80,16 +80,26 @@ def test_missing_nan_garbled_or_repeated_figure_fails(text):
         sparams.figures(sparams.read_log(text), 2, VDD)
 
 
-def test_post_script_without_a_run_folder_fails(monkeypatch, capsys):
+# Both generated benches, sp and noise, run their post script through one function
+POST_SCRIPTS = [sparams.main, noise.main]
+
+
+@pytest.mark.parametrize("main", POST_SCRIPTS)
+def test_post_script_without_a_run_folder_fails(monkeypatch, capsys, main):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert sparams.main([]) == 1
-    assert "FAIL" in capsys.readouterr().err
+    assert main([]) == 1
+    error = capsys.readouterr().err
+    print(error, flush=True)
+    assert "FAIL" in error
 
 
-def test_post_script_without_a_log_fails(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("main", POST_SCRIPTS)
+def test_post_script_without_a_log_fails(monkeypatch, tmp_path, capsys, main):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert sparams.main([]) == 1
-    assert "no run log" in capsys.readouterr().err
+    assert main([]) == 1
+    error = capsys.readouterr().err
+    print(error, flush=True)
+    assert "no run log" in error
 
 
 # S21 agreement
