@@ -13,7 +13,7 @@ PYTHON := $(shell for version in $(PYTHON_VERSIONS); do \
 endif
 PYTHON_NEED := ditlay's venv needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions
 
-.PHONY: all python venv build test lock ringcheck klayout-lvs sizing signoff acceptance clean
+.PHONY: all python venv build test lock ringcheck klayout-lvs sizing mc signoff acceptance clean
 
 all: venv build signoff
 
@@ -60,6 +60,12 @@ klayout-lvs: build
 JOBS ?= $(shell nproc)
 sizing: venv
 	$(VENV)/bin/python -m ditlay.sizing run --workers $(JOBS)
+
+# Monte Carlo of the Cal loss: RUNS fixed-seed mismatch samples of the sp bench at tt, run by
+# signoff sim outside CI, with their mean, sigma, least, greatest and yield
+RUNS ?= 1000
+mc: build
+	$(VENV)/bin/python -m ditlay.measure.monte_carlo --samples $(RUNS)
 
 # Copy the specification's locked limits into the project
 lock:

@@ -64,9 +64,9 @@ Findings
        resistors) sweeps Rg from 3 to 16 kOhm on the schematic at the chosen
        arms and prints the worse of il_ant_rx and il_tx_ant at ss_hot with
        rppd bcs beside the series cell's Rg·Cg at ss_hot. Rg of 6 kOhm costs
-       0.067 dB over 12 kOhm. The measured t_rx_to_tx comes with the
-       switching bench (step 6), so the row stays on signoff/pending as
-       ditlay:review:R1.
+       0.067 dB over 12 kOhm. The switching bench measures what that Rg
+       gives, t_rx_to_tx at every corner, against the 20 ns stretch row.
+       Built now.
    * - R2
      - Loss and return loss do not close with series DC blocks.
      - Ant to Rx at ss_hot. The arm rises to about 12 Ohm, the wells add
@@ -110,8 +110,10 @@ Findings
        tests/faults/switch_well_misspelled.patch brings it to 11 under
        signoff. The primitives' Ron and Coff benches hold it for each switch
        cell and arm. The switch's noise and p1db benches print it too, each
-       held by a row and a goal. The iip3 and switching benches (step 6) are
-       not built yet, so the row stays listed on signoff/pending as
+       held by a row and a goal, and so do the iip3 and switching benches.
+       At ff_hot the iip3 bench ends with an error and prints no figure (its
+       products do not rise as a cube, see doc/trcal_switch.rst), so its goal
+       holds four corners, and the row stays listed on signoff/pending as
        ditlay:review:R3.
    * - R4
      - NF against insertion loss fails on a correct switch.
@@ -184,10 +186,14 @@ Findings
        destination mode at the same corner. The bench fails with no figure
        when the envelope ends more than 0.1 dB below it or never crosses
        90 %.
-     - Tests of the switching bench in which a patch holding RXSE low and a
-       patch raising the Rx-series Rg twentyfold both fail, built with the
-       other benches (step 6). Not built yet, listed on signoff/pending as
-       ditlay:review:R8.
+     - ``tests/test_switching.py::test_planted_fault_fails_the_bench`` applies
+       tests/faults/rxse_held_low.patch and tests/faults/rx_series_rg_twenty.patch
+       to a copy of the project and runs the switching deck on each patched
+       schematic at ss_hot. The first fails because the held Rx run has
+       20.8 dB of loss, no on state. The second fails because the envelope
+       ends the rx_to_tx window 9.1 dB under the held level.
+       ``test_path_that_settles_at_its_own_low_level_fails`` holds the
+       review's case on a made-up envelope. Built now.
    * - R9
      - A T/R change couples the PA to the LNA, and nothing measures it.
      - Tx to Rx with equal gate time constants. At t = τ the falling gates
@@ -199,11 +205,10 @@ Findings
        peak coupling. The datasheet states the time a PA must stay off. The
        switch schematic work decides on a break-before-make stage from that
        figure.
-     - The switching bench's run that drives TX across both changes and
-       prints coupling_tx_rx_peak_db, built with the other benches (step 6).
-       The switch schematic was built without a break-before-make stage, and
-       the decision waits for that figure. Not built yet, listed on
-       signoff/pending as ditlay:review:R9.
+     - The switching bench's rx_to_tx run drives TX across both changes and
+       prints coupling_tx_rx_peak_db and the guard time of each change. The
+       switch keeps its decoder without a break-before-make stage, and the
+       datasheet (step 8) states the guard time. Built now.
    * - R10
      - A P1dB sweep to 30 dBm overstresses the devices and reports
        "above 30 dBm".
@@ -354,9 +359,13 @@ Findings measured after the first landing
      - Not rated
      - The figures of S1 and R1 stay estimates, and the switching bench
        measures the time.
-     - The switching bench and its comparison of the switching time with
-       Rg·Cg (step 6). Not built yet, listed on signoff/pending as
-       ditlay:review:M4.
+     - ``tests/test_switching.py::test_switching_time_against_rg_cg_at_ss_hot``
+       runs the switching bench at ss_hot and compares both times with
+       Rg·Cg·ln(VDD/Vth), the time for the old series arm's gate to fall to
+       its threshold. Rg·Cg is the sizing study's 10.6 ns of the on cell at
+       ss_hot, and Vth, 0.68 V, comes from a DC sweep of the cell's device at
+       the same corner. The hand figure is 16.7 ns against 16.8 ns measured,
+       and the test allows 25 %. Built now.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -431,8 +440,11 @@ Review of the changes after the first landing
        window.
      - Low
      - The switching window runs at least three time constants at ss_hot.
-     - The switching bench (step 6). Not built yet, listed on
-       signoff/pending as ditlay:review:F5.
+     - The switching bench's window is 50 ns.
+       ``tests/test_switching.py::test_window_runs_three_gate_time_constants_at_ss_hot``
+       holds it at three times or more the Rg·Cg of the design point's series
+       cell at ss_hot with rppd wcs in the sizing study's tables, 10.6 ns
+       today. Built now.
 
 Findings measured at the second review
 --------------------------------------

@@ -295,7 +295,7 @@ hand with its ports swapped lay 0.28 from the run's reflection at each port.
 Benches
 -------
 
-signoff runs four benches on the switch at every corner:
+signoff runs six benches on the switch at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +317,16 @@ signoff runs four benches on the switch at every corner:
      - stepped-power .tran in Tx mode, the fundamental at ANT by FFT
      - p1db_tx_ant_dbm, the bound it is, p1db_safe_dbm,
        il_tran_tx_ant_db and wells_attached
+   * - iip3, benches/iip3.sp
+     - two-tone .tran in Tx mode at two levels, tones and products at ANT
+       by FFT
+     - iip3_tx_ant_dbm, im3_slope, im3_spread_db, each level's tones and
+       products, and wells_attached
+   * - switching, benches/switching.sp
+     - .tran with a 2.45 GHz carrier and a control step, and runs held in
+       each destination mode
+     - t_rx_to_tx_ns, t_tx_to_rx_ns, the Tx to Rx coupling and guard time
+       of each change, the held runs' loss, and wells_attached
 
 The sp bench sets each mode in turn and takes the four-port S-parameters. It
 is generated from the switch's well table by ``python -m ditlay.measure.sparams
@@ -382,6 +392,96 @@ run folder, step_NN.
 
 The bench's 0 dBm step gives the small-signal loss il_tran_tx_ant_db, its hand
 check against the sp bench (see Own checks).
+
+Intercept
+~~~~~~~~~
+
+The iip3 bench drives TX in Tx mode with two tones at 2.4375 and 2.4625 GHz,
+each of the same available power from a 50 Ohm source, with 50 Ohm at ANT, RX
+and CAL. It runs two levels, −4 and 0 dBm a tone. Each level is one transient
+of 40 ns to settle and then two periods of the tones' 25 MHz beat, 80 ns. The
+tones and the third-order products at 2.4125 and 2.4875 GHz then lie on whole
+FFT bins of the record. The post script takes them through a Hann window, so a
+tone leaks only into its two neighbouring bins and the products, two bins
+away, stay clean.
+
+The products at −4 dBm a tone lie near −104 dBm, about 100 dB under the tones,
+so the bench sets its own solver tolerances, ``reltol=1e-7 vntol=1e-9
+abstol=1e-15``. In runs of the bench's deck at tt with other tolerances, made
+while choosing them on the design point of this page, reltol 1e-6 put the
+products 2.8 dB lower and 5e-8 put them 0.3 dB higher. ngspice keeps every point where it stepped, and the post script
+interpolates onto an even grid of 12.5 ps with a cubic through the four
+nearest points. ngspice's own ``linearize`` interpolates linearly, and its
+error between uneven steps lies about 46 dB under a tone, spread over the
+record, which buried the products.
+
+The intercept is where a line of slope 1 through the output tones and a line
+of slope 3 through the products, each fitted to both levels, meet. It equals
+the mean of the one-level formula IIP3 = Pin + (P1 − P3)/2 at the two levels.
+The bench ends with an error and no figure where the products rise outside
+3 ± 0.3 dB per dB between the levels, or where the lower and upper product lie
+more than 1 dB apart at a level.
+
+Switching time
+~~~~~~~~~~~~~~
+
+The switching bench runs four transients with a 0 dBm carrier at 2.45 GHz from
+a 50 Ohm source, with 50 Ohm at every other port. The control bits change in
+0.1 ns. Each change has a window of 50 ns, more than three gate time constants
+of the series cell at ss_hot with rppd wcs (10.6 ns in the sizing study's
+tables, design review F5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Modes
+     - Carrier at
+     - Read at
+   * - held_tx
+     - Tx throughout, 20 ns
+     - TX
+     - ANT, the on-state level of Tx to Ant
+   * - held_rx
+     - Rx throughout, 20 ns
+     - ANT
+     - RX, the on-state level of Ant to Rx
+   * - rx_to_tx
+     - Rx, Tx from 10 ns for one window, then Rx again 2 ns after it
+     - TX
+     - ANT after the first change, RX across both changes
+   * - tx_to_rx
+     - Tx, Rx from 10 ns for one window
+     - ANT
+     - RX after the change
+
+The post script interpolates each port's voltage onto an even grid of 32 steps
+a carrier period and takes the carrier's amplitude over each period with a
+one-period DFT, which rejects the DC level and the harmonics. The gain is
+2·V(port)/V(source). The held level is the mean gain over the last 5 ns of a
+held run, and its loss must lie within the specification's limit of that path,
+or the destination mode is no on state and the bench fails.
+
+The switching time runs from the 50 % point of the control edge, read from B1,
+to the time from which the gain stays above 90 % of the held level in
+amplitude, 0.92 dB under it, to the end of the window. Where the gain ends the
+window more than 0.1 dB under the held level, or never stays above 90 %, the
+bench fails with no figure (design review R8).
+
+In the rx_to_tx run the carrier drives TX across both changes, and the bench
+prints the peak Tx to Rx gain in the window after each change. The guard time
+of a change runs from its control edge to the time from which that coupling
+stays under −30 dB, the specification's Tx to Rx isolation. A PA on TX must
+stay off for it (design review R9).
+
+Monte Carlo
+~~~~~~~~~~~
+
+The row loss_cal_rx_mc runs the sp bench on 20 fixed-seed mismatch samples at
+tt in every sign-off. ``make mc RUNS=N`` runs N samples with ``signoff sim
+signoff/trcal_switch.toml sp --corner tt --samples N``, outside CI, and prints
+the Cal to Rx loss's mean, sigma, least and greatest, and the yield against the
+row's limits of 18 to 22 dB. Its samples 1 to 20 are those of the sign-off.
 
 Own checks
 ~~~~~~~~~~
@@ -650,9 +750,18 @@ Known limits
   routing, gives 35.2 dB of Idle isolation from Ant to Tx and to Rx at
   ss_hot, against the stretch row's 35 dB. The switch's routing can take that
   margin.
-* IIP3 and switching time have no bench yet. The sizing study estimates the
-  switching time at 16.3 ns at ss_hot, from the plan's review runs, and
-  doc/sizing.rst says how. It chose the stack depth on an estimate of P1dB;
-  the p1db bench now measures 22.36 dBm at the worst corner on the schematic.
+* At ff_hot the iip3 bench gives no intercept, because the products do not
+  rise as a cube between −4 and 0 dBm a tone. In runs of the bench's deck
+  there they rose 3.45 dB per dB already between −8 and −4 dBm, and below
+  that the products approach the solver's resolution. The stretch row is
+  listed on signoff/pending.
+* The sizing study chose Rg on an estimate of the switching time, 16.3 ns at
+  ss_hot from the plan's review runs, and the stack depth on an estimate of
+  P1dB. Measured on the schematic, the switching time is 16.8 ns at ss_hot and
+  17.1 ns at ff_hot, and P1dB 22.36 dBm at the worst corner. The plan's sizing
+  from the benches chooses both on these measurements.
+* During a T/R change the Tx to Rx coupling rises to about −19.5 dB for up to
+  16.6 ns, because the decoder has no break-before-make stage. A PA on TX
+  must stay off for the guard time.
 * The p1db bench's n-well floor of −0.1 V is set by ngspice's diode model,
   not by the device. It limits the figure at ss_hot to a bound of 24.75 dBm.

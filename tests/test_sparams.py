@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from conftest import values_csv
 
-from ditlay.measure import noise, s21_agreement, sparams, values
+from ditlay.measure import iip3, noise, s21_agreement, sparams, switching, values
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -81,7 +81,7 @@ def test_missing_nan_garbled_or_repeated_figure_fails(text):
 
 
 # Both generated benches, sp and noise, run their post script through one function
-POST_SCRIPTS = [sparams.main, noise.main]
+POST_SCRIPTS = [sparams.main, noise.main, iip3.main, switching.main]
 
 
 @pytest.mark.parametrize("main", POST_SCRIPTS)

@@ -110,7 +110,7 @@ def figures(values, wells_count, vdd):
     return result
 
 
-def post_figures(text, wells_count, vdd):
+def post_figures(text, wells_count, vdd, _folder=None):
     """What the post script prints: the wells. The deck prints the noise figures itself."""
     result = figures(read_log(text, ("nf_", "well_")), wells_count, vdd)
     return {"wells_attached": result["wells_attached"], "wells": result["wells"]}

@@ -30,6 +30,7 @@ from pathlib import Path
 
 from .. import wells
 from . import print_figures
+from .waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "sp.sp"
@@ -170,7 +171,7 @@ def wells_attached(values, labels, wells_count, vdd):
 def generated_bench(argv, module, bench, deck_path, make_deck, read_figures):
     """The command of a generated bench: 'deck' writes its deck, no argument runs its post script.
 
-    read_figures(log text, wells count, VDD) returns the figures that the post script prints.
+    read_figures(log text, wells count, VDD, run folder) returns the figures that the post script prints.
     """
     program = f"python -m ditlay.measure.{module}"
     if argv == ["deck"]:
@@ -189,8 +190,8 @@ def generated_bench(argv, module, bench, deck_path, make_deck, read_figures):
         if not log.is_file():
             raise SparamError(f"no run log: {log}")
         count = len(wells.read_table(ROOT / TABLE, "hier"))
-        result = read_figures(log.read_text(), count, float(os.environ.get("SIGNOFF_VDD", wells.VDD)))
-    except (SparamError, wells.WellError) as error:
+        result = read_figures(log.read_text(), count, float(os.environ.get("SIGNOFF_VDD", wells.VDD)), Path(folder))
+    except (SparamError, wells.WellError, WaveformError) as error:
         print(f"{bench}: FAIL: {error}", file=sys.stderr)
         return 1
     print_figures(result)
@@ -200,7 +201,8 @@ def generated_bench(argv, module, bench, deck_path, make_deck, read_figures):
 def main(argv=None):
     """python -m ditlay.measure.sparams [deck]: the post script, or the deck's generator."""
     argv = sys.argv[1:] if argv is None else argv
-    return generated_bench(argv, "sparams", "sp", DECK, deck, lambda text, count, vdd: figures(read_log(text), count, vdd))
+    return generated_bench(argv, "sparams", "sp", DECK, deck,
+                           lambda text, count, vdd, _folder: figures(read_log(text), count, vdd))
 
 
 if __name__ == "__main__":
