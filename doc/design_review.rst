@@ -65,8 +65,9 @@ Findings
        arms and prints the worse of il_ant_rx and il_tx_ant at ss_hot with
        rppd bcs beside the series cell's Rg·Cg at ss_hot. Rg of 6 kOhm costs
        0.067 dB over 12 kOhm. The switching bench measures what that Rg
-       gives, t_rx_to_tx at every corner, against the 20 ns stretch row.
-       Built now.
+       gives: in ``signoff run signoff/trcal_switch.toml`` on commit 99b249f,
+       t_rx_to_tx was 15.1 to 17.1 ns over the five corners on the
+       schematic, against the 20 ns stretch row. Built now.
    * - R2
      - Loss and return loss do not close with series DC blocks.
      - Ant to Rx at ss_hot. The arm rises to about 12 Ohm, the wells add
@@ -206,9 +207,13 @@ Findings
        switch schematic work decides on a break-before-make stage from that
        figure.
      - The switching bench's rx_to_tx run drives TX across both changes and
-       prints coupling_tx_rx_peak_db and the guard time of each change. The
-       switch keeps its decoder without a break-before-make stage, and the
-       datasheet (step 8) states the guard time. Built now.
+       prints coupling_tx_rx_peak_db and the guard time of each change. In
+       ``signoff run signoff/trcal_switch.toml`` on commit 99b249f the peak
+       was −21.5 to −19.5 dB over the five corners, and the coupling stayed
+       over −30 dB for up to 16.6 ns after the control edge. A 15 dBm PA
+       would put about −4.5 dBm on the LNA in that time. The switch keeps its
+       decoder without a break-before-make stage, and the datasheet (step 8)
+       states the guard time. Built now.
    * - R10
      - A P1dB sweep to 30 dBm overstresses the devices and reports
        "above 30 dBm".

@@ -718,6 +718,102 @@ then to the first cell of the off Rx series arm, 2.54 V. The small-signal loss a
 0.0015 dB at every corner, and every noise figure lies within 0.008 dB of its
 path's available-gain loss.
 
+Intercept, switching time and Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures of ``signoff run signoff/trcal_switch.toml`` on commit 99b249f, on the
+Hdl21 netlist of the same design point. The intercept holds for tones of −4
+and 0 dBm, the bench's two levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - IIP3 Tx to Ant, dBm
+     - 45.47
+     - 43.08
+     - 46.17
+     - no figure
+     - 46.84
+   * - Slope of the products, dB per dB
+     - 3.146
+     - 3.124
+     - 3.178
+     - 3.972
+     - 3.222
+   * - Switching time Rx to Tx, ns
+     - 15.79
+     - 16.83
+     - 15.14
+     - 17.06
+     - 15.33
+   * - Switching time Tx to Rx, ns
+     - 15.77
+     - 16.80
+     - 15.12
+     - 17.02
+     - 15.29
+   * - Peak Tx to Rx coupling, dB
+     - −20.48
+     - −19.55
+     - −20.77
+     - −20.23
+     - −21.53
+   * - Guard time Rx to Tx, ns
+     - 15.21
+     - 16.52
+     - 14.54
+     - 16.58
+     - 14.56
+   * - Guard time Tx to Rx, ns
+     - 15.21
+     - 16.38
+     - 14.46
+     - 16.59
+     - 14.61
+   * - Held loss Tx to Ant, dB
+     - 0.733
+     - 0.836
+     - 0.651
+     - 0.801
+     - 0.645
+   * - Held loss Ant to Rx, dB
+     - 0.795
+     - 0.895
+     - 0.711
+     - 0.862
+     - 0.706
+
+At ff_hot the products rose 3.97 dB per dB, and the lower and upper product
+lay 1.30 dB apart at −4 dBm a tone and 2.17 dB apart at 0 dBm, so the bench
+ended with an error. The one-level intercepts there were 42.74 and 40.79 dBm.
+At every corner each switching window ended within 0.007 dB of its held
+level, and the held runs' loss agrees with the sp bench's within 0.002 dB.
+
+``make mc RUNS=1000`` on commit 99b249f gave, for the Cal to Rx loss at tt on
+the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Within 18 to 22 dB
+   * - 1000
+     - 19.773 dB
+     - 0.077 dB
+     - 19.481 dB
+     - 20.010 dB
+     - 1000 of 1000
+
 Faults
 ------
 
@@ -739,6 +835,13 @@ by ``signoff run signoff/trcal_switch.toml`` on commit e8cdea4:
        five corners)
    * - One well's n-well misspelled in the well table
      - wells_attached on the schematic, 11 of 12
+
+tests/test_switching.py plants two more in a copy of the project and runs the
+switching bench on each at ss_hot. With the Rx series arm's gate line held at
+VSS, as a decoder stuck with RXSE low would hold it, the held Rx run shows
+20.8 dB of loss and the bench fails, because the destination mode is no on
+state. With that arm's Rg at twenty times the design point's, the envelope
+ends the Rx to Tx window 9.1 dB under the held level and the bench fails.
 
 Known limits
 ------------

@@ -96,3 +96,11 @@ def test_command_fails_on_a_values_file_it_cannot_summarise(tmp_path, capsys, ca
     print(f"\n{case}: {error}", flush=True)
     assert "FAIL" in error
 
+
+
+def test_three_samples_through_signoff_sim(built, signoff_command, capsys):
+    print("\nmake mc's command with three samples", flush=True)
+    assert monte_carlo.main(["--samples", "3"]) == 0
+    output = capsys.readouterr().out
+    print(output, flush=True)
+    assert "over 3 samples at tt" in output and "yield     3 of 3" in output

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy
 
 from .. import wells
-from .sparams import ROOT, TABLE, SparamError, generated_bench, read_log, wells_attached
+from .sparams import ROOT, TABLE, SparamError, generated_bench, read_log, well_lists, well_prints, wells_attached
 from .waveform import read_wrdata, resample, tone_amplitudes
 
 DECK = ROOT / "benches" / "iip3.sp"
@@ -92,16 +92,9 @@ def deck(table=TABLE):
         "set numdgt=10",
         "",
         "* Wells of the switch at the operating point, body and n-well",
-        f"set bodies = ( {' '.join(body for body, _, _, _ in nets)} )",
-        f"set nwells = ( {' '.join(nwell for _, nwell, _, _ in nets)} )",
+        *well_lists(nets),
         "op",
-        f"foreach number {' '.join(str(number) for number in range(1, len(nets) + 1))}",
-        "  set body = $bodies[$number]",
-        "  set nwell = $nwells[$number]",
-        "  let well_tx_{$number}_body = v($body)",
-        "  let well_tx_{$number}_nwell = v($nwell)",
-        "  print well_tx_{$number}_body well_tx_{$number}_nwell",
-        "end",
+        *well_prints("tx", len(nets)),
     ]
     lines += [
         "",

@@ -19,7 +19,7 @@ from .sparams import ROOT
 from .values import ValuesError, read_values
 
 CONFIG = Path("signoff/trcal_switch.toml")
-VALUES = Path("build/signoff/trcal_switch.sim.sp/spec/values.csv")
+VALUES = ROOT / "build" / "signoff" / "trcal_switch.sim.sp" / "spec" / "values.csv"
 ROW = "loss_cal_rx_mc"
 CORNER = "tt"
 
@@ -113,7 +113,7 @@ def run(count):
     """
     command = ["signoff", "sim", str(CONFIG), "sp", "--corner", CORNER, "--samples", str(count)]
     print(" ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     for line in result.stdout.splitlines():
         if line.startswith(f"row {ROW}") or line.startswith("Not a sign-off"):
             print(line, flush=True)

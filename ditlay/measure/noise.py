@@ -3,7 +3,7 @@
 import sys
 
 from .. import wells
-from .sparams import ROOT, TABLE, SparamError, generated_bench, read_log, wells_attached
+from .sparams import ROOT, TABLE, SparamError, generated_bench, read_log, well_lists, well_prints, wells_attached
 
 DECK = ROOT / "benches" / "noise.sp"
 
@@ -56,8 +56,7 @@ def deck(table=TABLE):
         "set kelvin = $&kelvin",
         "",
         "* Wells of the switch, body and n-well",
-        f"set bodies = ( {' '.join(body for body, _, _, _ in nets)} )",
-        f"set nwells = ( {' '.join(nwell for _, nwell, _, _ in nets)} )",
+        *well_lists(nets),
         "",
         "* Each on path: its mode, driven port and output port",
         f"set paths = ( {' '.join(path for path, _, _, _, _ in PATHS)} )",
@@ -75,13 +74,7 @@ def deck(table=TABLE):
         "",
         "  * Wells at the operating point",
         "  op",
-        f"  foreach number {' '.join(str(number) for number in range(1, len(nets) + 1))}",
-        "    set body = $bodies[$number]",
-        "    set nwell = $nwells[$number]",
-        "    let well_{$path}_{$number}_body = v($body)",
-        "    let well_{$path}_{$number}_nwell = v($nwell)",
-        "    print well_{$path}_{$number}_body well_{$path}_{$number}_nwell",
-        "  end",
+        *well_prints("{$path}", len(nets), "  "),
         "",
         "  * Noise referred to the source, against the source's own at the simulation temperature and at 290 K",
         f"  noise v($output) v$input lin 1 {FREQUENCY!r} {FREQUENCY!r}",

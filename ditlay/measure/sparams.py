@@ -168,6 +168,26 @@ def wells_attached(values, labels, wells_count, vdd):
     return min(counts)
 
 
+def well_lists(nets):
+    """Control lines that keep every well's body and n-well node in the lists bodies and nwells."""
+    return [f"set bodies = ( {' '.join(body for body, _, _, _ in nets)} )",
+            f"set nwells = ( {' '.join(nwell for _, nwell, _, _ in nets)} )"]
+
+
+def well_prints(label, count, indent=""):
+    """Control lines that print every well's body and n-well voltage as well_LABEL_N_body and _nwell."""
+    lines = [
+        f"foreach number {' '.join(str(number) for number in range(1, count + 1))}",
+        "  set body = $bodies[$number]",
+        "  set nwell = $nwells[$number]",
+        f"  let well_{label}_{{$number}}_body = v($body)",
+        f"  let well_{label}_{{$number}}_nwell = v($nwell)",
+        f"  print well_{label}_{{$number}}_body well_{label}_{{$number}}_nwell",
+        "end",
+    ]
+    return [indent + line for line in lines]
+
+
 def generated_bench(argv, module, bench, deck_path, make_deck, read_figures):
     """The command of a generated bench: 'deck' writes its deck, no argument runs its post script.
 

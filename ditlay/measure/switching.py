@@ -22,7 +22,7 @@ import numpy
 
 from .. import wells
 from .corner_summary import LIMITS, SummaryError, read_limits
-from .sparams import ROOT, TABLE, SparamError, generated_bench, read_log, wells_attached
+from .sparams import ROOT, TABLE, SparamError, generated_bench, read_log, well_lists, well_prints, wells_attached
 from .waveform import WaveformError, envelope, read_wrdata, resample, settled_from
 
 DECK = ROOT / "benches" / "switching.sp"
@@ -151,8 +151,7 @@ def deck(table=TABLE):
         "set supply = $&supply",
         "",
         "* Wells of the switch, body and n-well",
-        f"set bodies = ( {' '.join(body for body, _, _, _ in nets)} )",
-        f"set nwells = ( {' '.join(nwell for _, nwell, _, _ in nets)} )",
+        *well_lists(nets),
         "",
         "* Each run: control bits before and after the edge, driven port and length",
         f"set runs = ( {' '.join(run.name for run in RUNS)} )",
@@ -175,13 +174,7 @@ def deck(table=TABLE):
         "",
         "  * Wells at the operating point of the run's first mode",
         "  op",
-        f"  foreach number {' '.join(str(number) for number in range(1, len(nets) + 1))}",
-        "    set body = $bodies[$number]",
-        "    set nwell = $nwells[$number]",
-        "    let well_{$run}_{$number}_body = v($body)",
-        "    let well_{$run}_{$number}_nwell = v($nwell)",
-        "    print well_{$run}_{$number}_body well_{$run}_{$number}_nwell",
-        "  end",
+        *well_prints("{$run}", len(nets), "  "),
         "",
         "  * Every point as the simulator took it: the post script interpolates onto an even grid",
         f"  tran {nanoseconds(step)} $stops[$index] 0 {nanoseconds(step)}",

@@ -318,7 +318,7 @@ Step times of the last green run of .ci/run, on a clean clone of commit 4fc9b12 
 | signoff run signoff/trcal_switch.toml | 280 s |
 | make acceptance | 69 s, nearly all of it the kit's KLayout LVS on 42 cells, 8 at once |
 
-Each bench of the switch, run alone on its schematic at the five corners with `signoff sim signoff/trcal_switch.toml BENCH` on commit 4de9b30, on the same machine:
+Each bench of the switch, run alone on its schematic at the five corners with `signoff sim signoff/trcal_switch.toml BENCH` on the same machine, on commit 4de9b30 for the first four and 99b249f for the last two:
 
 | Bench | Time |
 | --- | --- |
@@ -326,6 +326,8 @@ Each bench of the switch, run alone on its schematic at the five corners with `s
 | noise | 3.4 s |
 | ac_check | 2.4 s |
 | p1db | 202 s, 9 or 10 transient runs a corner |
+| iip3 | 207 s, two transients of 120 ns a corner at reltol 1e-7 |
+| switching | 26 s, four transients of 20 to 113 ns a corner |
 
 ## Documents
 
