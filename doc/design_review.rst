@@ -207,7 +207,9 @@ Findings
        switch schematic work decides on a break-before-make stage from that
        figure.
      - The switching bench's rx_to_tx run drives TX across both changes and
-       prints coupling_tx_rx_peak_db and the guard time of each change. In
+       prints coupling_tx_rx_peak_db and the guard time of each change, which
+       stretch rows of the project's own with no limit carry into the
+       sign-off's output at every corner. In
        ``signoff run signoff/trcal_switch.toml`` on commit 99b249f the peak
        was −21.5 to −19.5 dB over the five corners, and the coupling stayed
        over −30 dB for up to 16.6 ns after the control edge. A 15 dBm PA

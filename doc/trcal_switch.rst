@@ -472,7 +472,11 @@ In the rx_to_tx run the carrier drives TX across both changes, and the bench
 prints the peak Tx to Rx gain in the window after each change. The guard time
 of a change runs from its control edge to the time from which that coupling
 stays under −30 dB, the specification's Tx to Rx isolation. A PA on TX must
-stay off for it (design review R9).
+stay off for it (design review R9). The specification bounds neither figure,
+so signoff/trcal_switch.toml carries the peak coupling and both guard times in
+stretch rows of the project's own with no limit, coupling_tx_rx_peak,
+guard_rx_to_tx and guard_tx_to_rx, and the sign-off prints them at every
+corner.
 
 Monte Carlo
 ~~~~~~~~~~~
