@@ -11,7 +11,7 @@ On a fresh machine, two commands do all the set-up:
 | `make` | creates the venv in .venv, builds every GDS and netlist, and runs sign-off on both configurations |
 | `make test` | runs the tests with pytest |
 
-`make` runs both sign-offs after the build, about five and a half minutes on an 8-core machine (the steps' times are under CI). Each sign-off ends with `SIGNOFF OPEN` while signoff/pending holds rows, and only `SIGNOFF PASS` means signed off.
+`make` runs both sign-offs after the build, about ten and a half minutes on an 8-core machine (the steps' times are under CI). Each sign-off ends with `SIGNOFF OPEN` while signoff/pending holds rows, and only `SIGNOFF PASS` means signed off.
 
 ditlay needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions, and on a plain Debian 13 machine `python3` is 3.13. `make` takes the first of python3.11 and python3.12 that runs, and stops with a message that names this need when neither does. You can name another interpreter with `make PYTHON=...`, and `make python` shows the one that the venv takes.
 
@@ -307,16 +307,16 @@ signoff/pending lists every item that is not met or not built yet, one row each.
 
 Each fails too when a value, row or corner is missing or garbled. It then runs the kit's KLayout LVS on every cell of the library, as `make klayout-lvs` does without building, and fails when a cell does not match.
 
-Step times of the last green run of .ci/run, on a clean clone of commit 4fc9b12 with an empty HOME on an 8-core machine (1115 s in all, within the specification's 60 minutes):
+Step times of the last green run of .ci/run, on a clean clone of commit 2250bf3 with an empty HOME on an 8-core machine (1141 s in all, within the specification's 60 minutes):
 
 | Step | Time |
 | --- | --- |
-| venv | 58 s |
-| make test | 384 s (1481 tests passed, 3 listed misses) |
-| build | 10 s |
-| signoff run signoff/primitives.toml | 314 s |
-| signoff run signoff/trcal_switch.toml | 280 s |
-| make acceptance | 69 s, nearly all of it the kit's KLayout LVS on 42 cells, 8 at once |
+| venv | 49 s |
+| make test | 397 s (1562 tests passed, 3 listed misses) |
+| build | 9 s |
+| signoff run signoff/primitives.toml | 246 s |
+| signoff run signoff/trcal_switch.toml | 387 s |
+| make acceptance | 53 s, nearly all of it the kit's KLayout LVS on 42 cells, 8 at once |
 
 Each bench of the switch, run alone on its schematic at the five corners with `signoff sim signoff/trcal_switch.toml BENCH` on the same machine, on commit 4de9b30 for the first four and 99b249f for the last two:
 
