@@ -1,6 +1,5 @@
 """switching bench: its deck, the times and couplings, and runs of the switch with planted faults"""
 
-import dataclasses
 import math
 import shutil
 import subprocess
@@ -40,15 +39,14 @@ def rising(held, tau, edge=10e-9, floor=0.005):
 
 
 def gate_time_constant(corner):
-    """Rg Cg in ns of the design point's series cell at a corner, from the sizing tables' sweep of its Rg.
+    """Rg Cg in ns of the design point's series cell at a corner, from the sizing study's Rg sweep.
 
-    That sweep varies Rg alone, with Rb and Rnw at their defaults, which do not
-    load the gate line.
+    The study sweeps Rg alone about its base bias and names each swept arm as
+    choose_bias does, so the cell is looked up by that name.
     """
-    arm = trcal_switch.SwitchParams(design.read()).arm("series")
-    defaults = {field.name: field.default for field in dataclasses.fields(arm.cell)}
-    swept = dataclasses.replace(arm, cell=dataclasses.replace(arm.cell, rb=defaults["rb"], rnw=defaults["rnw"]))
-    _, tau = sizing.Tables.read().gate(swept.name, "schematic", corner)
+    point = design.read()
+    swept = sizing.candidate(point).with_bias(**{**sizing.BASE_BIAS, "rg": point.series.rg})
+    _, tau = sizing.Tables.read().gate(swept.arm("series").name, "schematic", corner)
     return tau
 
 
@@ -227,15 +225,15 @@ def test_bench_on_the_schematic_at_ss_hot(bench_at_ss_hot):
     assert 5 < result["t_tx_to_rx_ns"] < switching.WINDOW * 1e9
 
 
-def threshold(folder):
-    """Threshold of the series cell's device at ss_hot from a DC sweep at 50 mV of drain: the tangent
-    at the steepest transconductance, extrapolated to zero current, less half the drain voltage."""
+def threshold(folder, drain=0.05):
+    """Threshold of the series cell's device at ss_hot from a DC sweep at a small drain voltage: the
+    tangent at the steepest transconductance, extrapolated to zero current, less half the drain voltage."""
     device = design.read().series
     header = spice.corner_header(folder, process="ss", temp=125, res="wcs", cap="bcs")
     deck = "\n".join([
         "* Threshold of the series cell's device",
         f".include {header}",
-        "vdrain drain 0 dc 0.05",
+        f"vdrain drain 0 dc {drain}",
         "vgate gate 0 dc 0",
         f"xm drain gate 0 0 sg13_hv_nmos w={device.finger_width * device.fingers}u l=0.45u ng={device.fingers}",
         ".control",
@@ -248,7 +246,7 @@ def threshold(folder):
     gate, (current,) = waveform.read_wrdata(folder / "sweep.txt", 1)
     slope = numpy.gradient(current, gate)
     steepest = int(numpy.argmax(slope))
-    return float(gate[steepest] - current[steepest] / slope[steepest] - 0.025)
+    return float(gate[steepest] - current[steepest] / slope[steepest] - drain / 2)
 
 
 def test_switching_time_against_rg_cg_at_ss_hot(bench_at_ss_hot, tmp_path):
