@@ -29,7 +29,12 @@ Ports
      - 3.3 V and ground
 
 The parts around the switch must present 0 V DC at ANT, TX and RX, or block
-their own bias.
+their own bias. The figures in this document hold with VSS joined to the
+ground of the RF ports with no inductance between them. Inductance in that
+return lies in series with every shunt arm of the switch and of the
+attenuator, so it lowers the isolation between the ports and moves the Cal to
+Rx loss. Join VSS to the ports' ground on the chip, not through a bond wire of
+its own.
 
 Modes
 -----
