@@ -13,7 +13,7 @@ PYTHON := $(shell for version in $(PYTHON_VERSIONS); do \
 endif
 PYTHON_NEED := ditlay's venv needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 refuses later versions
 
-.PHONY: all python venv build test lock ringcheck klayout-lvs sizing mc signoff acceptance clean
+.PHONY: all python venv build test lock ringcheck wide-space klayout-lvs sizing mc signoff acceptance clean
 
 all: venv build signoff
 
@@ -50,6 +50,10 @@ test: venv
 ringcheck: build
 	$(VENV)/bin/python -m ditlay.ringcheck build/gds/arm_*.gds build/gds/switch_cell_*.gds build/gds/*_ring_*.gds \
 	    build/gds/pair_*.gds build/gds/ladder_*.gds build/gds/attenuator_*.gds
+
+# Wide-line metal spaces of every cell, which the kit's KLayout deck passes between two wide lines
+wide-space: build
+	$(VENV)/bin/python -m ditlay.wide_space build/gds/*.gds
 
 # The kit's KLayout LVS of every cell of the library against its CDL view
 klayout-lvs: build

@@ -160,6 +160,20 @@ def read_gds(gds, cell_name=None):
     return layout, cell
 
 
+def findings_of_files(paths, check_file, errors, out=print):
+    """Findings of check_file on every path, a line each printed, and the texts of the files it could not read."""
+    findings, unread = [], []
+    for path in paths:
+        try:
+            for finding in check_file(path):
+                findings.append(finding)
+                out(finding.line())
+        except errors as error:
+            unread.append(str(error))
+            out(f"file {path}: FAIL: {error}")
+    return findings, unread
+
+
 # GDS datatypes of the kit's pin and text purposes
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25

@@ -445,15 +445,7 @@ def check_files(paths, out=print):
     if not paths:
         out("ring check: FAIL: no GDS file given")
         return False
-    findings, errors = [], []
-    for path in paths:
-        try:
-            for finding in check_file(path):
-                findings.append(finding)
-                out(finding.line())
-        except (RingCheckError, KitError) as error:
-            errors.append(str(error))
-            out(f"file {path}: FAIL: {error}")
+    findings, errors = checks.findings_of_files(paths, check_file, (RingCheckError, KitError), out)
     failed = [finding for finding in findings if not finding.passed]
     arms = sum(finding.subject == "arm" for finding in findings)
     rings = len(findings) - arms

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ditlay import build, devices
+from ditlay import build, devices, wide_space
 from ditlay.primitives import switch_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,15 +30,22 @@ DRAWN = {
 
 
 @pytest.fixture(scope="module")
-def report(signoff_command, tmp_path_factory):
-    """drc and lvs items of every case, from one scratch sign-off run."""
-    names = []
+def drawn():
+    """Every case's GDS and netlist in FOLDER, by case."""
+    paths = {}
     for case, params in DRAWN.items():
         print(f"drawing {case} as {params.name}", flush=True)
         canvas = switch_cell.layout(params)
-        canvas.write(ROOT / FOLDER / "gds" / f"{params.name}.gds")
+        paths[case] = ROOT / FOLDER / "gds" / f"{params.name}.gds"
+        canvas.write(paths[case])
         build.write_netlist(switch_cell.netlist(params), ROOT / FOLDER / "netlist" / f"{params.name}.spice")
-        names.append(params.name)
+    return paths
+
+
+@pytest.fixture(scope="module")
+def report(drawn, signoff_command, tmp_path_factory):
+    """drc and lvs items of every case, from one scratch sign-off run."""
+    names = [DRAWN[case].name for case in drawn]
 
     # signoff run refuses a cell outside library.cells, so a scratch configuration lists them
     configuration = tmp_path_factory.mktemp("signoff") / "resistor_rows.toml"
@@ -78,10 +85,24 @@ def test_resistor_rows_are_clean(report, check, case):
     assert failed == []
 
 
+@pytest.mark.parametrize("case", list(DRAWN))
+def test_port_drops_keep_the_wide_line_space(drawn, case):
+    # signoff's drc passes two wide Metal2 lines that break rule M2.e, so the own check measures them
+    findings = wide_space.check_file(drawn[case])
+    for finding in findings:
+        print(f"{case}: {finding.line()}", flush=True)
+    assert [fault for finding in findings for fault in finding.faults] == []
+
+
 def test_outer_heads_clear_the_heads_below():
     rules = switch_cell.kit()
-    clearance = 2 * switch_cell.HEAD_PAD + float(rules.rule("Mn_b"))
-    lengths = [0.5, 1.0, 1.9, 2.0, 2.1, 4.0, 23.0, 96.0]
+
+    # Each drop is 0.7 um wide, over the 0.39 um of rule Mn.e, so two drops
+    # stand 0.24 um apart. Rnw of 4 um with Rg of 2.92 or 2.94 um puts Rg's
+    # head just inside and just at that space before any shift.
+    clearance = 0.7 + 0.24
+    assert 2 * switch_cell.HEAD_PAD == 0.7 and float(rules.rule("Mn_e")) == 0.24
+    lengths = [0.5, 1.0, 1.9, 2.0, 2.1, 2.92, 2.94, 4.0, 23.0, 96.0]
     checked = 0
     for rnw in lengths:
         for rg in lengths:

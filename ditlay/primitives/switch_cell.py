@@ -429,10 +429,10 @@ def _row_starts(rules, first, lengths):
 
     The outer ends of Rg and Rb drop to their port pads on Metal2 across the
     rows below. Each row starts ROW_STEP right of the row below, and further
-    right where its outer head would land within a via pad and the Metal space
-    of an outer head below.
+    right where its outer head would land within a via pad and the Metal2
+    space of an outer head below.
     """
-    clearance = 2 * HEAD_PAD + float(rules.rule("Mn_b"))
+    clearance = 2 * HEAD_PAD + float(drop_space(rules))
     starts = {"rnw": first}
     below = ["rnw"]
     for name in ("rg", "rb"):
@@ -440,10 +440,25 @@ def _row_starts(rules, first, lengths):
         heads = sorted(starts[lower] + lengths[lower] for lower in below)
         for head in heads:
             if abs(start + lengths[name] - head) < clearance:
-                start = head + clearance - lengths[name]
+                # Never left of the step, where rounding puts the head just inside the clearance
+                start = max(start, head + clearance - lengths[name])
         starts[name] = start
         below.append(name)
     return starts
+
+
+def drop_space(rules):
+    """Least Metal2 space in um between two port drops of the resistor rows.
+
+    Two drops run side by side from the lower head down to the port pads,
+    over 2.35 um less half the rppd width, which passes the 1 um run of rule
+    Mn.e up to an rppd width of 2.7 um. Drops wider than Mn_e_w keep the
+    wide-line space of Mn.e at any rppd width, because it is never less than
+    the plain space of rule Mn.b.
+    """
+    if 2 * HEAD_PAD > rules.rule("Mn_e_w"):
+        return rules.rule("Mn_e")
+    return rules.rule("Mn_b")
 
 
 def _resistor_ends(canvas, x, y, length, width):

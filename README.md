@@ -78,7 +78,7 @@ A switch cell's name gives its total gate width and its finger width in um, as i
 | rg, rb, rnw | resistor value in Ohm | 12000, 12000, 50000 |
 | rw | rppd width in um | 0.5 |
 
-For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in groups of 33 and an Rg of 2.2 kOhm. A resistor whose rppd body would be shorter than the kit's least rppd length (rppd_minL, 0.5 um) is refused, because the kit's PCell draws no shorter body. The least value at typical sheet resistance, from ditlay.devices.rppd_resistance, is 394 Ohm at a width of 0.5 um and 100 Ohm at 2 um. A resistor whose body would be longer than the kit's greatest rppd length (rppd_maxL, 1000 um) is refused too, which holds it to at most 508 kOhm at 0.5 um and 129 kOhm at 2 um. The three resistors lie in rows below the well, 2 um apart at any rppd width. Each row starts further right where its outer head would come within a via pad and the metal space of a head below, because that head's port line drops across the rows below on Metal2.
+For example, switch_cell_w123p49_f2p33_g33_rg2200 has 53 fingers of 2.33 um in groups of 33 and an Rg of 2.2 kOhm. A resistor whose rppd body would be shorter than the kit's least rppd length (rppd_minL, 0.5 um) is refused, because the kit's PCell draws no shorter body. The least value at typical sheet resistance, from ditlay.devices.rppd_resistance, is 394 Ohm at a width of 0.5 um and 100 Ohm at 2 um. A resistor whose body would be longer than the kit's greatest rppd length (rppd_maxL, 1000 um) is refused too, which holds it to at most 508 kOhm at 0.5 um and 129 kOhm at 2 um. The three resistors lie in rows below the well, 2 um apart at any rppd width. Each row starts further right where its outer head would come within a via pad and the Metal2 space of a head below, because that head's port line drops across the rows below on Metal2. Each drop is 0.7 um wide, so two drops keep the kit's wide-line space of 0.24 um (rule Mn.e) rather than its plain 0.21 um.
 
 An arm stacks N switch cells in series from A to Z inside one substrate ring on VSS, with every cell's Rg on the gate line G. Its name is arm_nN followed by its cell's name without switch_cell, as in arm_n2_w200_f5. Each cell's drain bus joins the source bus of the cell above in Metal4 bars of at most 10 um, because the kit asks for slits in wider metal.
 
@@ -170,6 +170,24 @@ make ringcheck
 ```
 
 This runs `python -m ditlay.ringcheck` on every arm, switch cell, ring cell, pair, ladder and attenuator. For each arm and pair it proves that every gate lies inside one closed p+ substrate ring on VSS, and for each ladder and attenuator every resistor body. For each isolated well it proves that a closed NWell ring overlaps the nBuLay all round and carries a closed n+ and Metal1 contact ring. On both kinds of ring, no two neighbouring contacts may lie more than 1.02 um apart (three contact pitches). The ring must reach VDD through an rppd, or sit on the NW port in a ring cell. It prints a line for each arm and each ring, and ends with `ring check: PASS` or `ring check: FAIL`, which exits 1.
+
+## Wide-line space check
+
+The kit asks for a larger space beside a wide metal line where another line runs beside it:
+
+| Rule | Layers | Line wider than | Run longer than | Least space |
+| --- | --- | --- | --- | --- |
+| M1.e | Metal1 | 0.3 um | 1 um | 0.22 um |
+| Mn.e | Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| M1.f, Mn.f | Metal1 to Metal5 | 10 um | 10 um | 0.6 um |
+
+The kit's KLayout deck, which `signoff`'s drc runs, passes two wide lines that stand closer than that. It measures each metal against its own wide part, and there the wide line's own edge shields the line beside it. An own check stands in:
+
+```
+make wide-space
+```
+
+This builds every cell and runs `python -m ditlay.wide_space` on every layout in build/gds. It reads each rule from the kit's rule table and measures it as the table states it, on Metal1 to Metal5. It prints one line a cell, with each fault's rule, space and place, and ends with `wide-line space check: PASS` or `wide-line space check: FAIL`, which exits 1. A missing or unreadable file fails. `make test` runs it on every built cell and on the switch cells of tests/test_resistor_rows.py.
 
 ## The kit's KLayout LVS
 
