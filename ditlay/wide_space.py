@@ -25,7 +25,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import checks
-from .tech import KitError, kit
+from .tech import DBU, KitError, kit
 
 # Metal layers with the rule names of their kit rule table entries
 RULES = (
@@ -75,7 +75,7 @@ class Finding:
 # Rules
 
 
-def rules(dbu=0.001):
+def rules(dbu=DBU):
     """Every rule of RULES, in dbu, from the kit's rule table."""
     table = kit()
     found = []

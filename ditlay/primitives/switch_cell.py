@@ -432,7 +432,8 @@ def _row_starts(rules, first, lengths):
     right where its outer head would land within a via pad and the Metal2
     space of an outer head below.
     """
-    clearance = 2 * HEAD_PAD + float(drop_space(rules))
+    # Each drop is wider than Mn_e_w, so two drops keep the wide-line space of rule Mn.e
+    clearance = 2 * HEAD_PAD + float(rules.rule("Mn_e"))
     starts = {"rnw": first}
     below = ["rnw"]
     for name in ("rg", "rb"):
@@ -445,20 +446,6 @@ def _row_starts(rules, first, lengths):
         starts[name] = start
         below.append(name)
     return starts
-
-
-def drop_space(rules):
-    """Least Metal2 space in um between two port drops of the resistor rows.
-
-    Two drops run side by side from the lower head down to the port pads,
-    over 2.35 um less half the rppd width, which passes the 1 um run of rule
-    Mn.e up to an rppd width of 2.7 um. Drops wider than Mn_e_w keep the
-    wide-line space of Mn.e at any rppd width, because it is never less than
-    the plain space of rule Mn.b.
-    """
-    if 2 * HEAD_PAD > rules.rule("Mn_e_w"):
-        return rules.rule("Mn_e")
-    return rules.rule("Mn_b")
 
 
 def _resistor_ends(canvas, x, y, length, width):
